@@ -1,0 +1,10 @@
+* The channel wired as in sumrix, with every loop brought out so that a testbench can open one
+* Each loop node comes in two halves: _drv on the driving side, _ld on the loaded side
+
+.subckt sumrix_open in outp outn vdd vss tm_drv tm_ld ctlm_drv ctlm_ld ctlt_drv ctlt_ld
+XCORE in ctlm_ld ctlt_ld nbs pm pd tm_drv tm_ld vdd vss sumrix_core
+XFOL pm pd outp outn nb vdd vss sumrix_follower
+XOFS pm pd ctlm_drv nb vdd vss sumrix_ota
+XDROP pd vref ctlt_drv nb vdd vss sumrix_ota
+XBIAS nb nbs vref vdd vss sumrix_bias
+.ends sumrix_open

@@ -1,0 +1,32 @@
+* Main and dummy TIA, input sinks and common-source pair
+.include sumrix_tia.sp
+.include sumrix_pair.sp
+
+.subckt sumrix_core in ctlm ctlt nbs pm pd tm fb vdd vss
+
+* MAIN SIDE
+* fb is the far end of the main Rf, tied to tm one level up; a testbench opens the TIA loop there
+XTM in tm fb vdd vss sumrix_tia
+
+* DUMMY SIDE
+* 18.2 um square cmim, 497 fF of area plus 3 fF of edge, stands in for the photodiode
+XTD ind td td vdd vss sumrix_tia
+XCD ind vss cap_cmim w=18.2u l=18.2u
+
+* INPUT SINKS
+* Long devices with about 1.6 kOhm of rppd keep the sink noise near 60 nA and leave 0.25 V of
+* drain headroom at ss_cold with 105 uA in the main sink
+XMSM in ctlm sm vss sg13_lv_nmos w=20u l=2u ng=4
+XRSM sm vss vss rppd w=0.5u l=3u
+XMSD ind nbs sd vss sg13_lv_nmos w=20u l=2u ng=4
+XRSD sd vss vss rppd w=0.5u l=3u
+
+* PAIR
+XPAIR tm td pm pd ctlt vdd vss sumrix_pair
+
+* WIRE LOADS
+XCWI in vss cparasitic c=15f
+XCWID ind vss cparasitic c=15f
+XCWTM tm vss cparasitic c=10f
+XCWTD td vss cparasitic c=10f
+.ends sumrix_core

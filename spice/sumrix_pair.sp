@@ -1,0 +1,22 @@
+* Pseudo-differential common-source pair with a regulated tail
+.subckt sumrix_pair tm td pm pd ctlt vdd vss
+
+* LOADS
+* About 500 Ohm, so each side carries near 360 uA at the 0.17 VDD drop that the drop loop holds.
+* The gain is (gm/Id) times the drop whatever RD is, and the lower RD halves the pair's noise.
+XRDM vdd pm vss rsil w=0.5u l=36u
+XRDD vdd pd vss rsil w=0.5u l=36u
+
+* COMMON-SOURCE DEVICES
+* Wide enough that at ss_cold (VM near 0.5 V) Mt still sits below the rail and the drop loop keeps control
+XMCM pm tm cs vss sg13_lv_nmos w=56u l=0.2u ng=28
+XMCD pd td cs vss sg13_lv_nmos w=56u l=0.2u ng=28
+
+* TAIL
+XMT cs ctlt vss vss sg13_lv_nmos w=80u l=0.2u ng=40   ; limits the current at the fast corners
+
+* WIRE LOADS
+XCWM pm vss cparasitic c=8f
+XCWD pd vss cparasitic c=8f
+XCWS cs vss cparasitic c=10f
+.ends sumrix_pair

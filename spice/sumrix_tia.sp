@@ -1,0 +1,15 @@
+* Shunt-feedback inverter TIA
+.subckt sumrix_tia in out fb vdd vss
+
+* INVERTER
+* L = 0.2 um lowers Vt through the reverse short-channel effect and gives the most gm at ss_cold.
+* 50/100 um is set by noise at ss_cold; wider adds input capacitance faster than it adds gm.
+XMN out in vss vss sg13_lv_nmos w=50u l=0.2u ng=25
+XMP out in vdd vdd sg13_lv_pmos w=100u l=0.2u ng=50   ; 2:1 puts VM near 0.52 V at ss_cold
+
+* FEEDBACK
+XRF in fb vss rsil w=0.5u l=60u   ; 120 squares, about 840 Ohm at tt, 61 dBOhm still met at ff_cold
+
+* WIRE LOAD
+XCWO out vss cparasitic c=10f
+.ends sumrix_tia
