@@ -5,7 +5,8 @@
 .subckt sumrix_core in ctlm ctlt nbs pm pd tm fb vdd vss
 
 * MAIN SIDE
-* fb is the far end of the main Rf, tied to tm one level up; a testbench opens the TIA loop there
+* fb is the far end of the main Rf. The top level ties it to tm, and the tia_loop testbench opens
+* the loop there.
 XTM in tm fb vdd vss sumrix_tia
 
 * DUMMY SIDE
@@ -14,8 +15,8 @@ XTD ind td td vdd vss sumrix_tia
 XCD ind vss cap_cmim w=18.2u l=18.2u
 
 * INPUT SINKS
-* Long devices with about 1.6 kOhm of rppd keep the sink noise near 60 nA and leave 0.25 V of
-* drain headroom at ss_cold with 105 uA in the main sink
+* Long devices with about 1.6 kOhm of rppd keep the sink noise near 80 nA and leave more than
+* 0.35 V of drain headroom with 50 uA of photocurrent at every corner
 XMSM in ctlm sm vss sg13_lv_nmos w=20u l=2u ng=4
 XRSM sm vss vss rppd w=0.5u l=3u
 XMSD ind nbs sd vss sg13_lv_nmos w=20u l=2u ng=4
