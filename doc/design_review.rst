@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
+cases through it by hand at the worst corner and reported only faults they could show. A later
+review of the plan added one case on the model. The table keeps each failing case, its severity,
+the fix and the run that now covers it. Runs are ``signoff run signoff/sumrix.toml`` on the
+schematic unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 1
+     - The pair's current follows VM - Vtn and spreads more than 20 times over the corners, so
+       sinks that lift the CS gates would need 140 to 270 uA at ss_cold, and a capped drop leaves
+       zt near 53 dBOhm.
+     - blocks zt, main, mc_offset
+     - The CS sources share ``cs``, returned through Mt, whose gate the drop OTA drives. The CS
+       devices (56 um, L 0.2 um) carry the target current at ss_cold with ctlt 0.70 V, below the
+       rail. The sinks carry only I0 and the photocurrent.
+     - dc at every corner (drop_v 0.18 to 0.22 V, ctlt_v); row drop_pm
+   * - 2
+     - At ss_cold Vtn + abs(Vtp) is above the 1.08 V supply. A TIA sized at typical falls near
+       0.6 GHz and its noise near 450 nA.
+     - blocks bw, mc_flat, noise
+     - Sized at ss_cold first: L 0.2 um for a lower Vt, inverter 50/100 um, Rf 120 squares, more
+       gain in the pair. ss_cold reads 1.16 GHz and 360 nA.
+     - rows bw, noise and mc_flat at ss_cold; ``python3 -m model.budget --corner ss_cold``
+   * - 3
+     - rsil's temperature coefficient outweighs its process corner, so a corner set that paired fast
+       passives with 85 C kept every corner within 4 percent of typical Rf.
+     - degrades margin
+     - The locked corners pair the passives with the process corner at both temperatures.
+       ff_cold carries the lowest Rf and sets zt (62.6 dBOhm).
+     - the locked corners; the crossings stay open in ``signoff/pending``
+   * - 4
+     - In the dark both halves are identical, so a dead bias with railed OTAs still reads pm = pd
+       and passes the start-up row.
+     - false pass on startup
+     - The start-up bench runs with 10 uA at ``in`` and needs both abs(pm - pd) < 6 mV and
+       abs(pd - vref) < 10 mV to the end of the run.
+     - planted fault ``tests/faults/dead_bias.patch`` must fail row startup
+   * - 5
+     - A follower at 0.5 mA from pm = 0.9 V leaves its sink in triode at ss_cold.
+     - degrades zt and bw at ss_cold
+     - Followers at L 0.15 um and 0.32 mA. outp sits at 0.30 V at ss_cold.
+     - project row out_cm (at least 0.2 V) at every corner
+   * - 6
+     - A failed operating point silently becomes an unsettled transient one, so offset or ac bias
+       could be read before the loops settle.
+     - false fail or pass on mc_offset, mc_flat
+     - dc reads the last microsecond of a 20 us transient. The ac, noise and loop benches print
+       op_fallback from their logs.
+     - project rows ac_op and noise_op; dc prints offset_drift_mv
+   * - 7
+     - ss_cold was budgeted at exactly 0.9 GHz, so mismatch would fail half the samples.
+     - blocks mc_flat
+     - ss_cold is designed for more than 1.0 GHz (1.16 GHz on the schematic).
+     - row mc_flat; project row bw_spread (sigma/mean 0.4 percent over 40 samples)
+   * - 8
+     - The noise budget undercounted the pair and the sinks.
+     - degrades noise margin
+     - The noise bench prints each block's share from the .noise device totals. The pair was
+       rebuilt at half the load resistance and twice the current after it read 205 nA.
+     - noise bench figures noise_*_na at every corner
+   * - 9
+     - The eye budget of 59 percent sat under the 60 percent row.
+     - blocks eye
+     - ISI and noise are budgeted at 12 percent and 0.3 uA rms. The model that checks them is not
+       built yet.
+     - row eye, open in ``signoff/pending``
+   * - 10
+     - An 80 nA sink noise line at 150 uA needs a degeneration drop larger than V(in) at ss_cold.
+     - blocks the sink at ss_cold
+     - Sinks are 20/2 um with about 1.6 kOhm of rppd and carry I0 plus the photocurrent.
+     - project row sink_headroom at 0 and 50 uA (at least 0.38 V)
+   * - 11
+     - With Cm = 0 a Butterworth TIA needs Av near 13, which a minimum-length inverter does not give.
+     - degrades bandwidth
+     - The budget reports the Q it reaches and tries the Cy and Cm levers. The simulated inverter
+       gives Av near 20, and its Miller capacitance, not Av, holds Q down.
+     - ``python3 -m model.budget --corner ss_cold`` and ``--corner tt``
+   * - 12
+     - A PRBS bench that settles the offset loop with the pattern running needs over 140,000 time
+       points a corner.
+     - CI time
+     - The photocurrent holds its mean during a 1 us supply ramp and 7 us of settling, then the
+       pattern runs. The simulator takes long steps while nothing moves (about 20 s a corner).
+     - prbs run time in the CI log
+   * - 13
+     - The model's noise comes from equations and leaves out the followers, so the eye row could
+       pass at 64 percent while the true figure is 57 percent.
+     - false pass on eye
+     - The model must take its noise from .noise runs of the blocks at each corner, followers
+       included, and its total output noise must be checked against .noise of the whole channel.
+       The model is not built yet.
+     - open in ``signoff/pending`` (model_noise)

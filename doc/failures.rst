@@ -1,0 +1,55 @@
+Design failures
+===============
+
+Each failure met while designing the channel, with its cause and fix. Figures name the run that
+showed them. ``signoff sim`` runs are on the schematic.
+
+Bandwidth did not follow Rf
+---------------------------
+
+The first TIA (inverter 40/80 um at L 0.2 um, Rf 144 squares) gave 0.99 GHz at ss_hot from ``in`` to
+pm - pd, with ideal stand-ins for the loops. Cutting Rf to 112 squares moved it only to 1.09 GHz.
+The TIA output alone reached 1.26 GHz, so the pair's output pole (RD times the drain and follower
+capacitance) took the rest. We narrowed the CS devices to 20 um, kept Rf at 120 squares for the
+zt margin at ff_cold, and later halved RD (see below), which raised that pole.
+
+Noise over the limit at the slow corners
+----------------------------------------
+
+With RD near 1 kOhm, 20 um CS devices and a 40/80 um inverter, ``signoff sim signoff/sumrix.toml noise
+--corner ss_cold`` read 422 nA and ss_hot 405 nA, over the 400 nA limit. The noise groups showed the
+pair at 205 nA against about 120 nA in the budget, and the inverters at 247 nA. The pair's gain is
+fixed by gm/Id and the held drop, so its input noise scales with the square root of RD. We halved
+RD (36 um of rsil) and doubled the pair current, and widened the inverter to 50/100 um. ss_cold then
+read 368 nA and, after the change below, 360 nA.
+
+Drop loop railed at ss_cold
+---------------------------
+
+With 40 um CS devices the pair could not reach the target current at ss_cold even with Mt fully on.
+``dc`` read ctlt 1.077 V at a 1.08 V supply and a drop of 0.174 V against 0.184 V, and
+``drop_loop`` found no crossover, so drop_pm could not be measured. We widened the CS devices to
+56 um. ctlt now sits at 0.70 V at ss_cold and drop_pm reads 88.5 deg there.
+
+Planted offset-loop latch passed the eye row
+--------------------------------------------
+
+With the offset OTA's inputs swapped, the prbs eye still read 26.3 mV at tt against 27.3 mV without
+the fault. Two causes: the bench started from an operating point, which ngspice finds even on the
+unstable equilibrium of a latched loop, and the eye was the free inner eye, which ignores a
+differential offset. We now start the prbs bench from a 1 us supply ramp with the light at its mean,
+and take the eye about the limiting amplifier's 0 V decision level. The fault then reads -712 mV and
+the clean channel 30.2 mV.
+
+Control-language traps in the benches
+-------------------------------------
+
+In ngspice's control language ``<`` and ``>`` inside ``let`` are taken as redirection, so the first
+start-up and ac decks failed to parse. They use ``lt`` and ``gt``.
+
+Open limits
+-----------
+
+No binding limit is missed on the schematic at the five corners. The stretch bandwidth of 1.4 GHz is
+missed at ss_cold (1.16 GHz) and ss_hot (1.09 GHz). It gates nothing, and no attempt at it has been
+made yet.
