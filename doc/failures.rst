@@ -53,3 +53,16 @@ Open limits
 No binding limit is missed on the schematic at the five corners. The stretch bandwidth of 1.4 GHz is
 missed at ss_cold (1.16 GHz) and ss_hot (1.09 GHz). It gates nothing, and no attempt at it has been
 made yet.
+
+Block budgets missed
+--------------------
+
+The follower's own pole, from a 1 kOhm source into 100 fF, reaches 3.7 to 4.8 GHz at four corners
+against a 5 GHz budget, and 5.3 GHz at ff_cold. A wider follower reaches 5 GHz only near 60 um, with
+about 33 fF of input capacitance that would load the pair. We kept the 20 um follower, because the
+channel's bandwidth row is met with it.
+
+The OTA's unity-gain frequency spreads 0.31 to 0.91 MHz over the corners, so a loop crossover window
+of 100 to 500 kHz cannot hold at the extremes of the forward gain. In the channel the offset loop
+crosses at 110 to 340 kHz and the drop loop at 110 kHz to 2 MHz, with at least 79 deg of phase
+margin, so the rows loop_pm and drop_pm are met.

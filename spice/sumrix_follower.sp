@@ -9,4 +9,8 @@ xfollown vdd pd outn vss sg13_lv_nmos w=20u l=0.15u ng=4
 * SINKS
 xsinkp outp nb vss vss sg13_lv_nmos w=33u l=1u ng=33   ; 33 unit devices, 0.32 mA
 xsinkn outn nb vss vss sg13_lv_nmos w=33u l=1u ng=33
+
+* WIRE LOADS
+xcwp outp vss cparasitic c=5f
+xcwn outn vss cparasitic c=5f
 .ends sumrix_follower

@@ -2,7 +2,7 @@
 .subckt sumrix_pair tm td pm pd ctlt vdd vss
 
 * LOADS
-* About 500 Ohm, so each side carries near 360 uA at the 0.17 VDD drop that the drop loop holds.
+* About 510 Ohm, so each side carries 0.35 to 0.55 mA at the 0.17 VDD drop that the drop loop holds.
 * The gain is (gm/Id) times the drop whatever RD is, and the lower RD halves the pair's noise.
 XRDM vdd pm vss rsil w=0.5u l=36u
 XRDD vdd pd vss rsil w=0.5u l=36u
