@@ -63,6 +63,6 @@ about 33 fF of input capacitance that would load the pair. We kept the 20 um fol
 channel's bandwidth row is met with it.
 
 The OTA's unity-gain frequency spreads 0.31 to 0.91 MHz over the corners, so a loop crossover window
-of 100 to 500 kHz cannot hold at the extremes of the forward gain. In the channel the offset loop
-crosses at 110 to 340 kHz and the drop loop at 110 kHz to 2 MHz, with at least 79 deg of phase
-margin, so the rows loop_pm and drop_pm are met.
+of 100 to 500 kHz cannot hold at the extremes of the forward gain. In the channel (``signoff run``,
+figure crossover_khz) the offset loop crosses at 124 to 377 kHz and the drop loop at 110 kHz to
+2.2 MHz, with at least 79 deg of phase margin, so the rows loop_pm and drop_pm are met.

@@ -28,17 +28,17 @@ MOS, rsil, rppd, rhigh or cap_cmim from the kit.
 ## Results
 
 All figures below are from the schematic (transistors, junction areas, estimated wire loads with the
-kit's cparasitic element) by `signoff run signoff/sumrix.toml`, at the five locked corners, on
-2026-12-21. The core is not drawn yet, so no figure is from an extracted layout. The 40 mismatch samples
+kit's cparasitic element) by `signoff run signoff/sumrix.toml` in a clean clone through `.ci/run`, at
+the five locked corners, on 2026-12-21. The core is not drawn yet, so no figure is from an extracted layout. The 40 mismatch samples
 run at ss_cold.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | zt, differential transimpedance at 10 MHz (dBOhm) | >= 60 | 63.98 | 63.81 | 65.37 | 62.64 | 63.87 | met |
-| bw, -3 dB bandwidth (GHz) | >= 0.9 | 1.606 | 1.160 | 1.095 | 2.107 | 1.630 | met |
-| bw_stretch (GHz) | >= 1.4 | 1.606 | 1.160 | 1.095 | 2.107 | 1.630 | missed at ss_cold and ss_hot (stretch) |
+| bw, -3 dB bandwidth (GHz) | >= 0.9 | 1.600 | 1.157 | 1.091 | 2.099 | 1.625 | met |
+| bw_stretch (GHz) | >= 1.4 | 1.600 | 1.157 | 1.091 | 2.099 | 1.625 | missed at ss_cold and ss_hot (stretch) |
 | peaking (dB) | <= 1.5 | 0 | 0 | 0 | 0.03 | 0 | met |
-| noise, input-referred, 1 MHz to 1 GHz, .noise estimate (nA) | <= 400 | 312.7 | 360.1 | 354.0 | 310.3 | 324.9 | met |
+| noise, input-referred, 1 MHz to 1 GHz, .noise estimate (nA) | <= 400 | 312.7 | 360.2 | 354.0 | 310.3 | 324.9 | met |
 | mc_flat, samples meeting bw and peaking | >= 38 of 40 | | 40 of 40 | | | | met |
 | mc_offset, offset at the pair outputs after the loop (mV) | <= 6 | | 2.37 (worst of 40) | | | | met |
 | power, dark (mW) | <= 10 | 4.78 | | | | | met |
