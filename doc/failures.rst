@@ -47,6 +47,30 @@ Control-language traps in the benches
 In ngspice's control language ``<`` and ``>`` inside ``let`` are taken as redirection, so the first
 start-up and ac decks failed to parse. They use ``lt`` and ``gt``.
 
+Noise, zt and the drop loop at the slow, low-rsil crossing
+---------------------------------------------------------
+
+The crossing of slow MOS with fast passives at 0 C and 1.08 V (corner ss_bcs_cold) broke three rows
+on the first-cut channel: noise 416.9 nA against 400, zt 60.01 dBOhm, and the drop loop railed
+(ctlt 1.0765 V, drop 0.174 V, no crossover). rsil is near 5.5 ohm/sq there, so Rf fell near 660 Ohm
+and RD asked for more current than the CS devices passed with Mt fully on. Runs are
+``signoff sim crossings/crossings.toml BENCH --corner ss_bcs_cold --samples 0`` on the schematic.
+
+- Attempt 1: Mt widened from 80 to 160 um. The drop came back to 0.183 V with ctlt at 0.94 V, and
+  drop_loop found its crossover (90 deg). Noise still read 414.8 nA and zt 60.27 dBOhm, because the
+  low Rf, not the pair, set them.
+- Attempt 2: Rf lengthened from 120 to 140 squares. Noise fell to 377.0 nA and zt rose to
+  61.8 dBOhm. The price is bandwidth at ss_hot, where Rf is highest: 1.091 to 1.012 GHz. The error
+  budget (``python3 -m model.budget --corner ss_hot``) puts the Butterworth optimum of this TIA near
+  1.1 GHz at ss_hot, so little is left to win in the TIA.
+- Attempt 3: the CS devices narrowed from 56 to 40 um with Mt at 200 um, to take load off tm and
+  win that bandwidth back. ss_hot rose only to 1.037 GHz, and at ss_bcs_cold the drop loop railed
+  again (ctlt 1.078 V, drop 0.145 V). The CS width, not Mt, sets the current at that crossing, so we
+  went back to 56 um.
+
+The channel keeps Mt at 200 um and Rf at 140 squares. ss_bcs_cold now reads 376.6 nA, 61.9 dBOhm
+and a drop-loop margin of 89.9 deg with ctlt at 0.85 V, and it is a corner of signoff/sumrix.toml.
+
 Open limits
 -----------
 

@@ -10,9 +10,9 @@
 XTM in tm fb vdd vss sumrix_tia
 
 * DUMMY SIDE
-* 18.2 um square cmim, 497 fF of area plus 3 fF of edge, stands in for the photodiode
+* 19.1 um square cmim, 547 fF of area plus 3 fF of edge, stands in for the photodiode and its pad
 XTD ind td td vdd vss sumrix_tia
-XCD ind vss cap_cmim w=18.2u l=18.2u
+XCD ind vss cap_cmim w=19.1u l=19.1u
 
 * INPUT SINKS
 * Long devices with about 1.6 kOhm of rppd keep the sink noise near 80 nA and leave more than

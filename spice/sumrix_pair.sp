@@ -13,7 +13,9 @@ XMCM pm tm cs vss sg13_lv_nmos w=56u l=0.2u ng=28
 XMCD pd td cs vss sg13_lv_nmos w=56u l=0.2u ng=28
 
 * TAIL
-XMT cs ctlt vss vss sg13_lv_nmos w=80u l=0.2u ng=40   ; limits the current at the fast corners
+* Mt limits the current at the fast corners. It is wide so that with the lowest rsil at ss its
+* drop leaves the CS devices enough gate drive, and ctlt stays 0.2 V below the rail.
+XMT cs ctlt vss vss sg13_lv_nmos w=200u l=0.2u ng=80
 
 * WIRE LOADS
 XCWM pm vss cparasitic c=8f

@@ -4,11 +4,12 @@
 * INVERTER
 * L = 0.2 um lowers Vt through the reverse short-channel effect and gives the most gm at ss_cold.
 * 50/100 um is set by noise at ss_cold; wider adds input capacitance faster than it adds gm.
-XMN out in vss vss sg13_lv_nmos w=50u l=0.2u ng=25
-XMP out in vdd vdd sg13_lv_pmos w=100u l=0.2u ng=50   ; 2:1 puts VM near 0.52 V at ss_cold
+* Finger counts are multiples of four so that main and dummy share a centroid in one row.
+XMN out in vss vss sg13_lv_nmos w=50u l=0.2u ng=20
+XMP out in vdd vdd sg13_lv_pmos w=100u l=0.2u ng=40   ; 2:1 puts VM near 0.52 V at ss_cold
 
 * FEEDBACK
-XRF in fb vss rsil w=0.5u l=60u   ; 120 squares, about 840 Ohm at tt, 61 dBOhm still met at ff_cold
+XRF in fb vss rsil w=0.5u l=70u   ; 140 squares, about 980 Ohm at tt; 120 left 417 nA with the lowest rsil at ss
 
 * WIRE LOAD
 XCWO out vss cparasitic c=10f
