@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise dc prbs loop drop_loop tia_loop startup
 
-.PHONY: test unit signoff typical budget prbs clean
+.PHONY: test unit signoff typical budget prbs crossings clean
 
 test: unit signoff
 
@@ -15,6 +15,10 @@ signoff:
 
 typical:
 	@for bench in $(BENCHES); do signoff sim signoff/sumrix.toml $$bench --corner tt || exit 1; done
+
+# Once-only runs at the crossings of the corner ranges, outside CI
+crossings:
+	$(PYTHON) crossings/report.py
 
 budget:
 	$(PYTHON) -m model.budget --corner ss_cold
