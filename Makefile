@@ -1,15 +1,16 @@
 PYTHON ?= python3
+KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise dc prbs loop drop_loop tia_loop startup
 
-.PHONY: test unit signoff typical budget prbs clean
+.PHONY: test unit signoff typical budget prbs layout layout-png layout-caps clean
 
 test: unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
@@ -24,6 +25,16 @@ prbs: benches/prbs7_current.inc
 
 benches/prbs7_current.inc: benches/gen_prbs7.py
 	$(PYTHON) benches/gen_prbs7.py $@
+
+layout:
+	$(KLAYOUT) -r layout/core.py
+
+layout-png: layout
+	$(KLAYOUT) -r layout/png.py
+
+layout-caps:
+	signoff extract signoff/core.toml sumrix_core
+	$(PYTHON) -m layout.net_caps build/extracted/sumrix_core.spice
 
 clean:
 	rm -rf build

@@ -24,10 +24,4 @@ XRSD sd vss vss rppd w=0.5u l=3u
 
 * PAIR
 XPAIR tm td pm pd ctlt vdd vss sumrix_pair
-
-* WIRE LOADS
-XCWI in vss cparasitic c=15f
-XCWID ind vss cparasitic c=15f
-XCWTM tm vss cparasitic c=10f
-XCWTD td vss cparasitic c=10f
 .ends sumrix_core

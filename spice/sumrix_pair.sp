@@ -16,9 +16,4 @@ XMCD pd td cs vss sg13_lv_nmos w=56u l=0.2u ng=28
 * Mt limits the current at the fast corners. It is wide so that with the lowest rsil at ss its
 * drop leaves the CS devices enough gate drive, and ctlt stays 0.2 V below the rail.
 XMT cs ctlt vss vss sg13_lv_nmos w=200u l=0.2u ng=80
-
-* WIRE LOADS
-XCWM pm vss cparasitic c=8f
-XCWD pd vss cparasitic c=8f
-XCWS cs vss cparasitic c=10f
 .ends sumrix_pair

@@ -10,7 +10,4 @@ XMP out in vdd vdd sg13_lv_pmos w=100u l=0.2u ng=40   ; 2:1 puts VM near 0.52 V 
 
 * FEEDBACK
 XRF in fb vss rsil w=0.5u l=70u   ; 140 squares, about 980 Ohm at tt; 120 left 417 nA with the lowest rsil at ss
-
-* WIRE LOAD
-XCWO out vss cparasitic c=10f
 .ends sumrix_tia
