@@ -29,8 +29,9 @@ MOS, rsil, rppd, rhigh or cap_cmim from the kit.
 
 All figures below are from the schematic (transistors, junction areas, estimated wire loads with the
 kit's cparasitic element) by `signoff run signoff/sumrix.toml` in a clean clone through `.ci/run`, at
-the five locked corners, on 2026-12-21. The core is not drawn yet, so no figure is from an extracted layout. The 40 mismatch samples
-run at ss_cold.
+the five locked corners, on 2026-12-21, before the core was drawn, so no figure is from an extracted layout. The 40 mismatch samples
+run at ss_cold. The core's layout is described in `doc/layout.rst`, and its own configuration
+`signoff/core.toml` checks it (DRC, LVS and the main TIA's bandwidth on the extraction).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -63,15 +64,24 @@ The channel at the typical corner, every bench, with its printed figures:
 make typical
 ```
 
-The tests, as CI runs them (pytest, then `signoff run` on each configuration in `signoff/`, then the
-pending list):
+The core layout (`build/layout/sumrix_core.gds`, with KLayout and the kit's PCells), its picture
+in `doc/` and the capacitance of its main nets after extraction:
+
+```
+make layout
+make layout-png
+make layout-caps
+```
+
+The tests, as CI runs them (pytest, then the core layout and `signoff run` on each configuration in
+`signoff/`, then the pending list):
 
 ```
 make test
 ```
 
-`.ci/run` installs the Python packages in `requirements.txt` and calls `make test`. Both commands need
-ngspice and the SG13G2 kit under `$PDK_ROOT`, which the machine image carries.
+`.ci/run` installs the Python packages in `requirements.txt` and calls `make test`. The commands need
+ngspice, KLayout and the SG13G2 kit under `$PDK_ROOT`, which the machine image carries.
 
 ## Sign-off
 
@@ -79,6 +89,8 @@ The project needs the `signoff` command, which is installed on the machine and i
 sign-off. It judges the benches in `benches/` against the locked limits in
 `signoff/sumrix.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`, which is the state of the project now.
+The drawn core has a configuration of its own, `signoff/core.toml` (kind analog), which runs DRC, LVS
+and extraction on `build/layout/sumrix_core.gds` and one bench on the extracted core.
 
 ## Layout of the repository
 
@@ -87,6 +99,7 @@ means that everything that failed stands in `signoff/pending`, which is the stat
 | `spice/` | one subcircuit per file: `sumrix`, `sumrix_core`, `sumrix_tia`, `sumrix_pair`, `sumrix_follower`, `sumrix_ota`, `sumrix_bias` |
 | `benches/` | ngspice testbenches, the photodiode and load fixture, the PRBS7 generator and the scripts that read waveforms |
 | `model/` | the Butterworth error budget (`python3 -m model.budget --corner ss_cold`), device characterisation, measurement code |
+| `layout/` | the KLayout script that draws `sumrix_core`, its picture script, the capacitance summary of its extraction |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review and failure notes |
+| `signoff/` | the channel's configuration and locked limits, the core's configuration, the pending list |
+| `doc/` | design review, failure notes, core layout note |
