@@ -2,7 +2,8 @@
 """Prints the input-referred noise of each block from the noise bench's device totals.
 
 Reads noise_contributions.txt in $SIGNOFF_DIR (ngspice 'print all' of the noise2 plot) and adds
-the device totals of each block in quadrature.
+the device totals of each block in quadrature. The extracted core's devices are renumbered, so
+they are put in groups by the nets on their terminals, read from cells.spice.
 """
 import math
 import os
@@ -20,6 +21,11 @@ GROUPS = [
     ("otas", r"^x(ofs|drop)\."),
     ("bias", r"^xbias\."),
 ]
+# Extracted core devices, by model and terminal nets
+INVERTER_GATES = {"in", "ind"}
+SINK_GATES = {"ctlm", "nbs"}
+RF_ENDS = [{"in", "fb"}, {"ind", "td"}]
+
 DEVICE = re.compile(r"^inoise_total_n\.xdut\.(\S+?)\.(n\w+)\s*=\s*(\S+)$")
 
 
@@ -30,12 +36,61 @@ def group_of(path):
     return "other"
 
 
+def extracted_core_groups(path):
+    """Map each device of an extracted sumrix_core to its group; empty for a schematic core."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        sys.exit("noise_groups: cannot read %s: %s" % (path, error))
+
+    groups = {}
+    inside = False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == "sumrix_core"
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside or not head.startswith("x"):
+            continue
+        nets = [word.lower() for word in words[1:] if "=" not in word]
+        model, terminals = nets[-1], nets[:-1]
+        if model in ("sumrix_tia", "sumrix_pair"):
+            # A schematic core: its named subcircuits are placed by GROUPS
+            return {}
+        if model.startswith("sg13_lv_") and len(terminals) == 4:
+            gate = terminals[1]
+            if gate in INVERTER_GATES:
+                groups[head] = "inverters"
+            elif gate in SINK_GATES:
+                groups[head] = "sinks"
+            else:
+                groups[head] = "pair"
+        elif model == "rsil":
+            ends = set(terminals[:2])
+            groups[head] = "rf" if ends in RF_ENDS else "pair"
+        elif model == "rppd":
+            groups[head] = "sinks"
+        elif model == "cap_cmim":
+            groups[head] = "dummy_cap"
+        else:
+            sys.exit("noise_groups: no group for the extracted device line '%s'" % line)
+    return groups
+
+
 def main():
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "noise_contributions.txt")
     try:
         lines = open(path).read().splitlines()
     except OSError as error:
         sys.exit("noise_groups: cannot read %s: %s" % (path, error))
+
+    core = extracted_core_groups(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "cells.spice"))
 
     total = None
     power = {}
@@ -50,7 +105,11 @@ def main():
         # Only the device total, not its partial sources, which carry a suffix after the model name
         if device not in ("nsg13_lv_nmos", "nsg13_lv_pmos", "nr1"):
             continue
-        group = group_of(instance + ".")
+        parts = instance.split(".")
+        if parts[0] == "xcore" and len(parts) == 2 and parts[1] in core:
+            group = core[parts[1]]
+        else:
+            group = group_of(instance + ".")
         power[group] = power.get(group, 0.0) + float(value) ** 2
 
     if total is None or not power:
