@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise dc prbs loop drop_loop tia_loop startup
+BENCHES := ac noise dc prbs loop drop_loop tia_loop startup psr balance
 
 .PHONY: test unit signoff typical budget prbs clean
 

@@ -5,6 +5,7 @@
 XCORE in ctlm_ld ctlt_ld nbs pm pd tm_drv tm_ld vdd vss sumrix_core
 XFOL pm pd outp outn nb vdd vss sumrix_follower
 XOFS pm pd ctlm_drv nb vdd vss sumrix_ota
-XDROP pd vref ctlt_drv nb vdd vss sumrix_ota
+XNET pm pd pcm ctlm_ld vss sumrix_loopnet
+XDROP pcm vref ctlt_drv nb vdd vss sumrix_ota
 XBIAS nb nbs vref vdd vss sumrix_bias
 .ends sumrix_open

@@ -2,22 +2,36 @@ SUMRIX start-up from a supply ramp
 .include spice/sumrix.sp
 .include benches/fixture.sp
 
-* 1 us ramp from zero with 10 uA of light, so that a dead loop cannot pass as a settled one
-VDD vdd 0 PWL(0 0 1u {vdd})
-IPH 0 in dc 10u
+* A ramp of tramp from zero. The default 10 uA of light keeps a dead loop from passing as a settled
+* one; iin = 0 is the dark case. The run ends 24 us after the ramp, with steps of at most 20 ns
+* during a 1 us ramp and 0.2 us during slower ones.
+.param tramp=1u iin=10u
+.csparam tstop = {tramp + 24u}
+.csparam tmax = {min(tramp / 50, 0.2u)}
+VDD vdd 0 PWL(0 0 {tramp} {vdd})
+IPH 0 in dc {iin}
 XPD in photodiode_pad
 XDUT in outp outn vdd 0 sumrix
 XLP outp la_load
 XLN outn la_load
 
 .control
-tran 10n 25u 0 20n uic
+save v(xdut.pm) v(xdut.pd) v(xdut.vref)
+tran 10n $&tstop 0 $&tmax uic
 let err_offset = abs(v(xdut.pm) - v(xdut.pd))
 let err_drop = abs(v(xdut.pd) - v(xdut.vref))
-meas tran off_end find err_offset at=25u
-meas tran drop_end find err_drop at=25u
-meas tran t_off when err_offset=6m cross=last
-meas tran t_drop when err_drop=10m cross=last
+let last = length(err_offset) - 1
+let off_end = err_offset[last]
+let drop_end = err_drop[last]
+* The last crossing into each band; an error that never leaves its band settles at 0
+let t_off = 0
+let t_drop = 0
+if vecmax(err_offset) ge 6m
+  meas tran t_off when err_offset=6m cross=last
+end
+if vecmax(err_drop) ge 10m
+  meas tran t_drop when err_drop=10m cross=last
+end
 * Both errors must end inside their bands; a run that never settles reads past the end
 let settled = (off_end lt 6m) * (drop_end lt 10m)
 let t_last = (t_off + t_drop) / 2 + abs(t_off - t_drop) / 2

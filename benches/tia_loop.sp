@@ -3,6 +3,7 @@ SUMRIX main TIA shunt-loop phase margin
 .include spice/sumrix_follower.sp
 .include spice/sumrix_ota.sp
 .include spice/sumrix_bias.sp
+.include spice/sumrix_loopnet.sp
 .include benches/channel_open.sp
 .include benches/fixture.sp
 .include benches/tian.inc
@@ -30,7 +31,10 @@ let phase_deg = 180 / pi * cph(gain)
 meas ac fc when gain_db=0 fall=1
 meas ac phase_c find phase_deg at=fc
 meas ac dc_db find gain_db at=1e6
-let pm_deg = 180 + phase_c
+* The continuous phase starts on the branch of its first point, so the margin is brought back
+* into -180 to 180 deg
+let pm_raw = 180 + phase_c
+let pm_deg = pm_raw - 360 * floor((pm_raw + 180) / 360)
 let crossover_khz = fc / 1e3
 echo "pm_deg = $&pm_deg"
 echo "crossover_khz = $&crossover_khz"

@@ -3,14 +3,19 @@
 .include sumrix_follower.sp
 .include sumrix_ota.sp
 .include sumrix_bias.sp
+.include sumrix_loopnet.sp
 
 .subckt sumrix in outp outn vdd vss
 XCORE in ctlm ctlt nbs pm pd tm tm vdd vss sumrix_core
 XFOL pm pd outp outn nb vdd vss sumrix_follower
 
 * LOOPS
+* Offset loop: pm against pd drives the main sink's gate ctlm. Drop loop: the mean of pm and pd,
+* taken in the loop network, against vref drives the gate of Mt. Both OTA outputs are referred to
+* vss, as the dummy sink's gate nbs is.
 XOFS pm pd ctlm nb vdd vss sumrix_ota
-XDROP pd vref ctlt nb vdd vss sumrix_ota
+XNET pm pd pcm ctlm vss sumrix_loopnet
+XDROP pcm vref ctlt nb vdd vss sumrix_ota
 
 XBIAS nb nbs vref vdd vss sumrix_bias
 .ends sumrix

@@ -1,4 +1,4 @@
-* Miller two-stage OTA for the offset and drop loops
+* Two-stage OTA for the offset and drop loops, with an output stage referenced to vss
 .subckt sumrix_ota inp inn out nb vdd vss
 
 * INPUT ISOLATION
@@ -6,12 +6,21 @@
 xrp inp gp vss rhigh w=0.5u l=18u
 xrn inn gn vss rhigh w=0.5u l=18u
 
-* INPUT PAIR AND MIRROR
-* Short pair length keeps Vt up, so the pair stays saturated at a VDD - 0.15 V common mode
+* INPUT PAIR AND DIODE LOADS
+* Short pair length keeps Vt up, so the pair stays saturated at a VDD - 0.15 V common mode.
+* Both drains are diodes, so inp and inn load the pair outputs alike.
 xm1 d1 gn tail vss sg13_lv_nmos w=80u l=0.5u ng=8   ; 40 um2, 0.6 mV sigma
-xm2 o1 gp tail vss sg13_lv_nmos w=80u l=0.5u ng=8
+xm2 d2 gp tail vss sg13_lv_nmos w=80u l=0.5u ng=8
 xm3 d1 d1 vdd vdd sg13_lv_pmos w=60u l=0.7u ng=6    ; low Vsg leaves 0.1 V on the pair
-xm4 o1 d1 vdd vdd sg13_lv_pmos w=60u l=0.7u ng=6
+xm4 d2 d2 vdd vdd sg13_lv_pmos w=60u l=0.7u ng=6
+
+* FIRST-STAGE OUTPUT
+* o1 is pulled up by a copy of the inn half and down by a copy of the inp half through an NMOS
+* mirror, so o1 is referred to vss and the second stage can be an NMOS
+xm5 o1 d1 vdd vdd sg13_lv_pmos w=60u l=0.7u ng=6    ; copies of xm3 and xm4, 42 um2 each for matching
+xm6 n1 d2 vdd vdd sg13_lv_pmos w=60u l=0.7u ng=6
+xm7 n1 n1 vss vss sg13_lv_nmos w=10u l=2u ng=2      ; density of xm9, so o1 rests at n1; 1.1 of the 1.7 mV offset sigma
+xm8 o1 n1 vss vss sg13_lv_nmos w=10u l=2u ng=2
 
 * TAIL
 * Ten unit devices in series give 0.094 of the nb unit current. A single long device does not
@@ -28,8 +37,22 @@ xtail9 ts8 nb ts9 vss sg13_lv_nmos w=1u l=1u
 xtail10 ts9 nb vss vss sg13_lv_nmos w=1u l=1u
 
 * SECOND STAGE
-xm6 out o1 vdd vdd sg13_lv_pmos w=240u l=0.7u ng=24   ; 4 x xm4 at 2 x the tail current, no systematic offset
-xsink1 out nb os1 vss sg13_lv_nmos w=2u l=1u ng=2     ; 1.9 uA, output pole near 10 MHz with 0.3 pF
+* NMOS common source: above the dominant pole the Miller capacitor makes xm9 a diode to vss, so out
+* stays with vss as nbs does. The load's gate pb is a diode to vdd, so its current does not move
+* with the supply. The cascode keeps the gain near 60 dB at ff_hot, where the weakly inverted
+* NMOS devices have an Early voltage near 1 V.
+xm9 x9 o1 vss vss sg13_lv_nmos w=40u l=2u ng=8     ; 4 x xm7 at 4 x its current, gm 43 to 60 uS
+xm9c out vc x9 vss sg13_lv_nmos w=40u l=0.5u ng=8
+xm10 out pb vdd vdd sg13_lv_pmos w=4u l=2u         ; narrow, little drain capacitance to vdd; saturated to 0.2 V below vdd
+xm11 pb pb vdd vdd sg13_lv_pmos w=4u l=2u
+
+* BIAS OF THE SECOND STAGE
+* 1.9 uA from nb sets pb. A copy into xmb, 16 times narrower than xm9c, puts vc about 3.5 kT/q
+* above the cascode's own Vgs: xm9 sits at the edge of saturation (0.09 to 0.12 V) and the cascode
+* still leaves more than 0.2 V across itself at the lowest ctlm and ctlt (0.34 V at ff_hot).
+xm12 vc pb vdd vdd sg13_lv_pmos w=4u l=2u
+xmb vc vc vss vss sg13_lv_nmos w=2.5u l=0.5u
+xsink1 pb nb os1 vss sg13_lv_nmos w=2u l=1u ng=2
 xsink2 os1 nb os2 vss sg13_lv_nmos w=2u l=1u ng=2
 xsink3 os2 nb os3 vss sg13_lv_nmos w=2u l=1u ng=2
 xsink4 os3 nb os4 vss sg13_lv_nmos w=2u l=1u ng=2
@@ -41,6 +64,6 @@ xsink9 os8 nb os9 vss sg13_lv_nmos w=2u l=1u ng=2
 xsink10 os9 nb vss vss sg13_lv_nmos w=2u l=1u ng=2
 
 * COMPENSATION
-xrz o1 cz vss rppd w=0.5u l=45u    ; 23 kOhm, just above 1/gm of xm6, the zero cancels the output pole
-xcc cz out cap_cmim w=52u l=52u    ; 4.1 pF, unity gain near 550 kHz at tt
+xrz o1 cz vss rppd w=0.5u l=55u    ; 28.6 kOhm, about 1.7 / gm of xm9: the zero sits on the output pole of the drop loop's Mt load
+xcc cz out cap_cmim w=52u l=52u    ; 4.1 pF, offset loop crossing 140 to 450 kHz
 .ends sumrix_ota
