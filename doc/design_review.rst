@@ -101,3 +101,15 @@ schematic unless stated.
        included, and its total output noise must be checked against .noise of the whole channel.
        The model is not built yet.
      - open in ``signoff/pending`` (model_noise)
+   * - 18
+     - The offset OTA's PMOS output stage and its Miller capacitor make ctlm follow vdd above the
+       dominant pole, while nbs stays with vss, so a supply move becomes a differential input
+       current: -10.7 dB from vdd to outp - outn at 1 MHz at tt.
+     - blocks supply rejection
+     - The OTA's output stage is an NMOS common source, so ctlm and ctlt are referred to vss; ctlm
+       carries the same 2.4 pF to vss as nbs, in the loop network; the drop OTA senses the mean of
+       pm and pd, so both pair outputs carry the same load. tt reads -37.5 dB. Near 1 GHz the cap
+       corners still read -14.1 dB, from the dummy cmim against the fixed photodiode capacitance,
+       which the loops cannot reach.
+     - project rows psr (open in ``signoff/pending``) and balance at every corner, by
+       ``signoff sim signoff/sumrix.toml psr --samples 0`` and ``... balance --samples 0``

@@ -48,7 +48,7 @@ In ngspice's control language ``<`` and ``>`` inside ``let`` are taken as redire
 start-up and ac decks failed to parse. They use ``lt`` and ``gt``.
 
 Noise, zt and the drop loop at the slow, low-rsil crossing
----------------------------------------------------------
+----------------------------------------------------------
 
 The crossing of slow MOS with fast passives at 0 C and 1.08 V (corner ss_bcs_cold) broke three rows
 on the first-cut channel: noise 416.9 nA against 400, zt 60.01 dBOhm, and the drop loop railed
@@ -71,12 +71,96 @@ and RD asked for more current than the CS devices passed with Mt fully on. Runs 
 The channel keeps Mt at 200 um and Rf at 140 squares. ss_bcs_cold now reads 376.6 nA, 61.9 dBOhm
 and a drop-loop margin of 89.9 deg with ctlt at 0.85 V, and it is a corner of signoff/sumrix.toml.
 
+Supply rejection through the offset OTA
+---------------------------------------
+
+The first-cut OTA ended in a PMOS common source with its Miller capacitor, so above its dominant pole
+the main sink's gate ctlm followed vdd, while the dummy sink's gate nbs, filtered to vss in the bias
+cell, did not. A supply move then became a differential input current. The row psr takes the largest
+(outp - outn) / vdd from 1 MHz to 1 GHz, dark, and asks for -20 dB. Runs are
+``signoff sim signoff/sumrix.toml psr --samples 0`` on the schematic.
+
+The first-cut loops (the channel of commit ebf8ee6 with the psr bench added) read -8.6 dB at tt,
+-9.5 at ss_cold, -8.5 at ss_hot, -7.6 at ff_cold, -8.2 at ff_hot and -12.3 at ss_bcs_cold; at 1 MHz
+-9.4 dB at tt.
+
+- Attempt 1: the OTA rebuilt with an output stage referred to vss. Both drains of the input pair are
+  diodes; copies of the two halves meet at o1, one through a PMOS mirror and one through an NMOS
+  mirror; the second stage is an NMOS common source with a PMOS current load whose gate is a diode
+  to vdd. The drop OTA still sensed pd. Same command: -26.9 dB at tt, -14.0 at ss_cold, -12.9 at
+  ss_hot, -16.5 at ff_cold, -16.0 at ff_hot, -18.1 at ss_bcs_cold; at 1 MHz -32.3 to -37.0 dB. At tt
+  ctlm still moved at -23 to -21 dB of vdd from 100 MHz to 1 GHz, through the drain capacitances of
+  the OTA's PMOS devices (the mirror output at o1 and the load), as an ngspice run of the same deck
+  with the OTA's inner nodes printed showed.
+- Attempt 2: a 2.4 pF cmim from the OTA output to vss inside the OTA cell, the load narrowed from
+  16 to 4 um, and the drop OTA moved to the mean of pm and pd (row balance). -37.0 dB at tt, -14.9 at
+  ss_cold, -14.1 at ss_hot, -14.7 at ff_cold, -14.2 at ff_hot, -17.4 at ss_bcs_cold. The same
+  capacitor on ctlt cost the drop loop its margin: ``signoff sim signoff/sumrix.toml drop_loop
+  --samples 0`` read 51.5 deg at tt, 54.6 at ss_hot, 51.8 at ff_cold and 51.5 at ff_hot.
+- Attempt 3: the capacitor moved out of the OTA into the loop network, on ctlm alone, where it
+  matches the 2.4 pF that nbs carries; the OTA's second stage got a cascode and Rz 28.6 kOhm (next
+  section). -37.5 dB at tt, -15.1 at ss_cold, -14.2 at ss_hot, -14.6 at ff_cold, -14.1 at ff_hot,
+  -17.2 at ss_bcs_cold; at 1 MHz -33.1 to -41.6 dB. ``signoff sim crossings/crossings.toml psr
+  --samples 0`` adds -12.0 dB at ff_wcs_hot, -15.4 at ff_hot_low and -11.5 at ss_cold_high.
+
+At every corner whose cap corner is not typical, the worst point sits at 0.8 to 1 GHz. The same
+command on a scratch copy whose photodiode capacitance follows the kit's cap corner (500 fF times
+cap_cpara in the fixture) read -37.5, -40.4, -41.3, -35.3, -33.2 and -39.1 dB at the six corners,
+each at 1 MHz. What remains is therefore the difference between the fixed 500 fF of the off-chip
+photodiode and the dummy's 550 fF cmim, which moves by 10 percent with the cap corner: near the
+TIA's bandwidth the two TIA inputs answer a supply move differently, and neither loop acts there.
+The fix belongs to the core (the dummy's input capacitance against the photodiode's, or the TIA's
+own supply rejection), not to the loops. The row stays, listed in signoff/pending with the best
+figure, -14.1 dB.
+
+Loop gain of the vss-referred OTA at ff_hot
+-------------------------------------------
+
+With the NMOS second stage of attempt 1, ``signoff sim signoff/sumrix.toml loop --samples 0`` read a
+DC loop gain of 41.2 dB at ff_hot against 54 dB at tt, and ``signoff sim signoff/sumrix.toml dc
+--samples 0`` an offset of 1.25 mV at ff_hot in the dark (2.06 mV at 50 uA) with no mismatch. The
+weakly inverted NMOS devices have Early voltages near 1 V (an ngspice mirror sweep of the kit's lv
+NMOS, 10 um wide at 0.5 uA and 0.3 V, with the corner headers that signoff writes, gave 0.75 to 2.3 V
+for L from 0.5 to 8 um), and at ff_hot the second stage's Vgs of 0.09 V left the NMOS mirror at o1
+in triode (its operating point at ff_hot, same headers).
+
+- All NMOS of the first-stage mirror and the second stage at L 8 um: loop gain up by 11 dB at tt and
+  23 dB at ff_hot and offsets below 0.05 mV, but gm of the second stage fell below 1 / Rz, the zero went to the right half
+  plane and drop_pm fell to -0.1 deg at ff_hot.
+- A cascode on the second stage, biased 3.5 kT/q above its own Vgs by a device 16 times narrower:
+  loop gain 61.0 dB at ff_hot (66.7 to 74.8 dB elsewhere), offsets 0.06 to 0.27 mV dark and at most
+  0.36 mV at 50 uA. This is the circuit kept.
+
+With the cascode and Rz 23 kOhm, drop_pm read 64.6 deg at ff_hot. Rz sets where the zero falls
+against the output pole with Mt as load: 28.6 kOhm gave a worst 71.1 deg (ss_hot), 31.2 kOhm 73.9 deg
+but a crossover pushed to 4.3 MHz at ff_cold, and 39 kOhm let ff_cold fall to 52.0 deg. The OTA keeps
+28.6 kOhm, away from that edge.
+
+Offset and the size of the NMOS mirror
+--------------------------------------
+
+``signoff sim signoff/sumrix.toml dc --corner ss_cold`` (40 samples) reads a worst offset of
+3.69 mV, with an rms of 1.67 mV, against 2.37 mV for the first-cut OTA. The NMOS mirror of 20 um2 per
+device brings the largest share, near 1.1 mV. Doubling it, with the second stage doubled to keep
+the current density, read 3.17 mV worst and 1.42 mV rms, but the loop gain at ff_hot fell to 53 dB
+and the offset there without mismatch rose to 1.06 mV, so the mirror stays at 20 um2.
+
+Phase margin of the TIA loop read past 360 deg
+----------------------------------------------
+
+With the new OTA, ``signoff sim signoff/sumrix.toml tia_loop --samples 0`` printed 424.6 to 432.2 deg
+at five corners. The loop gain's phase at 1 MHz, where the sweep starts, lies near 180 deg, and the
+continuous phase took the branch of its first point. The three Tian benches now bring the margin
+back into -180 to 180 deg; tia_pm reads 64.6 to 75.6 deg.
+
 Open limits
 -----------
 
-No binding limit is missed on the schematic at the five corners. The stretch bandwidth of 1.4 GHz is
-missed at ss_cold (1.16 GHz) and ss_hot (1.09 GHz). It gates nothing, and no attempt at it has been
-made yet.
+The row psr is missed at every corner whose cap corner is not typical (-14.1 dB worst against
+-20 dB, above), and is listed in signoff/pending. Every other binding limit is met on the schematic
+at the six corners of signoff/sumrix.toml. The stretch bandwidth of 1.4 GHz is missed at ss_cold
+(1.10 GHz), ss_hot (1.02 GHz) and ss_bcs_cold (1.29 GHz). It gates nothing, and no attempt at it has
+been made yet.
 
 Block budgets missed
 --------------------
@@ -86,7 +170,9 @@ against a 5 GHz budget, and 5.3 GHz at ff_cold. A wider follower reaches 5 GHz o
 about 33 fF of input capacitance that would load the pair. We kept the 20 um follower, because the
 channel's bandwidth row is met with it.
 
-The OTA's unity-gain frequency spreads 0.31 to 0.91 MHz over the corners, so a loop crossover window
-of 100 to 500 kHz cannot hold at the extremes of the forward gain. In the channel (``signoff run``,
-figure crossover_khz) the offset loop crosses at 124 to 377 kHz and the drop loop at 110 kHz to
-2.2 MHz, with at least 79 deg of phase margin, so the rows loop_pm and drop_pm are met.
+The offset loop crosses at 141 to 449 kHz, inside its 100 to 500 kHz budget, with at least 82.0 deg
+(``signoff sim signoff/sumrix.toml loop --samples 0``, figure crossover_khz). The drop loop crosses
+at 27 kHz at ss_bcs_cold, where Mt runs near the rail, and at 224 kHz to 3.7 MHz elsewhere, with at
+least 71.1 deg (``signoff sim signoff/sumrix.toml drop_loop --samples 0``). Its forward gain spreads
+more than 100 times over the corners, so the budget's crossover near the offset loop's or above is
+missed at ss_bcs_cold; start-up there still settles in 4.6 us.

@@ -4,9 +4,11 @@ SUMRIX is the receiver slice of a chip-to-chip optical link in IHP SG13G2. A 500
 shunt-feedback CMOS inverter TIA with rsil feedback. A matched dummy TIA, whose input carries an equal
 500 fF cmim, gives the reference side. A pseudo-differential pair of rsil-loaded NMOS common-source stages
 takes the difference of the two TIA outputs, and NMOS source followers drive the limiting amplifier
-(100 fF per side). Two slow loops built from one Miller two-stage OTA hold the operating point: the offset
-loop drives an NMOS sink at the TIA input and removes the average photocurrent, and the drop loop holds the
-pair's load drop at 0.17 VDD through the tail device Mt.
+(100 fF per side). Two slow loops built from one Miller two-stage OTA, whose NMOS output stage is referred
+to vss, hold the operating point: the offset loop drives an NMOS sink at the TIA input and removes the
+average photocurrent, and the drop loop holds the pair's load drop at 0.17 VDD through the tail device Mt.
+The drop loop senses the mean of the two pair outputs through two equal resistors, so both outputs carry
+the same load.
 
 The supply is 1.2 V (1.08 to 1.32 V) and the junction temperature 0 to 85 C. Every device is an sg13_lv
 MOS, rsil, rppd, rhigh or cap_cmim from the kit.
@@ -21,39 +23,48 @@ MOS, rsil, rppd, rhigh or cap_cmim from the kit.
                        |
                   sink (nbs)
 
- offset OTA: + pm, - pd  --> ctlm       drop OTA: + pd, - vref (0.83 VDD) --> ctlt
+ offset OTA: + pm, - pd  --> ctlm       drop OTA: + (pm + pd) / 2, - vref (0.83 VDD) --> ctlt
+ loop network: the two averaging resistors, 2.4 pF from ctlm to vss (as nbs carries)
  bias: nb (unit mirror), nbs (I0 = 30 uA replica of the sink), vref
 ```
 
 ## Results
 
 All figures below are from the schematic (transistors, junction areas, estimated wire loads with the
-kit's cparasitic element) by `signoff run signoff/sumrix.toml` in a clean clone through `.ci/run`, at
-the five locked corners, on 2026-12-21. The core is not drawn yet, so no figure is from an extracted layout. The 40 mismatch samples
-run at ss_cold.
+kit's cparasitic element), one bench at a time by `signoff sim signoff/sumrix.toml BENCH --samples 0`
+at the six corners of `signoff/sumrix.toml`, on 2026-12-21. The 40 mismatch samples at ss_cold are
+from `signoff sim signoff/sumrix.toml dc --corner ss_cold` and `signoff sim signoff/sumrix.toml ac
+--corner ss_cold`. The core is not drawn yet, so no figure is from an extracted layout. A whole
+`signoff run` was not made for these figures.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|---|
-| zt, differential transimpedance at 10 MHz (dBOhm) | >= 60 | 63.98 | 63.81 | 65.37 | 62.64 | 63.87 | met |
-| bw, -3 dB bandwidth (GHz) | >= 0.9 | 1.600 | 1.157 | 1.091 | 2.099 | 1.625 | met |
-| bw_stretch (GHz) | >= 1.4 | 1.600 | 1.157 | 1.091 | 2.099 | 1.625 | missed at ss_cold and ss_hot (stretch) |
-| peaking (dB) | <= 1.5 | 0 | 0 | 0 | 0.03 | 0 | met |
-| noise, input-referred, 1 MHz to 1 GHz, .noise estimate (nA) | <= 400 | 312.7 | 360.2 | 354.0 | 310.3 | 324.9 | met |
-| mc_flat, samples meeting bw and peaking | >= 38 of 40 | | 40 of 40 | | | | met |
-| mc_offset, offset at the pair outputs after the loop (mV) | <= 6 | | 2.37 (worst of 40) | | | | met |
-| power, dark (mW) | <= 10 | 4.78 | | | | | met |
-| pair_drop (V) | <= 0.25 | 0.204 | 0.183 | 0.184 | 0.224 | 0.224 | met |
-| main and main_tt, PRBS7 eye about 0 V (mV) | >= 12 | 30.2 | 29.6 | 34.8 | 25.3 | 29.2 | met |
-| loop_pm, offset loop (deg) | >= 60 | 88.6 | 88.2 | 86.9 | 90.4 | 88.3 | met |
-| drop_pm, drop loop (deg) | >= 60 | 83.8 | 88.5 | 79.7 | 91.0 | 81.5 | met |
-| tia_pm, main TIA shunt loop (deg) | >= 50 | 68.9 | 64.9 | 67.7 | 71.3 | 74.7 | met |
-| startup, from a 1 us supply ramp (us) | <= 20 | 3.72 | 6.33 | 4.95 | 3.06 | 3.74 | met |
-| eye, model, noise at 7 sigma (%) | >= 60 | | | | | | open: no model yet |
-| model_bw, model against transistors (%) | <= 10 | | | | | | open: no model yet |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_bcs_cold | Status |
+|---|---|---|---|---|---|---|---|---|
+| zt, differential transimpedance at 10 MHz (dBOhm) | >= 60 | 65.19 | 65.19 | 66.72 | 63.96 | 65.02 | 61.72 | met |
+| bw, -3 dB bandwidth (GHz) | >= 0.9 | 1.492 | 1.105 | 1.016 | 1.901 | 1.491 | 1.288 | met |
+| bw_stretch (GHz) | >= 1.4 | 1.492 | 1.105 | 1.016 | 1.901 | 1.491 | 1.288 | missed at ss_cold, ss_hot and ss_bcs_cold (stretch) |
+| peaking (dB) | <= 1.5 | 0 | 0.03 | 0 | 0 | 0 | 0 | met |
+| noise, input-referred, 1 MHz to 1 GHz, .noise estimate (nA) | <= 400 | 292.6 | 336.4 | 337.0 | 287.2 | 304.3 | 378.1 | met |
+| mc_flat, samples meeting bw and peaking | >= 38 of 40 | | 40 of 40 | | | | | met |
+| mc_offset, offset at the pair outputs after the loop (mV) | <= 6 | | 3.69 (worst of 40) | | | | | met |
+| power, dark (mW) | <= 10 | 4.83 | | | | | | met |
+| pair_drop (V) | <= 0.25 | 0.204 | 0.183 | 0.183 | 0.224 | 0.224 | 0.183 | met |
+| main and main_tt, PRBS7 eye about 0 V (mV) | >= 12 | 35.8 | 35.1 | 41.2 | 30.2 | 34.2 | 23.4 | met |
+| loop_pm, offset loop (deg) | >= 60 | 84.0 | 83.7 | 82.0 | 86.1 | 83.8 | 84.3 | met |
+| drop_pm, drop loop (deg) | >= 60 | 75.9 | 86.0 | 71.1 | 76.9 | 74.3 | 89.8 | met |
+| tia_pm, main TIA shunt loop (deg) | >= 50 | 69.6 | 64.7 | 68.2 | 72.2 | 75.6 | 64.6 | met |
+| startup, from a 1 us supply ramp (us) | <= 20 | 3.66 | 5.42 | 6.47 | 2.40 | 3.24 | 4.56 | met |
+| psr, worst (outp - outn) / vdd, 1 MHz to 1 GHz (dB) | <= -20 | -37.5 | -15.1 | -14.2 | -14.6 | -14.1 | -17.2 | open: missed at the five corners off the typical cap corner (pending) |
+| balance, pm against pd load, 1 MHz to 1 GHz (%) | <= 1 | 0.077 | 0.103 | 0.115 | 0.062 | 0.069 | 0.103 | met |
+| startup_slow, from a 100 us supply ramp (us) | <= 120 | 81.8 | 104.1 | 91.4 | 70.2 | 63.2 | 98.7 | met |
+| startup_dark, 1 us ramp, no light (us) | <= 20 | 3.66 | 5.42 | 6.63 | 2.39 | 3.24 | 4.51 | met |
+| eye, model, noise at 7 sigma (%) | >= 60 | | | | | | | open: no model yet |
+| model_bw, model against transistors (%) | <= 10 | | | | | | | open: no model yet |
 
-The project's own rows (polarity, follower output level, sink headroom at 0 and 50 uA, bandwidth spread
-over the samples, operating-point convergence) are met at every corner and are listed in
-`signoff/sumrix.toml`. Open items, each with its reason, are in `signoff/pending`, which CI prints.
+The rows psr, balance, startup_slow and startup_dark are the project's own. The other project rows
+(polarity, follower output level, sink headroom at 0 and 50 uA, bandwidth spread over the samples,
+operating-point convergence of the ac, noise, psr and balance benches) are met at every corner and
+are listed in `signoff/sumrix.toml`. Open items, each with its reason, are in `signoff/pending`,
+which CI prints.
 
 ## Commands
 
@@ -84,7 +95,7 @@ means that everything that failed stands in `signoff/pending`, which is the stat
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one subcircuit per file: `sumrix`, `sumrix_core`, `sumrix_tia`, `sumrix_pair`, `sumrix_follower`, `sumrix_ota`, `sumrix_bias` |
+| `spice/` | one subcircuit per file: `sumrix`, `sumrix_core`, `sumrix_tia`, `sumrix_pair`, `sumrix_follower`, `sumrix_ota`, `sumrix_bias`, `sumrix_loopnet` |
 | `benches/` | ngspice testbenches, the photodiode and load fixture, the PRBS7 generator and the scripts that read waveforms |
 | `model/` | the Butterworth error budget (`python3 -m model.budget --corner ss_cold`), device characterisation, measurement code |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
