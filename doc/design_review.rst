@@ -108,7 +108,7 @@ schematic unless stated.
      - blocks supply rejection
      - The OTA's output stage is an NMOS common source, so ctlm and ctlt are referred to vss; ctlm
        carries the same 2.4 pF to vss as nbs, in the loop network; the drop OTA senses the mean of
-       pm and pd, so both pair outputs carry the same load. tt reads -37.5 dB. Near 1 GHz the cap
+       pm and pd, so both pair outputs carry the same load. tt reads -37.8 dB. Near 1 GHz the cap
        corners still read -14.1 dB, from the dummy cmim against the fixed photodiode capacitance,
        which the loops cannot reach.
      - project rows psr (open in ``signoff/pending``) and balance at every corner, by

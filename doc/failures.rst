@@ -98,14 +98,15 @@ The first-cut loops (the channel of commit ebf8ee6 with the psr bench added) rea
   capacitor on ctlt cost the drop loop its margin: ``signoff sim signoff/sumrix.toml drop_loop
   --samples 0`` read 51.5 deg at tt, 54.6 at ss_hot, 51.8 at ff_cold and 51.5 at ff_hot.
 - Attempt 3: the capacitor moved out of the OTA into the loop network, on ctlm alone, where it
-  matches the 2.4 pF that nbs carries; the OTA's second stage got a cascode and Rz 28.6 kOhm (next
-  section). -37.5 dB at tt, -15.1 at ss_cold, -14.2 at ss_hot, -14.6 at ff_cold, -14.1 at ff_hot,
-  -17.2 at ss_bcs_cold; at 1 MHz -33.1 to -41.6 dB. ``signoff sim crossings/crossings.toml psr
-  --samples 0`` adds -12.0 dB at ff_wcs_hot, -15.4 at ff_hot_low and -11.5 at ss_cold_high.
+  matches the 2.4 pF that nbs carries; the OTA's second stage got a cascode, its NMOS mirror 64 um2
+  devices and Rz 30.2 kOhm (next sections). -37.8 dB at tt, -15.2 at ss_cold, -14.2 at ss_hot, -14.6
+  at ff_cold, -14.1 at ff_hot, -17.1 at ss_bcs_cold; at 1 MHz -32.9 to -41.9 dB.
+  ``signoff sim crossings/crossings.toml psr --samples 0`` adds -12.0 dB at ff_wcs_hot, -15.4 at
+  ff_hot_low and -11.5 at ss_cold_high.
 
 At every corner whose cap corner is not typical, the worst point sits at 0.8 to 1 GHz. The same
 command on a scratch copy whose photodiode capacitance follows the kit's cap corner (500 fF times
-cap_cpara in the fixture) read -37.5, -40.4, -41.3, -35.3, -33.2 and -39.1 dB at the six corners,
+cap_cpara in the fixture) read -37.8, -40.6, -41.6, -35.4, -33.0 and -39.2 dB at the six corners,
 each at 1 MHz. What remains is therefore the difference between the fixed 500 fF of the off-chip
 photodiode and the dummy's 550 fF cmim, which moves by 10 percent with the cap corner: near the
 TIA's bandwidth the two TIA inputs answer a supply move differently, and neither loop acts there.
@@ -129,21 +130,32 @@ in triode (its operating point at ff_hot, same headers).
   plane and drop_pm fell to -0.1 deg at ff_hot.
 - A cascode on the second stage, biased 3.5 kT/q above its own Vgs by a device 16 times narrower:
   loop gain 61.0 dB at ff_hot (66.7 to 74.8 dB elsewhere), offsets 0.06 to 0.27 mV dark and at most
-  0.36 mV at 50 uA. This is the circuit kept.
+  0.36 mV at 50 uA. The cascode is kept.
 
 With the cascode and Rz 23 kOhm, drop_pm read 64.6 deg at ff_hot. Rz sets where the zero falls
-against the output pole with Mt as load: 28.6 kOhm gave a worst 71.1 deg (ss_hot), 31.2 kOhm 73.9 deg
-but a crossover pushed to 4.3 MHz at ff_cold, and 39 kOhm let ff_cold fall to 52.0 deg. The OTA keeps
-28.6 kOhm, away from that edge.
+against the output pole with Mt as load. With the 20 um2 mirror, 28.6 kOhm gave a worst 71.1 deg
+(ss_hot), 31.2 kOhm 73.9 deg but a crossover pushed to 4.3 MHz at ff_cold, and 39 kOhm let ff_cold
+fall to 52.0 deg. With the 64 um2 mirror of the next section, 28.6 kOhm gave 68.3 deg (ss_hot),
+30.2 kOhm 69.9 deg and 33.3 kOhm still 71.4 deg at ff_cold; the OTA keeps 30.2 kOhm.
 
 Offset and the size of the NMOS mirror
 --------------------------------------
 
-``signoff sim signoff/sumrix.toml dc --corner ss_cold`` (40 samples) reads a worst offset of
-3.69 mV, with an rms of 1.67 mV, against 2.37 mV for the first-cut OTA. The NMOS mirror of 20 um2 per
-device brings the largest share, near 1.1 mV. Doubling it, with the second stage doubled to keep
-the current density, read 3.17 mV worst and 1.42 mV rms, but the loop gain at ff_hot fell to 53 dB
-and the offset there without mismatch rose to 1.06 mV, so the mirror stays at 20 um2.
+With an NMOS mirror of 10 by 2 um devices (20 um2, at the current density of the second stage),
+``signoff sim signoff/sumrix.toml dc --corner ss_cold`` (40 samples) read a worst offset of 3.69 mV,
+with an rms of 1.67 mV, against 2.37 mV for the first-cut OTA. That mirror brought the largest
+share, near 1.1 mV.
+
+- Mirror and second stage both doubled in width, to keep the density: 3.17 mV worst, 1.42 mV rms,
+  but the loop gain at ff_hot fell to 53 dB and the offset there without mismatch rose to 1.06 mV
+  (``signoff sim signoff/sumrix.toml dc --corner ff_hot --samples 0``).
+- Mirror at 20 by 4 um: 2.76 mV worst, 1.28 mV rms, but Vt falls with length, n1 no longer sat at
+  the second stage's Vgs, and the offsets without mismatch rose to 0.35 to 1.04 mV
+  (``signoff sim signoff/sumrix.toml dc --samples 0``).
+- Mirror at 16 by 4 um (64 um2), a width that puts n1 back at the second stage's Vgs: offsets
+  without mismatch 0.08 to 0.34 mV dark and at most 0.40 mV at 50 uA, 2.67 mV worst and 1.26 mV
+  rms over the 40 samples, loop gain 61.2 dB at ff_hot. This is the mirror kept; it cost the drop
+  loop about 3 deg, won back through Rz (above).
 
 Phase margin of the TIA loop read past 360 deg
 ----------------------------------------------
@@ -170,9 +182,9 @@ against a 5 GHz budget, and 5.3 GHz at ff_cold. A wider follower reaches 5 GHz o
 about 33 fF of input capacitance that would load the pair. We kept the 20 um follower, because the
 channel's bandwidth row is met with it.
 
-The offset loop crosses at 141 to 449 kHz, inside its 100 to 500 kHz budget, with at least 82.0 deg
+The offset loop crosses at 143 to 452 kHz, inside its 100 to 500 kHz budget, with at least 81.7 deg
 (``signoff sim signoff/sumrix.toml loop --samples 0``, figure crossover_khz). The drop loop crosses
-at 27 kHz at ss_bcs_cold, where Mt runs near the rail, and at 224 kHz to 3.7 MHz elsewhere, with at
-least 71.1 deg (``signoff sim signoff/sumrix.toml drop_loop --samples 0``). Its forward gain spreads
+at 27 kHz at ss_bcs_cold, where Mt runs near the rail, and at 225 kHz to 3.7 MHz elsewhere, with at
+least 69.9 deg (``signoff sim signoff/sumrix.toml drop_loop --samples 0``). Its forward gain spreads
 more than 100 times over the corners, so the budget's crossover near the offset loop's or above is
 missed at ss_bcs_cold; start-up there still settles in 4.6 us.

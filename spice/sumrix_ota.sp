@@ -19,8 +19,8 @@ xm4 d2 d2 vdd vdd sg13_lv_pmos w=60u l=0.7u ng=6
 * mirror, so o1 is referred to vss and the second stage can be an NMOS
 xm5 o1 d1 vdd vdd sg13_lv_pmos w=60u l=0.7u ng=6    ; copies of xm3 and xm4, 42 um2 each for matching
 xm6 n1 d2 vdd vdd sg13_lv_pmos w=60u l=0.7u ng=6
-xm7 n1 n1 vss vss sg13_lv_nmos w=10u l=2u ng=2      ; density of xm9, so o1 rests at n1; 1.1 of the 1.7 mV offset sigma
-xm8 o1 n1 vss vss sg13_lv_nmos w=10u l=2u ng=2
+xm7 n1 n1 vss vss sg13_lv_nmos w=16u l=4u ng=4      ; 64 um2 for matching; the width puts n1 at the Vgs of xm9 within 0.4 mV of input offset
+xm8 o1 n1 vss vss sg13_lv_nmos w=16u l=4u ng=4
 
 * TAIL
 * Ten unit devices in series give 0.094 of the nb unit current. A single long device does not
@@ -41,7 +41,7 @@ xtail10 ts9 nb vss vss sg13_lv_nmos w=1u l=1u
 * stays with vss as nbs does. The load's gate pb is a diode to vdd, so its current does not move
 * with the supply. The cascode keeps the gain near 60 dB at ff_hot, where the weakly inverted
 * NMOS devices have an Early voltage near 1 V.
-xm9 x9 o1 vss vss sg13_lv_nmos w=40u l=2u ng=8     ; 4 x xm7 at 4 x its current, gm 43 to 60 uS
+xm9 x9 o1 vss vss sg13_lv_nmos w=40u l=2u ng=8     ; weak inversion, gm 43 to 60 uS
 xm9c out vc x9 vss sg13_lv_nmos w=40u l=0.5u ng=8
 xm10 out pb vdd vdd sg13_lv_pmos w=4u l=2u         ; narrow, little drain capacitance to vdd; saturated to 0.2 V below vdd
 xm11 pb pb vdd vdd sg13_lv_pmos w=4u l=2u
@@ -64,6 +64,6 @@ xsink9 os8 nb os9 vss sg13_lv_nmos w=2u l=1u ng=2
 xsink10 os9 nb vss vss sg13_lv_nmos w=2u l=1u ng=2
 
 * COMPENSATION
-xrz o1 cz vss rppd w=0.5u l=55u    ; 28.6 kOhm, about 1.7 / gm of xm9: the zero sits on the output pole of the drop loop's Mt load
-xcc cz out cap_cmim w=52u l=52u    ; 4.1 pF, offset loop crossing 140 to 450 kHz
+xrz o1 cz vss rppd w=0.5u l=58u    ; 30.2 kOhm, 1.3 to 1.8 / gm of xm9: the zero sits near the output pole with Mt as load
+xcc cz out cap_cmim w=52u l=52u    ; 4.1 pF, offset loop crossing 143 to 452 kHz
 .ends sumrix_ota

@@ -39,24 +39,24 @@ from `signoff sim signoff/sumrix.toml dc --corner ss_cold` and `signoff sim sign
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_bcs_cold | Status |
 |---|---|---|---|---|---|---|---|---|
-| zt, differential transimpedance at 10 MHz (dBOhm) | >= 60 | 65.19 | 65.19 | 66.72 | 63.96 | 65.02 | 61.72 | met |
-| bw, -3 dB bandwidth (GHz) | >= 0.9 | 1.492 | 1.105 | 1.016 | 1.901 | 1.491 | 1.288 | met |
-| bw_stretch (GHz) | >= 1.4 | 1.492 | 1.105 | 1.016 | 1.901 | 1.491 | 1.288 | missed at ss_cold, ss_hot and ss_bcs_cold (stretch) |
+| zt, differential transimpedance at 10 MHz (dBOhm) | >= 60 | 65.18 | 65.20 | 66.73 | 63.91 | 65.00 | 61.72 | met |
+| bw, -3 dB bandwidth (GHz) | >= 0.9 | 1.493 | 1.104 | 1.016 | 1.916 | 1.495 | 1.288 | met |
+| bw_stretch (GHz) | >= 1.4 | 1.493 | 1.104 | 1.016 | 1.916 | 1.495 | 1.288 | missed at ss_cold, ss_hot and ss_bcs_cold (stretch) |
 | peaking (dB) | <= 1.5 | 0 | 0.03 | 0 | 0 | 0 | 0 | met |
-| noise, input-referred, 1 MHz to 1 GHz, .noise estimate (nA) | <= 400 | 292.6 | 336.4 | 337.0 | 287.2 | 304.3 | 378.1 | met |
+| noise, input-referred, 1 MHz to 1 GHz, .noise estimate (nA) | <= 400 | 292.5 | 336.4 | 337.0 | 287.2 | 304.3 | 378.0 | met |
 | mc_flat, samples meeting bw and peaking | >= 38 of 40 | | 40 of 40 | | | | | met |
-| mc_offset, offset at the pair outputs after the loop (mV) | <= 6 | | 3.69 (worst of 40) | | | | | met |
+| mc_offset, offset at the pair outputs after the loop (mV) | <= 6 | | 2.67 (worst of 40) | | | | | met |
 | power, dark (mW) | <= 10 | 4.83 | | | | | | met |
-| pair_drop (V) | <= 0.25 | 0.204 | 0.183 | 0.183 | 0.224 | 0.224 | 0.183 | met |
-| main and main_tt, PRBS7 eye about 0 V (mV) | >= 12 | 35.8 | 35.1 | 41.2 | 30.2 | 34.2 | 23.4 | met |
-| loop_pm, offset loop (deg) | >= 60 | 84.0 | 83.7 | 82.0 | 86.1 | 83.8 | 84.3 | met |
-| drop_pm, drop loop (deg) | >= 60 | 75.9 | 86.0 | 71.1 | 76.9 | 74.3 | 89.8 | met |
+| pair_drop (V) | <= 0.25 | 0.204 | 0.184 | 0.184 | 0.224 | 0.224 | 0.184 | met |
+| main and main_tt, PRBS7 eye about 0 V (mV) | >= 12 | 35.6 | 34.8 | 41.8 | 30.2 | 34.2 | 23.1 | met |
+| loop_pm, offset loop (deg) | >= 60 | 83.6 | 83.5 | 81.7 | 85.8 | 83.3 | 84.0 | met |
+| drop_pm, drop loop (deg) | >= 60 | 74.0 | 85.8 | 69.9 | 72.4 | 71.8 | 89.7 | met |
 | tia_pm, main TIA shunt loop (deg) | >= 50 | 69.6 | 64.7 | 68.2 | 72.2 | 75.6 | 64.6 | met |
-| startup, from a 1 us supply ramp (us) | <= 20 | 3.66 | 5.42 | 6.47 | 2.40 | 3.24 | 4.56 | met |
-| psr, worst (outp - outn) / vdd, 1 MHz to 1 GHz (dB) | <= -20 | -37.5 | -15.1 | -14.2 | -14.6 | -14.1 | -17.2 | open: missed at the five corners off the typical cap corner (pending) |
-| balance, pm against pd load, 1 MHz to 1 GHz (%) | <= 1 | 0.077 | 0.103 | 0.115 | 0.062 | 0.069 | 0.103 | met |
-| startup_slow, from a 100 us supply ramp (us) | <= 120 | 81.8 | 104.1 | 91.4 | 70.2 | 63.2 | 98.7 | met |
-| startup_dark, 1 us ramp, no light (us) | <= 20 | 3.66 | 5.42 | 6.63 | 2.39 | 3.24 | 4.51 | met |
+| startup, from a 1 us supply ramp (us) | <= 20 | 3.66 | 5.41 | 6.39 | 2.42 | 3.26 | 4.57 | met |
+| psr, worst (outp - outn) / vdd, 1 MHz to 1 GHz (dB) | <= -20 | -37.8 | -15.2 | -14.2 | -14.6 | -14.1 | -17.1 | open: missed at the five corners off the typical cap corner (pending) |
+| balance, pm against pd load, 1 MHz to 1 GHz (%) | <= 1 | 0.036 | 0.048 | 0.062 | 0.046 | 0.031 | 0.043 | met |
+| startup_slow, from a 100 us supply ramp (us) | <= 120 | 81.7 | 104.1 | 91.4 | 70.2 | 63.2 | 98.7 | met |
+| startup_dark, 1 us ramp, no light (us) | <= 20 | 3.67 | 5.43 | 6.54 | 2.41 | 3.26 | 4.54 | met |
 | eye, model, noise at 7 sigma (%) | >= 60 | | | | | | | open: no model yet |
 | model_bw, model against transistors (%) | <= 10 | | | | | | | open: no model yet |
 
