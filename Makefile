@@ -1,7 +1,7 @@
 PYTHON ?= python3
 KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise dc prbs loop drop_loop tia_loop startup
+BENCHES := ac noise dc prbs loop drop_loop tia_loop startup psr balance
 
 .PHONY: test unit signoff typical budget prbs crossings layout layout-png layout-caps clean
 
