@@ -1,4 +1,5 @@
-* The channel wired as in sumrix, with every loop brought out so that a testbench can open one
+* The channel wired as in sumrix, wire loads included, with every loop brought out so that a
+* testbench can open one
 * Each loop node comes in two halves: _drv on the driving side, _ld on the loaded side
 
 .subckt sumrix_open in outp outn vdd vss tm_drv tm_ld ctlm_drv ctlm_ld ctlt_drv ctlt_ld
@@ -8,4 +9,8 @@ XOFS pm pd ctlm_drv nb vdd vss sumrix_ota
 XNET pm pd pcm ctlm_ld vss sumrix_loopnet
 XDROP pcm vref ctlt_drv nb vdd vss sumrix_ota
 XBIAS nb nbs vref vdd vss sumrix_bias
+XCWIN in vss cparasitic c=10f
+XCWPM pm vss cparasitic c=6f
+XCWPD pd vss cparasitic c=6f
+XCWTM tm_drv vss cparasitic c=1f
 .ends sumrix_open

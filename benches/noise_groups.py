@@ -18,7 +18,7 @@ GROUPS = [
     ("dummy_cap", r"^xcore\.xcd\."),
     ("pair", r"^xcore\.xpair\."),
     ("followers", r"^xfol\."),
-    ("otas", r"^x(ofs|drop)\."),
+    ("otas", r"^x(ofs|drop|net)\."),
     ("bias", r"^xbias\."),
 ]
 # Extracted core devices, by model and terminal nets

@@ -7,23 +7,44 @@ import tomllib
 from pathlib import Path
 
 CONFIG = Path("crossings/crossings.toml")
-BENCHES = ["ac", "noise", "dc", "tia_loop", "loop", "drop_loop", "startup", "prbs"]
+BENCHES = ["ac", "noise", "dc", "tia_loop", "loop", "drop_loop", "startup", "prbs", "psr", "balance"]
 CROSSINGS = ["ss_bcs_cold", "ff_wcs_hot", "ff_hot_low", "ss_cold_high"]
 OUT = Path("build/crossings")
 DOC = Path("doc/crossings.rst")
+PENDING = Path("signoff/pending")
 
 
 def load_config(path):
     """Read a configuration with its includes, lists of tables concatenated."""
     data = tomllib.loads(path.read_text())
-    merged = {"corner": [], "spec": [], "bench": []}
+    merged = {"corner": [], "spec": [], "bench": [], "cell": [], "cells": []}
     include = data.get("include")
     if include:
         for key, value in load_config(Path(include)).items():
             merged.setdefault(key, []).extend(value)
-    for key in merged:
+    for key in ("corner", "spec", "bench", "cell"):
         merged[key].extend(data.get(key, []))
+    merged["cells"].extend(data.get("library", {}).get("cells", []))
     return merged
+
+
+def pending_rows():
+    """Row names that signoff/pending lists under sumrix:spec:ROW."""
+    rows = set()
+    for line in PENDING.read_text().splitlines():
+        key = line.split()[0] if line.split() else ""
+        if key.startswith("sumrix:spec:"):
+            rows.add(key.split(":")[2])
+    return rows
+
+
+def netlist_text(config):
+    drawn = [cell["name"] for cell in config["cell"] if cell.get("layout")]
+    schematic = [name for name in config["cells"] if name not in drawn]
+    text = "Every run simulates "
+    if drawn:
+        text += ", ".join(f"``{name}``" for name in drawn) + " extracted (capacitance only) and "
+    return text + ", ".join(f"``{name}``" for name in schematic) + " on the schematic."
 
 
 def limit_text(spec):
@@ -74,6 +95,7 @@ def main():
     config = load_config(CONFIG)
     corners = {corner["name"]: corner for corner in config["corner"]}
     bench_names = set(BENCHES)
+    pending = pending_rows()
     specs = [spec for spec in config["spec"]
              if spec["figure"].split(".")[0] in bench_names and "samples" not in spec]
 
@@ -87,6 +109,7 @@ def main():
         "shortest bench once to the crossings that the specification's ranges allow, on the netlist",
         "that signoff/sumrix.toml simulates. They are not part of CI. ss_bcs_cold broke rows on the",
         "first-cut channel and is now a corner of signoff/sumrix.toml, so CI holds every row there too.",
+        netlist_text(config),
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -109,7 +132,7 @@ def main():
         command, values, failed = run_corner(name)
         lines += [name, "-" * len(name), "", f"Command: ``{command}``", ""]
         lines += [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit",
-                  "     - Figure", "     - Netlist", "     - Status"]
+                  "     - Figure", "     - Status"]
         for spec in specs:
             if "corners" in spec and name not in spec["corners"]:
                 continue
@@ -118,23 +141,26 @@ def main():
             if not found:
                 missing += 1
                 lines += [f"   * - {spec['name']}", f"     - {limit_text(spec)}", "     - none",
-                          "     - ", "     - no figure: the run failed"]
+                          "     - no figure: the run failed"]
                 continue
-            for where, (value, unit, netlist) in found:
+            for where, (value, unit, _) in found:
                 label = spec["name"] + (f" ({' '.join(where.split()[1:])})" if " " in where else "")
                 good = meets(spec, value)
                 status = "met" if good else "missed"
                 if spec.get("stretch"):
                     status += " (stretch, gates nothing)"
+                elif not good and spec["name"] in pending:
+                    status += f" (open in signoff/pending as sumrix:spec:{spec['name']})"
                 elif not good:
                     missed += 1
                 lines += [f"   * - {label}", f"     - {limit_text(spec)} {unit}".rstrip(),
-                          f"     - {value:.4g}", f"     - {netlist}", f"     - {status}"]
+                          f"     - {value:.4g}", f"     - {status}"]
         lines.append("")
         for line in failed:
             lines += [f"Failed run: ``{line.strip()}``", ""]
 
-    summary = f"{missed} binding rows missed and {missing} without a figure over the four crossings."
+    summary = (f"{missed} binding rows missed outside signoff/pending and {missing} without a figure "
+               "over the four crossings.")
     lines += ["Summary", "-------", "", summary, ""]
     DOC.write_text("\n".join(lines))
     print(summary)

@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases through it by hand at the worst corner and reported only faults they could show. A later
-review of the plan added one case on the model. The table keeps each failing case, its severity,
-the fix and the run that now covers it. Runs are ``signoff run signoff/sumrix.toml`` on the
-schematic unless stated.
+review of the plan added one case on the model. The landed first-cut channel was reviewed again
+before the core was drawn (cases 14 to 18), with simulations of the crossings and of the supply
+rejection. The table keeps each failing case, its severity, the fix and the run that now covers
+it. Runs are ``signoff run signoff/sumrix.toml``, whose rows simulate the extracted core with the
+other cells on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -22,15 +24,16 @@ schematic unless stated.
        zt near 53 dBOhm.
      - blocks zt, main, mc_offset
      - The CS sources share ``cs``, returned through Mt, whose gate the drop OTA drives. The CS
-       devices (56 um, L 0.2 um) carry the target current at ss_cold with ctlt 0.70 V, below the
-       rail. The sinks carry only I0 and the photocurrent.
+       devices (56 um, L 0.2 um) with a 200 um Mt carry the target current at ss_cold with ctlt
+       0.57 V, and at ss_bcs_cold with 0.85 V, below the rail. The sinks carry only I0 and the
+       photocurrent.
      - dc at every corner (drop_v 0.18 to 0.22 V, ctlt_v); row drop_pm
    * - 2
      - At ss_cold Vtn + abs(Vtp) is above the 1.08 V supply. A TIA sized at typical falls near
        0.6 GHz and its noise near 450 nA.
      - blocks bw, mc_flat, noise
-     - Sized at ss_cold first: L 0.2 um for a lower Vt, inverter 50/100 um, Rf 120 squares, more
-       gain in the pair. ss_cold reads 1.16 GHz and 360 nA.
+     - Sized at ss_cold first: L 0.2 um for a lower Vt, inverter 50/100 um, more gain in the pair.
+       Rf is 140 squares since case 14. ss_cold reads 1.04 GHz and 338 nA on the extracted core.
      - rows bw, noise and mc_flat at ss_cold; ``python3 -m model.budget --corner ss_cold``
    * - 3
      - rsil's temperature coefficient outweighs its process corner, so a corner set that paired fast
@@ -61,13 +64,14 @@ schematic unless stated.
    * - 7
      - ss_cold was budgeted at exactly 0.9 GHz, so mismatch would fail half the samples.
      - blocks mc_flat
-     - ss_cold is designed for more than 1.0 GHz (1.16 GHz on the schematic).
-     - row mc_flat; project row bw_spread (sigma/mean 0.4 percent over 40 samples)
+     - ss_cold is designed for more than 1.0 GHz (1.04 GHz on the extracted core).
+     - row mc_flat; project row bw_spread (sigma/mean 0.31 percent over 40 samples)
    * - 8
      - The noise budget undercounted the pair and the sinks.
      - degrades noise margin
      - The noise bench prints each block's share from the .noise device totals. The pair was
-       rebuilt at half the load resistance and twice the current after it read 205 nA.
+       rebuilt at half the load resistance and twice the current after it read 205 nA. The
+       extracted core's devices are grouped by the nets on their terminals.
      - noise bench figures noise_*_na at every corner
    * - 9
      - The eye budget of 59 percent sat under the 60 percent row.
@@ -101,6 +105,36 @@ schematic unless stated.
        included, and its total output noise must be checked against .noise of the whole channel.
        The model is not built yet.
      - open in ``signoff/pending`` (model_noise)
+   * - 14
+     - Slow MOS with the lowest rsil (bcs) at 0 C and 1.08 V read 416.9 nA of noise, zt 60.01
+       dBOhm, and a railed drop loop (ctlt 1.0765 V, drop 0.174 V). Rf fell near 660 Ohm, and RD
+       asked for more current than the CS devices passed with Mt fully on.
+     - blocks noise and drop_pm at a crossing
+     - Mt widened from 80 to 200 um, Rf lengthened from 120 to 140 squares (three attempts in
+       ``doc/failures.rst``). The crossing is corner ss_bcs_cold of ``signoff/sumrix.toml``, where
+       the extracted core reads 378.8 nA, 61.7 dBOhm and drop_pm 89.7 deg with ctlt at 0.85 V.
+       The other three crossings break no row but psr (``doc/crossings.rst``).
+     - every row at corner ss_bcs_cold in CI; ``make crossings``
+   * - 15
+     - A core that joins ``tm`` and ``fb`` inside fails LVS, and one that shorts the pins can no
+       longer be opened by tia_loop.
+     - blocks lvs or tia_pm on the extraction
+     - ``fb`` is a pin of its own on the core's right edge, beside ``tm``. The top level links them
+       and carries 1 fF for the link.
+     - lvs of ``signoff/core.toml``; row tia_pm on the extracted core (63.3 to 74.0 deg)
+   * - 16
+     - Once the drawn cells lose their cparasitic, the wires between cells are counted nowhere.
+     - false pass on bw
+     - ``spice/sumrix.sp`` and ``benches/channel_open.sp`` carry estimates for the pad to ``in``
+       (10 fF), ``pm`` and ``pd`` (6 fF each) and the ``tm`` to ``fb`` link (1 fF), sized from the
+       floorplan in ``doc/layout.rst``.
+     - row bw on the extracted core: 0.964 GHz at ss_hot
+   * - 17
+     - A 25-finger inverter NMOS cannot share a centroid with its dummy in one row.
+     - degrades matching
+     - The inverters have 20 and 40 fingers at the same widths, drawn as two-finger units in ABBA
+       on every row, so main and dummy share a centroid.
+     - rows mc_offset (2.66 mV worst of 40) and bw_spread (0.31 percent) on the extracted core
    * - 18
      - The offset OTA's PMOS output stage and its Miller capacitor make ctlm follow vdd above the
        dominant pole, while nbs stays with vss, so a supply move becomes a differential input
@@ -108,8 +142,9 @@ schematic unless stated.
      - blocks supply rejection
      - The OTA's output stage is an NMOS common source, so ctlm and ctlt are referred to vss; ctlm
        carries the same 2.4 pF to vss as nbs, in the loop network; the drop OTA senses the mean of
-       pm and pd, so both pair outputs carry the same load. tt reads -37.8 dB. Near 1 GHz the cap
-       corners still read -14.1 dB, from the dummy cmim against the fixed photodiode capacitance,
-       which the loops cannot reach.
+       pm and pd, so both pair outputs carry the same load. tt reads -37.9 dB and every corner
+       -33 dB or better at 1 MHz. Near 1 GHz the cap corners still read -14.3 dB, from the dummy
+       cmim against the fixed photodiode capacitance, which neither the loops nor the core can
+       reach (``doc/failures.rst``).
      - project rows psr (open in ``signoff/pending``) and balance at every corner, by
        ``signoff sim signoff/sumrix.toml psr --samples 0`` and ``... balance --samples 0``

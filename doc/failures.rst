@@ -110,9 +110,20 @@ cap_cpara in the fixture) read -37.8, -40.6, -41.6, -35.4, -33.0 and -39.2 dB at
 each at 1 MHz. What remains is therefore the difference between the fixed 500 fF of the off-chip
 photodiode and the dummy's 550 fF cmim, which moves by 10 percent with the cap corner: near the
 TIA's bandwidth the two TIA inputs answer a supply move differently, and neither loop acts there.
-The fix belongs to the core (the dummy's input capacitance against the photodiode's, or the TIA's
-own supply rejection), not to the loops. The row stays, listed in signoff/pending with the best
-figure, -14.1 dB.
+The loops cannot reach it, and the core cannot either:
+
+- The difference of the two input capacitances is 500 fF times the cap-corner shift, whatever the
+  dummy is made of, because every on-chip capacitor follows the cap corner and the photodiode does
+  not.
+- The inverter threshold follows vdd by about half, so both inputs must follow a supply move and
+  their capacitances must be charged through Rf. A supply filter for the two inverters that acts
+  below 1 GHz needs near 20 Ohm and 80 pF for a 100 MHz corner. The 80 pF of cmim is 16 times
+  the core's area, and 20 to 50 mV less supply costs the inverters at ss, where the bandwidth row has 7 percent
+  left.
+
+The row therefore stays printed as unmet, listed in signoff/pending with its best figure and its
+three attempts in signoff/sumrix.toml. On the extracted core with the top-level wire loads
+(``signoff sim signoff/sumrix.toml psr --samples 0``) it reads -14.3 dB worst, at ff_hot.
 
 Loop gain of the vss-referred OTA at ff_hot
 -------------------------------------------

@@ -119,6 +119,17 @@ The extracted column is from ``signoff run signoff/core.toml``, the schematic co
 1.0 GHz. The planted fault ``tests/faults/crossed_pmos_gates.patch`` crosses the main and dummy
 gates of the upper PMOS row and is caught by LVS.
 
-The channel rows of ``signoff/sumrix.toml`` still simulate the core's schematic, which now has no
-wire loads, until that configuration takes the core's layout and top-level estimates for the wires
-between cells.
+Every row of ``signoff/sumrix.toml`` simulates this extraction (capacitance only, ``parasitics =
+"c"``), at every corner and in the mismatch samples. The cells around the core stay schematic with
+their own wire loads, and the wires between cells are estimated in ``spice/sumrix.sp`` at about
+0.1 fF/um for Metal2 and Metal3 with their neighbours (the kit's Magic extraction rules give 75 aF/um
+to substrate for a 0.3 um Metal2 wire):
+
+============== ========= ====================================================================
+Net            Load (fF) Wire
+============== ========= ====================================================================
+``in``         10        about 100 um from the pad to the core's left edge
+``pm``, ``pd`` 6 each    about 60 um along the core's right edge to the follower gate and the
+                         offset OTA's and the loop network's resistors
+``tm``         1         the link from ``tm`` to ``fb`` at the core's right edge
+============== ========= ====================================================================

@@ -18,4 +18,13 @@ XNET pm pd pcm ctlm vss sumrix_loopnet
 XDROP pcm vref ctlt nb vdd vss sumrix_ota
 
 XBIAS nb nbs vref vdd vss sumrix_bias
+
+* WIRE LOADS BETWEEN CELLS
+* The core is drawn and extracted, so only the wires outside it are estimated here, at about
+* 0.1 fF/um for Metal2 and Metal3 with their neighbours. The pad lies about 100 um from the core's
+* in pin. The follower, the loop network and the offset OTA line the core's right edge.
+XCWIN in vss cparasitic c=10f    ; 100 um from the pad
+XCWPM pm vss cparasitic c=6f     ; 60 um to the follower gate and two OTA-side resistors
+XCWPD pd vss cparasitic c=6f
+XCWTM tm vss cparasitic c=1f     ; tm to fb link at the core's edge
 .ends sumrix

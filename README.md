@@ -1,8 +1,8 @@
 # SUMRIX
 
 SUMRIX is the receiver slice of a chip-to-chip optical link in IHP SG13G2. A 500 fF photodiode drives a
-shunt-feedback CMOS inverter TIA with rsil feedback. A matched dummy TIA, whose input carries an equal
-500 fF cmim, gives the reference side. A pseudo-differential pair of rsil-loaded NMOS common-source stages
+shunt-feedback CMOS inverter TIA with rsil feedback. A matched dummy TIA, whose input carries a 550 fF
+cmim for the photodiode and its pad, gives the reference side. A pseudo-differential pair of rsil-loaded NMOS common-source stages
 takes the difference of the two TIA outputs, and NMOS source followers drive the limiting amplifier
 (100 fF per side). Two slow loops built from one Miller two-stage OTA, whose NMOS output stage is referred
 to vss, hold the operating point: the offset loop drives an NMOS sink at the TIA input and removes the
@@ -19,7 +19,7 @@ MOS, rsil, rppd, rhigh or cap_cmim from the kit.
                        |                              |
                   sink (ctlm)                         cs --- Mt (ctlt)
                                                       |
- cmim 500f ---------- ind ---[ dummy TIA ]--- td ---> Mcs ---> pd ---> [follower] ---> outn
+ cmim 550f ---------- ind ---[ dummy TIA ]--- td ---> Mcs ---> pd ---> [follower] ---> outn
                        |
                   sink (nbs)
 
@@ -83,6 +83,14 @@ make layout-png
 make layout-caps
 ```
 
+Each block's shortest bench at the four crossings of the corner ranges (slow MOS with the lowest
+rsil at 0 C and 1.08 V, fast with the highest at 85 C and 1.32 V, fast at 85 C and 1.08 V, slow at
+0 C and 1.32 V), once and outside CI, written to `doc/crossings.rst`:
+
+```
+make crossings
+```
+
 The tests, as CI runs them (pytest, then the core layout and `signoff run` on each configuration in
 `signoff/`, then the pending list):
 
@@ -109,7 +117,8 @@ and extraction on `build/layout/sumrix_core.gds` and one bench on the extracted 
 | `spice/` | one subcircuit per file: `sumrix`, `sumrix_core`, `sumrix_tia`, `sumrix_pair`, `sumrix_follower`, `sumrix_ota`, `sumrix_bias`, `sumrix_loopnet` |
 | `benches/` | ngspice testbenches, the photodiode and load fixture, the PRBS7 generator and the scripts that read waveforms |
 | `model/` | the Butterworth error budget (`python3 -m model.budget --corner ss_cold`), device characterisation, measurement code |
+| `crossings/` | the configuration with the crossing corners and the script that writes `doc/crossings.rst` |
 | `layout/` | the KLayout script that draws `sumrix_core`, its picture script, the capacitance summary of its extraction |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the channel's configuration and locked limits, the core's configuration, the pending list |
-| `doc/` | design review, failure notes, core layout note |
+| `doc/` | design review, failure notes, core layout note and picture, crossing results |
