@@ -121,8 +121,8 @@ The loops cannot reach it, and the core cannot either:
   the core's area, and 20 to 50 mV less supply costs the inverters at ss, where the bandwidth row has 7 percent
   left.
 
-The row therefore stays printed as unmet, listed in signoff/pending with its best figure and its
-three attempts in signoff/sumrix.toml. On the extracted core with the top-level wire loads
+The row therefore stays printed as unmet, listed in signoff/pending with its best figure. Its three
+attempts are also kept as records in ``doc/attempts/``, which the row's out_of_reach names. On the extracted core with the top-level wire loads
 (``signoff sim signoff/sumrix.toml psr --samples 0``) it reads -14.3 dB worst, at ff_hot.
 
 Loop gain of the vss-referred OTA at ff_hot
@@ -179,11 +179,13 @@ back into -180 to 180 deg; tia_pm reads 64.6 to 75.6 deg.
 Open limits
 -----------
 
-The row psr is missed at every corner whose cap corner is not typical (-14.1 dB worst against
--20 dB, above), and is listed in signoff/pending. Every other binding limit is met on the schematic
-at the six corners of signoff/sumrix.toml. The stretch bandwidth of 1.4 GHz is missed at ss_cold
-(1.10 GHz), ss_hot (1.02 GHz) and ss_bcs_cold (1.29 GHz). It gates nothing, and no attempt at it has
-been made yet.
+The row psr is missed at every corner whose cap corner is not typical (-14.3 dB worst against
+-20 dB on the extracted core, above). It is out of reach in this architecture and listed in
+signoff/pending. Every other binding limit is met by ``signoff run signoff/sumrix.toml`` on the
+extracted core at the six corners of signoff/sumrix.toml. The stretch bandwidth of 1.4 GHz is missed
+at ss_cold (1.04 GHz), ss_hot (0.96 GHz) and ss_bcs_cold (1.22 GHz). It gates nothing, and no
+attempt at it has been made yet. The error budget (``python3 -m model.budget --corner ss_hot``)
+puts this TIA's Butterworth optimum near 1.1 GHz at ss_hot.
 
 Block budgets missed
 --------------------

@@ -30,41 +30,51 @@ MOS, rsil, rppd, rhigh or cap_cmim from the kit.
 
 ## Results
 
-All figures below are from the schematic (transistors, junction areas, estimated wire loads with the
-kit's cparasitic element), one bench at a time by `signoff sim signoff/sumrix.toml BENCH --samples 0`
-at the six corners of `signoff/sumrix.toml`, on 2026-12-21. The 40 mismatch samples at ss_cold are
-from `signoff sim signoff/sumrix.toml dc --corner ss_cold` and `signoff sim signoff/sumrix.toml ac
---corner ss_cold`. The core is not drawn yet, so no figure is from an extracted layout. A whole
-`signoff run` was not made for these figures.
+Every figure below is from `signoff run signoff/sumrix.toml`, run by `.ci/run` in a clean clone on
+2026-12-21, at the six corners of `signoff/sumrix.toml` (the five locked corners and ss_bcs_cold,
+slow MOS with the lowest rsil at 0 C and 1.08 V). Every row simulates the extracted core
+(`build/layout/sumrix_core.gds`, capacitance only) with the follower, both OTAs, the loop network and
+the bias on the schematic, and with estimated loads for the wires between cells. signoff labels
+such a mixed netlist "on the schematic" in its table. The 40 mismatch samples run at ss_cold on the
+same netlist. No figure is from the model yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_bcs_cold | Status |
 |---|---|---|---|---|---|---|---|---|
-| zt, differential transimpedance at 10 MHz (dBOhm) | >= 60 | 65.18 | 65.20 | 66.73 | 63.91 | 65.00 | 61.72 | met |
-| bw, -3 dB bandwidth (GHz) | >= 0.9 | 1.493 | 1.104 | 1.016 | 1.916 | 1.495 | 1.288 | met |
-| bw_stretch (GHz) | >= 1.4 | 1.493 | 1.104 | 1.016 | 1.916 | 1.495 | 1.288 | missed at ss_cold, ss_hot and ss_bcs_cold (stretch) |
-| peaking (dB) | <= 1.5 | 0 | 0.03 | 0 | 0 | 0 | 0 | met |
-| noise, input-referred, 1 MHz to 1 GHz, .noise estimate (nA) | <= 400 | 292.5 | 336.4 | 337.0 | 287.2 | 304.3 | 378.0 | met |
+| zt, differential transimpedance at 10 MHz (dBOhm) | >= 60 | 65.18 | 65.20 | 66.73 | 63.90 | 65.00 | 61.72 | met |
+| bw, -3 dB bandwidth (GHz) | >= 0.9 | 1.431 | 1.044 | 0.964 | 1.864 | 1.466 | 1.215 | met |
+| bw_stretch (GHz) | >= 1.4 | 1.431 | 1.044 | 0.964 | 1.864 | 1.466 | 1.215 | missed at ss_cold, ss_hot and ss_bcs_cold (stretch) |
+| peaking (dB) | <= 1.5 | 0 | 0.12 | 0 | 0 | 0 | 0.07 | met |
+| noise, input-referred, 1 MHz to 1 GHz, .noise estimate (nA) | <= 400 | 291.7 | 337.9 | 338.6 | 286.2 | 303.1 | 378.8 | met |
 | mc_flat, samples meeting bw and peaking | >= 38 of 40 | | 40 of 40 | | | | | met |
-| mc_offset, offset at the pair outputs after the loop (mV) | <= 6 | | 2.67 (worst of 40) | | | | | met |
+| mc_offset, offset at the pair outputs after the loop (mV) | <= 6 | | 2.66 (worst of 40) | | | | | met |
 | power, dark (mW) | <= 10 | 4.83 | | | | | | met |
 | pair_drop (V) | <= 0.25 | 0.204 | 0.184 | 0.184 | 0.224 | 0.224 | 0.184 | met |
-| main and main_tt, PRBS7 eye about 0 V (mV) | >= 12 | 35.6 | 34.8 | 41.8 | 30.2 | 34.2 | 23.1 | met |
-| loop_pm, offset loop (deg) | >= 60 | 83.6 | 83.5 | 81.7 | 85.8 | 83.3 | 84.0 | met |
-| drop_pm, drop loop (deg) | >= 60 | 74.0 | 85.8 | 69.9 | 72.4 | 71.8 | 89.7 | met |
-| tia_pm, main TIA shunt loop (deg) | >= 50 | 69.6 | 64.7 | 68.2 | 72.2 | 75.6 | 64.6 | met |
-| startup, from a 1 us supply ramp (us) | <= 20 | 3.66 | 5.41 | 6.39 | 2.42 | 3.26 | 4.57 | met |
-| psr, worst (outp - outn) / vdd, 1 MHz to 1 GHz (dB) | <= -20 | -37.8 | -15.2 | -14.2 | -14.6 | -14.1 | -17.1 | open: missed at the five corners off the typical cap corner (pending) |
+| main and main_tt, PRBS7 eye about 0 V (mV) | >= 12 | 35.6 | 34.5 | 41.9 | 30.2 | 34.2 | 23.0 | met |
+| loop_pm, offset loop (deg) | >= 60 | 83.6 | 83.5 | 81.7 | 85.7 | 83.3 | 84.0 | met |
+| drop_pm, drop loop (deg) | >= 60 | 73.6 | 85.7 | 69.7 | 71.8 | 71.3 | 89.7 | met |
+| tia_pm, main TIA shunt loop (deg) | >= 50 | 68.0 | 63.5 | 66.8 | 70.5 | 74.0 | 63.3 | met |
+| startup, from a 1 us supply ramp (us) | <= 20 | 3.66 | 5.42 | 6.39 | 2.42 | 3.27 | 4.57 | met |
+| psr, worst (outp - outn) / vdd, 1 MHz to 1 GHz (dB) | <= -20 | -37.9 | -15.5 | -14.5 | -14.8 | -14.3 | -17.2 | unmet, out of reach after three attempts (pending) |
 | balance, pm against pd load, 1 MHz to 1 GHz (%) | <= 1 | 0.036 | 0.048 | 0.062 | 0.046 | 0.031 | 0.043 | met |
 | startup_slow, from a 100 us supply ramp (us) | <= 120 | 81.7 | 104.1 | 91.4 | 70.2 | 63.2 | 98.7 | met |
-| startup_dark, 1 us ramp, no light (us) | <= 20 | 3.67 | 5.43 | 6.54 | 2.41 | 3.26 | 4.54 | met |
+| startup_dark, 1 us ramp, no light (us) | <= 20 | 3.67 | 5.43 | 6.55 | 2.41 | 3.26 | 4.54 | met |
 | eye, model, noise at 7 sigma (%) | >= 60 | | | | | | | open: no model yet |
 | model_bw, model against transistors (%) | <= 10 | | | | | | | open: no model yet |
 
-The rows psr, balance, startup_slow and startup_dark are the project's own. The other project rows
-(polarity, follower output level, sink headroom at 0 and 50 uA, bandwidth spread over the samples,
-operating-point convergence of the ac, noise, psr and balance benches) are met at every corner and
-are listed in `signoff/sumrix.toml`. Open items, each with its reason, are in `signoff/pending`,
-which CI prints.
+The rows psr, balance, startup_slow and startup_dark are the project's own. psr misses near 1 GHz
+at every corner off the typical cap corner, because the dummy's cmim follows the cap corner and the
+off-chip photodiode does not; at 1 MHz every corner reads -33 dB or better. The analysis and the
+three attempts are in `doc/failures.rst` and `doc/attempts/`. The other project rows (polarity,
+follower output level, sink headroom at 0 and 50 uA, bandwidth spread over the samples at 0.31
+percent, operating-point convergence of the ac, noise, psr and balance benches) are met at every
+corner and are listed in `signoff/sumrix.toml`. Open items, each with its reason, are in
+`signoff/pending`, which CI prints.
+
+The same CI run signs off the drawn core alone: `signoff run signoff/core.toml` ends SIGNOFF PASS with
+no DRC error, an LVS match, the main TIA's bandwidth from `in` to `tm` on the extraction (at least
+1.0 GHz at tt, ss_hot and ff_cold) and the planted layout fault caught by LVS. The crossings of the
+corner ranges, run once outside CI with `make crossings` on the extracted core, break no row but psr
+(`doc/crossings.rst`).
 
 ## Commands
 
