@@ -176,6 +176,15 @@ at five corners. The loop gain's phase at 1 MHz, where the sweep starts, lies ne
 continuous phase took the branch of its first point. The three Tian benches now bring the margin
 back into -180 to 180 deg; tia_pm reads 64.6 to 75.6 deg.
 
+Coupling between the two sides of the drawn core
+------------------------------------------------
+
+In the first drawing of the core the Metal2 tracks of tm and td ran side by side over the inverter
+rows, and those of pm and pd over the pair. ``make layout-caps`` read 13.5 fF from tm to td, and
+unequal loads on pm and pd. Coupling between the two sides adds a differential path that the dummy
+TIA does not cancel. The source track now runs between tm and td, and the cs track between pm and
+pd: tm to td fell to 6 fF, and pm and pd read 15.7 and 15.4 fF.
+
 Open limits
 -----------
 

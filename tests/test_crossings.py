@@ -1,14 +1,10 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
 
-CASES = Path(__file__).parent / "cases"
-SOURCE = Path(__file__).parent.parent / "crossings" / "report.py"
+from crossings import report
 
-spec = importlib.util.spec_from_file_location("crossings_report", SOURCE)
-report = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(report)
+CASES = Path(__file__).parent / "cases"
 
 
 def test_reads_rows_and_conditions():

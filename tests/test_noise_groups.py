@@ -1,14 +1,10 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
 
-CASES = Path(__file__).parent / "cases"
-SOURCE = Path(__file__).parent.parent / "benches" / "noise_groups.py"
+from benches import noise_groups
 
-spec = importlib.util.spec_from_file_location("noise_groups", SOURCE)
-noise_groups = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(noise_groups)
+CASES = Path(__file__).parent / "cases"
 
 
 def test_extracted_devices_by_their_nets():
