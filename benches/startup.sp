@@ -16,8 +16,9 @@ XLP outp la_load
 XLN outn la_load
 
 .control
-save v(xdut.pm) v(xdut.pd) v(xdut.vref)
+save v(xdut.pm) v(xdut.pd) v(xdut.vref) v(vdd)
 tran 10n $&tstop 0 $&tmax uic
+wrdata startup_out.txt v(vdd) v(xdut.pm) v(xdut.pd) v(xdut.vref)
 let err_offset = abs(v(xdut.pm) - v(xdut.pd))
 let err_drop = abs(v(xdut.pd) - v(xdut.vref))
 let last = length(err_offset) - 1

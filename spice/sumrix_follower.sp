@@ -3,8 +3,8 @@
 
 * FOLLOWERS
 * L = 0.15 um has a lower Vt than the minimum length, which adds 16 mV of sink headroom at ss_cold
-xfollowp vdd pm outp vss sg13_lv_nmos w=20u l=0.15u ng=4   ; 0.32 mA, input capacitance near 13 fF
-xfollown vdd pd outn vss sg13_lv_nmos w=20u l=0.15u ng=4
+xfollowp vdd pm outp vss sg13_lv_nmos w=80u l=0.4u ng=16   ; 0.32 mA, input capacitance near 13 fF
+xfollown vdd pd outn vss sg13_lv_nmos w=80u l=0.4u ng=16
 
 * SINKS
 xsinkp outp nb vss vss sg13_lv_nmos w=33u l=1u ng=33   ; 33 unit devices, 0.32 mA

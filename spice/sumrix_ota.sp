@@ -9,16 +9,16 @@ xrn inn gn vss rhigh w=0.5u l=18u
 * INPUT PAIR AND DIODE LOADS
 * Short pair length keeps Vt up, so the pair stays saturated at a VDD - 0.15 V common mode.
 * Both drains are diodes, so inp and inn load the pair outputs alike.
-xm1 d1 gn tail vss sg13_lv_nmos w=80u l=0.5u ng=8   ; 40 um2, 0.6 mV sigma
-xm2 d2 gp tail vss sg13_lv_nmos w=80u l=0.5u ng=8
-xm3 d1 d1 vdd vdd sg13_lv_pmos w=60u l=0.7u ng=6    ; low Vsg leaves 0.1 V on the pair
-xm4 d2 d2 vdd vdd sg13_lv_pmos w=60u l=0.7u ng=6
+xm1 d1 gn tail vss sg13_lv_nmos w=240u l=0.5u ng=24   ; 120 um2, 0.36 mV sigma
+xm2 d2 gp tail vss sg13_lv_nmos w=240u l=0.5u ng=24
+xm3 d1 d1 vdd vdd sg13_lv_pmos w=180u l=0.7u ng=18    ; low Vsg leaves 0.1 V on the pair
+xm4 d2 d2 vdd vdd sg13_lv_pmos w=180u l=0.7u ng=18
 
 * FIRST-STAGE OUTPUT
 * o1 is pulled up by a copy of the inn half and down by a copy of the inp half through an NMOS
 * mirror, so o1 is referred to vss and the second stage can be an NMOS
-xm5 o1 d1 vdd vdd sg13_lv_pmos w=60u l=0.7u ng=6    ; copies of xm3 and xm4, 42 um2 each for matching
-xm6 n1 d2 vdd vdd sg13_lv_pmos w=60u l=0.7u ng=6
+xm5 o1 d1 vdd vdd sg13_lv_pmos w=180u l=0.7u ng=18    ; copies of xm3 and xm4, 126 um2 each for matching
+xm6 n1 d2 vdd vdd sg13_lv_pmos w=180u l=0.7u ng=18
 xm7 n1 n1 vss vss sg13_lv_nmos w=16u l=4u ng=4      ; 64 um2 for matching; the width puts n1 at the Vgs of xm9 within 0.4 mV of input offset
 xm8 o1 n1 vss vss sg13_lv_nmos w=16u l=4u ng=4
 
