@@ -347,7 +347,10 @@ def main():
         print(f"model: {missing} is not set; run as a signoff command bench", file=sys.stderr)
         return 2
     try:
-        devices.run_ngspice(deck(header, netlist), "model", folder, OUTPUTS)
+        # The first Newton step of an operating point can meet a singular matrix at the loop
+        # network's high-impedance midpoint; gmin stepping then converges, and a failure of that
+        # still stops the run (gmin or source stepping failed, transient op)
+        devices.run_ngspice(deck(header, netlist), "model", folder, OUTPUTS, allowed=("singular matrix",))
         figures = evaluate(folder)
     except (devices.SimulationError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)

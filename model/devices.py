@@ -81,7 +81,7 @@ def run_folder(folder=None):
 
 
 # NGSPICE RUNNER
-def run_ngspice(deck, name, folder=None, outputs=()):
+def run_ngspice(deck, name, folder=None, outputs=(), allowed=()):
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     folder = run_folder(folder)
@@ -102,7 +102,8 @@ def run_ngspice(deck, name, folder=None, outputs=()):
     problems = [line for line in log.splitlines()
                 if any(key in line.lower() for key in ("error", "transient op", "timestep too small",
                                                         "singular matrix", "no convergence",
-                                                        "gmin stepping failed", "source stepping failed"))]
+                                                        "gmin stepping failed", "source stepping failed"))
+                and not any(key in line.lower() for key in allowed)]
     if result.returncode != 0 or problems:
         detail = "\n".join(problems[:8]) or log[-2000:]
         raise SimulationError(f"{deck_path}: ngspice failed (exit {result.returncode})\n{detail}")
