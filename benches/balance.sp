@@ -13,7 +13,7 @@ EPM pmx 0 vref 0 1
 VPM pm pmx dc 0 ac 1
 EPD pdx 0 vref 0 1
 VPD pd pdx dc 0 ac 0
-XOFS pm pd ctlm nb vdd 0 sumrix_ota
+XOFS pm pd ctlm nb vdd 0 sumrix_ota wpair=240u npair=24 wload=180u nload=18
 XNET pm pd pcm ctlm 0 sumrix_loopnet
 XDROP pcm vref ctlt nb vdd 0 sumrix_ota
 

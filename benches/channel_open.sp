@@ -5,7 +5,7 @@
 .subckt sumrix_open in outp outn vdd vss tm_drv tm_ld ctlm_drv ctlm_ld ctlt_drv ctlt_ld
 XCORE in ctlm_ld ctlt_ld nbs pm pd tm_drv tm_ld vdd vss sumrix_core
 XFOL pm pd outp outn nb vdd vss sumrix_follower
-XOFS pm pd ctlm_drv nb vdd vss sumrix_ota
+XOFS pm pd ctlm_drv nb vdd vss sumrix_ota wpair=240u npair=24 wload=180u nload=18
 XNET pm pd pcm ctlm_ld vss sumrix_loopnet
 XDROP pcm vref ctlt_drv nb vdd vss sumrix_ota
 XBIAS nb nbs vref vdd vss sumrix_bias

@@ -185,6 +185,45 @@ unequal loads on pm and pd. Coupling between the two sides adds a differential p
 TIA does not cancel. The source track now runs between tm and td, and the cs track between pm and
 pd: tm to td fell to 6 fF, and pm and pd read 15.7 and 15.4 fF.
 
+Follower mismatch closed the eye under mismatch
+-----------------------------------------------
+
+The followers lie outside the offset loop, so their Vt mismatch reaches the limiting amplifier's
+decision level untouched. An operating-point deck at ss_cold with 40 samples (10 uA of light)
+read a pair-output offset of 1.15 mV rms, but 3.16 mV rms and 7.7 mV worst at outp - outn with the
+20 by 0.15 um followers. At the 36.8 mV swing of ss_cold that worst offset alone closes the model
+eye by about 42 percent, far below the 60 percent row. Each step below is that deck, with
+``signoff sim signoff/sumrix.toml ac --corner ss_hot --samples 0`` for the bandwidth.
+
+- Followers 40 by 0.6 um: 1.57 mV rms and 4.3 mV worst at the outputs, ss_hot 0.910 GHz.
+- Followers 30 by 1 um: 1.68 mV rms, ss_hot 0.845 GHz. Longer devices load pm through Cgs more than
+  their area gains in matching.
+- Followers 60 by 0.3 um: 1.56 mV rms, ss_hot 0.941 GHz. 80 by 0.2 um: 1.87 mV rms. 100 by 0.3 um:
+  1.41 mV rms and 3.35 mV worst, ss_hot 0.912 GHz.
+- With 100 by 0.3 um followers the offset OTA's input pair (0.97 mV rms at the outputs) was the
+  larger part. Its input devices and diode loads were made three times wider (240 by 0.5 um and
+  180 by 0.7 um). A mirror of the same size shifted the offset without mismatch by 0.6 mV, so the
+  16 by 4 um mirror stays. The outputs then read 1.16 mV rms and 3.15 mV worst, and the offset
+  loop keeps 75 deg at ss_hot.
+
+Model bandwidth off by 9 percent at ff_cold
+-------------------------------------------
+
+The first fit of the pair and the followers took a gain and a pole each by least squares on the
+complex response from 10 MHz to 5 GHz. The pair's response rises slightly up to 1 GHz before it
+falls, so the fitted gain came out 5 percent high and the pole low, and
+``signoff sim signoff/sumrix.toml model --corner ff_cold --samples 0`` read a bw_error_pct of 9.3.
+The gain is now the response at 10 MHz, and the pole fits the magnitude up to 3 GHz. The error is
+now 4.4 percent or less at every corner.
+
+Loops opened by an inductor
+---------------------------
+
+The model bench first opened both loops for its block runs by raising a series inductor to 1 GH.
+At ff_cold the ac runs then stopped on a singular matrix at the offset OTA's compensation node.
+The loops are now opened by holding the sink and tail gates with 1 F to vss, as the noise runs
+hold a block's input.
+
 Open limits
 -----------
 

@@ -13,7 +13,7 @@ XFOL pm pd outp outn nb vdd vss sumrix_follower
 * Offset loop: pm against pd drives the main sink's gate ctlm. Drop loop: the mean of pm and pd,
 * taken in the loop network, against vref drives the gate of Mt. Both OTA outputs are referred to
 * vss, as the dummy sink's gate nbs is.
-XOFS pm pd ctlm nb vdd vss sumrix_ota
+XOFS pm pd ctlm nb vdd vss sumrix_ota wpair=240u npair=24 wload=180u nload=18
 XNET pm pd pcm ctlm vss sumrix_loopnet
 XDROP pcm vref ctlt nb vdd vss sumrix_ota
 

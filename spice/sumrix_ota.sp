@@ -1,5 +1,5 @@
 * Two-stage OTA for the offset and drop loops, with an output stage referenced to vss
-.subckt sumrix_ota inp inn out nb vdd vss
+.subckt sumrix_ota inp inn out nb vdd vss wpair=80u npair=8 wload=60u nload=6
 
 * INPUT ISOLATION
 * About 50 kOhm each, so the pair outputs see about 1 fF at 1 GHz instead of the gates behind
@@ -8,17 +8,19 @@ xrn inn gn vss rhigh w=0.5u l=18u
 
 * INPUT PAIR AND DIODE LOADS
 * Short pair length keeps Vt up, so the pair stays saturated at a VDD - 0.15 V common mode.
-* Both drains are diodes, so inp and inn load the pair outputs alike.
-xm1 d1 gn tail vss sg13_lv_nmos w=240u l=0.5u ng=24   ; 120 um2, 0.36 mV sigma
-xm2 d2 gp tail vss sg13_lv_nmos w=240u l=0.5u ng=24
-xm3 d1 d1 vdd vdd sg13_lv_pmos w=180u l=0.7u ng=18    ; low Vsg leaves 0.1 V on the pair
-xm4 d2 d2 vdd vdd sg13_lv_pmos w=180u l=0.7u ng=18
+* Both drains are diodes, so inp and inn load the pair outputs alike. The widths are parameters:
+* the offset OTA's are three times the default for matching, while the drop loop, which crosses
+* up to 3.7 MHz, keeps the default because the larger gates and diodes put poles near 2 MHz.
+xm1 d1 gn tail vss sg13_lv_nmos w={wpair} l=0.5u ng={npair}   ; 40 um2 at the default, 0.6 mV sigma
+xm2 d2 gp tail vss sg13_lv_nmos w={wpair} l=0.5u ng={npair}
+xm3 d1 d1 vdd vdd sg13_lv_pmos w={wload} l=0.7u ng={nload}    ; low Vsg leaves 0.1 V on the pair
+xm4 d2 d2 vdd vdd sg13_lv_pmos w={wload} l=0.7u ng={nload}
 
 * FIRST-STAGE OUTPUT
 * o1 is pulled up by a copy of the inn half and down by a copy of the inp half through an NMOS
 * mirror, so o1 is referred to vss and the second stage can be an NMOS
-xm5 o1 d1 vdd vdd sg13_lv_pmos w=180u l=0.7u ng=18    ; copies of xm3 and xm4, 126 um2 each for matching
-xm6 n1 d2 vdd vdd sg13_lv_pmos w=180u l=0.7u ng=18
+xm5 o1 d1 vdd vdd sg13_lv_pmos w={wload} l=0.7u ng={nload}    ; copies of xm3 and xm4
+xm6 n1 d2 vdd vdd sg13_lv_pmos w={wload} l=0.7u ng={nload}
 xm7 n1 n1 vss vss sg13_lv_nmos w=16u l=4u ng=4      ; 64 um2 for matching; the width puts n1 at the Vgs of xm9 within 0.4 mV of input offset
 xm8 o1 n1 vss vss sg13_lv_nmos w=16u l=4u ng=4
 
