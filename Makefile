@@ -1,9 +1,10 @@
 PYTHON ?= python3
 KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MODEL_RUN_DIR ?= build/model
 BENCHES := ac noise dc prbs loop drop_loop tia_loop startup psr balance
 
-.PHONY: test unit signoff typical budget prbs crossings layout layout-png layout-caps clean
+.PHONY: test unit signoff typical budget design-space prbs crossings layout layout-png layout-caps clean
 
 test: unit signoff
 
@@ -21,9 +22,12 @@ typical:
 crossings: layout
 	$(PYTHON) crossings/report.py
 
+# Model runs keep their ngspice decks and logs in one folder of their own
 budget:
-	$(PYTHON) -m model.budget --corner ss_cold
-	$(PYTHON) -m model.budget --corner tt
+	$(PYTHON) -m model.budget --built doc/budget.rst --run-dir $(MODEL_RUN_DIR)
+
+design-space:
+	$(PYTHON) -m model.design_space --run-dir $(MODEL_RUN_DIR)
 
 prbs: benches/prbs7_current.inc
 

@@ -2,6 +2,7 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -191,6 +192,19 @@ class Tia:
     cy_add: float = 0.0
     cm_add: float = 0.0
     inverter: dict = field(default_factory=dict, repr=False)
+    c_input: float = C_DIODE + C_PAD + C_WIRE
+
+
+def tia_point(corner, inverter, rf, rf_length, cx, cy, cm, c_input, cy_add=0.0, cm_add=0.0):
+    zg0, w0, q = tia_parameters(inverter["av"], inverter["ro"], rf, cx, cy, cm)
+    h = transimpedance(FREQUENCIES, inverter["av"], inverter["ro"], rf, cx, cy, cm)
+    f3db, peaking = response_figures(FREQUENCIES, h)
+    return Tia(corner=corner, l=inverter["l"], wn=inverter["wn"], wp=inverter["wp"], rf=rf,
+               rf_length=rf_length, av=inverter["av"], ro=inverter["ro"], gm=inverter["gm"],
+               ci=inverter["ci"], co=inverter["co"], cm=inverter["cm"], cx=cx, cy=cy, cm_total=cm,
+               zg0=zg0, f0=w0 / 2 / math.pi, q=q, f3db=f3db, peaking=peaking,
+               power=inverter["power"], vm=inverter["vm"], cy_add=cy_add, cm_add=cm_add,
+               inverter=inverter, c_input=c_input)
 
 
 def evaluate(corner, inverter, rf, rsil, cy_add=0.0, cm_add=0.0, c_input=None):
@@ -199,15 +213,7 @@ def evaluate(corner, inverter, rf, rsil, cy_add=0.0, cm_add=0.0, c_input=None):
     cx = c_input + inverter["ci"] + c_end
     cy = C_LOAD + inverter["co"] + c_end + cy_add
     cm = inverter["cm"] + C_RF_PARALLEL + cm_add
-    zg0, w0, q = tia_parameters(inverter["av"], inverter["ro"], rf, cx, cy, cm)
-    h = transimpedance(FREQUENCIES, inverter["av"], inverter["ro"], rf, cx, cy, cm)
-    f3db, peaking = response_figures(FREQUENCIES, h)
-    return Tia(corner=corner, l=inverter["l"], wn=inverter["wn"], wp=inverter["wp"], rf=rf,
-               rf_length=rsil.length(rf), av=inverter["av"], ro=inverter["ro"], gm=inverter["gm"],
-               ci=inverter["ci"], co=inverter["co"], cm=inverter["cm"], cx=cx, cy=cy, cm_total=cm,
-               zg0=zg0, f0=w0 / 2 / math.pi, q=q, f3db=f3db, peaking=peaking,
-               power=inverter["power"], vm=inverter["vm"], cy_add=cy_add, cm_add=cm_add,
-               inverter=inverter)
+    return tia_point(corner, inverter, rf, rsil.length(rf), cx, cy, cm, c_input, cy_add, cm_add)
 
 
 def scaled(unit, wn):
@@ -224,14 +230,15 @@ def feedback_resistor(inverter, zg0):
     return (abs(zg0) * (1 + inverter["av"]) + inverter["ro"]) / inverter["av"]
 
 
-def flat_width(corner, unit, zg0, rsil, cy_add=0.0, cm_add=0.0):
+def flat_width(corner, unit, zg0, rsil, cy_add=0.0, cm_add=0.0, c_input=None):
     """Widest NMOS width with Q at or above 1/sqrt(2), or the width of highest Q if Q never gets there."""
+    c_input = C_DIODE + C_PAD + C_WIRE if c_input is None else c_input
 
     def q_at(wn):
         inverter = scaled(unit, wn)
         rf = feedback_resistor(inverter, zg0)
         c_end = rsil.end_cap(rf)
-        cx = C_DIODE + C_PAD + C_WIRE + inverter["ci"] + c_end
+        cx = c_input + inverter["ci"] + c_end
         cy = C_LOAD + inverter["co"] + c_end + cy_add
         cm = inverter["cm"] + C_RF_PARALLEL + cm_add
         return tia_parameters(inverter["av"], inverter["ro"], rf, cx, cy, cm)[2]
@@ -370,8 +377,7 @@ def tia_matrix(f, inverter, rf, cx, cy, cm):
 
 
 def tia_output_noise(f, tia, kt, sink_current, c_input):
-    z = tia_matrix(f, tia.inverter, tia.rf, c_input + tia.cx - (C_DIODE + C_PAD + C_WIRE), tia.cy,
-                   tia.cm_total)
+    z = tia_matrix(f, tia.inverter, tia.rf, c_input + tia.cx - tia.c_input, tia.cy, tia.cm_total)
     zyx, zyy = z[:, 1, 0], z[:, 1, 1]
     return {
         "rf": 4 * kt / tia.rf * np.abs(zyx - zyy) ** 2,
@@ -380,16 +386,16 @@ def tia_output_noise(f, tia, kt, sink_current, c_input):
     }
 
 
-def noise_budget(tia, pair_point, corner):
+def noise_budget(tia, pair_point, corner, follower_gm=None, dummy_input=None):
     kt = BOLTZMANN * (devices.CORNERS[corner]["temp"] + 273.15)
     f = np.logspace(math.log10(NOISE_BAND[0]), math.log10(NOISE_BAND[1]), 1201)
     zt = np.abs(tia_matrix(f, tia.inverter, tia.rf, tia.cx, tia.cy, tia.cm_total)[:, 1, 0]) ** 2
-    main = tia_output_noise(f, tia, kt, SINK_STANDING + PHOTO_AVERAGE, C_DIODE + C_PAD + C_WIRE)
-    dummy = tia_output_noise(f, tia, kt, SINK_STANDING, C_DIODE + C_WIRE)
+    main = tia_output_noise(f, tia, kt, SINK_STANDING + PHOTO_AVERAGE, tia.c_input)
+    dummy = tia_output_noise(f, tia, kt, SINK_STANDING, C_DIODE + C_WIRE if dummy_input is None else dummy_input)
 
     # pair and followers referred to the TIA output, both halves
     pair = 2 * (pair_point["sid"] + pair_point["sfl"] / f + 4 * kt / pair_point["rd"]) / pair_point["gm"] ** 2
-    gm_follower = FOLLOWER_GM_ID * FOLLOWER_CURRENT
+    gm_follower = FOLLOWER_GM_ID * FOLLOWER_CURRENT if follower_gm is None else follower_gm
     follower = 2 * 4 * kt * GAMMA * 2 / gm_follower / pair_point["gain"] ** 2
 
     densities = {
@@ -531,6 +537,170 @@ def budget(corner, folder=None, f_target=F_TARGET):
     return report
 
 
+# CIRCUIT AS BUILT
+@dataclass(frozen=True)
+class Sizing:
+    wn: float
+    l: float
+    rf_length: float
+    rd_length: float
+    pair_width: float
+    ratio: float = 2.0                # Wp/Wn
+    inverter_finger: float = 2.5e-6
+    pair_length: float = 0.2e-6
+
+    @property
+    def wp(self):
+        return self.ratio * self.wn
+
+
+BUILT = Sizing(wn=50e-6, l=0.2e-6, rf_length=70e-6, rd_length=36e-6, pair_width=56e-6)
+BUILT_WIRE = 10e-15               # pad to the core's in pin
+TM_WIRE = 1e-15
+PM_WIRE = 6e-15
+DUMMY_INPUT = 550e-15             # cmim on ind
+RD_WIDTH = 0.5e-6
+PAIR_UNIT = 10e-6
+PAIR_VGS = tuple(round(0.2 + 0.025 * k, 3) for k in range(33))
+TAIL_RATIO = 200 / 56             # Mt width over CS width
+TAIL_PROBE = 0.02                 # Mt drain voltage at which its on-resistance is read
+CTLT_MARGIN = 0.2                 # ctlt kept this far below the rail
+BUILT_FOLLOWER = {"width": 20e-6, "length": 0.15e-6, "current": 320e-6, "load": C_LOAD + 5e-15}
+
+# signoff run on the extracted channel (README results)
+MEASURED = {
+    "tt": {"bw": 1.431e9, "noise": 291.7e-9, "zt": 65.18},
+    "ss_cold": {"bw": 1.044e9, "noise": 337.9e-9, "zt": 65.20},
+    "ss_hot": {"bw": 0.964e9, "noise": 338.6e-9, "zt": 66.73},
+    "ff_cold": {"bw": 1.864e9, "noise": 286.2e-9, "zt": 63.90},
+    "ff_hot": {"bw": 1.466e9, "noise": 303.1e-9, "zt": 65.00},
+    "ss_bcs_cold": {"bw": 1.215e9, "noise": 378.8e-9, "zt": 61.72},
+}
+MEASURED_POWER_TT = 4.83e-3
+
+
+def rising(x, y):
+    """Leading part of a sweep where y rises, so that it can be inverted by interpolation."""
+    keep = np.concatenate(([True], np.diff(y) > 0))
+    stop = len(keep) if keep.all() else int(np.argmin(keep))
+    return x[:stop], y[:stop]
+
+
+def tail_resistance(corner, sizing, folder=None):
+    """Mt in triode with ctlt at its highest level, scaled from a unit device."""
+    vdd = devices.CORNERS[corner]["vdd"]
+    sweep = devices.gate_sweep(corner, "n", PAIR_UNIT, sizing.pair_length, TAIL_PROBE, folder=folder)
+    scale = TAIL_RATIO * sizing.pair_width / PAIR_UNIT
+    return TAIL_PROBE / (float(np.interp(vdd - CTLT_MARGIN, sweep["vgs"], sweep["id"])) * scale)
+
+
+def pair_stage(corner, gate, sizing, follower_cin, folder=None):
+    """One side of the CS pair at the drop the loop holds, or at what Mt fully on allows."""
+    vdd = devices.CORNERS[corner]["vdd"]
+    resistor = devices.rsil(corner, RD_WIDTH, sizing.rd_length, folder=folder)
+    rd = resistor["r"]
+    vds = round((1 - DROP_FRACTION) * vdd - TAIL_PROBE, 3)
+    sweep = devices.gate_sweep(corner, "n", PAIR_UNIT, sizing.pair_length, vds, folder=folder)
+    scale = sizing.pair_width / PAIR_UNIT
+    vgs_axis, id_axis = rising(sweep["vgs"], sweep["id"])
+
+    # Mt fully on: each side carries what its gate drive leaves after the tail's own drop
+    tail = tail_resistance(corner, sizing, folder)
+    low, high = 0.0, float(id_axis[-1]) * scale
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if np.interp(gate - 2 * middle * tail, vgs_axis, id_axis) * scale > middle:
+            low = middle
+        else:
+            high = middle
+    available = low
+    current = min(DROP_FRACTION * vdd / rd, available)
+    vgs = float(np.interp(current / scale, id_axis, vgs_axis))
+    gm, gds, sid, sfl = (float(np.interp(vgs, sweep["vgs"], sweep[key])) * scale
+                         for key in ("gm", "gds", "sid", "sfl"))
+    caps = devices.mos_capacitances(corner, "n", PAIR_UNIT, sizing.pair_length, vds, PAIR_VGS, folder=folder)
+    cgg, cgd, cdd = (float(np.interp(vgs, caps["vgs"], caps[key])) * scale for key in ("cgg", "cgd", "cdd"))
+    load = 1 / (1 / rd + gds)
+    gain = gm * load
+    c_out = cdd + resistor["c_end"] + follower_cin + PM_WIRE
+    if not all(math.isfinite(value) and value > 0 for value in (current, gm, gain, cgg, cdd)):
+        raise devices.SimulationError(f"pair at {corner} has no plausible operating point")
+    return {"rd": rd, "id": current, "drop": current * rd, "gate": gate, "vgs": vgs, "gm": gm, "gds": gds,
+            "gain": gain, "gm_id": gm / current, "sid": sid, "sfl": sfl, "held": bool(current < available),
+            "c_in": cgg + cgd * gain, "c_out": c_out, "pole": 1 / (2 * math.pi * load * c_out)}
+
+
+def chain_from_parts(corner, inverter, rf, rf_length, rf_cap, pair_point, follower):
+    c_input = C_DIODE + C_PAD + BUILT_WIRE
+    cx = c_input + inverter["ci"] + rf_cap
+    cy = pair_point["c_in"] + TM_WIRE + inverter["co"] + rf_cap
+    cm = inverter["cm"] + C_RF_PARALLEL
+    tia = tia_point(corner, inverter, rf, rf_length, cx, cy, cm, c_input)
+    h = transimpedance(FREQUENCIES, tia.av, tia.ro, tia.rf, tia.cx, tia.cy, tia.cm_total)
+    h = h / (1 + 1j * FREQUENCIES / pair_point["pole"]) / (1 + 1j * FREQUENCIES / follower["f3db"])
+    chain_f3db, chain_peaking = response_figures(FREQUENCIES, h)
+    noise = noise_budget(tia, pair_point, corner, follower_gm=follower["gm"], dummy_input=DUMMY_INPUT)
+    vdd = devices.CORNERS[corner]["vdd"]
+    return {"corner": corner, "tia": tia, "pair": pair_point, "follower": follower,
+            "zt_dbohm": 20 * math.log10(abs(tia.zg0) * pair_point["gain"] * follower["gain"]),
+            "chain_f3db": chain_f3db, "chain_peaking": chain_peaking, "noise": noise,
+            "power": vdd * 2 * (inverter["id"] + pair_point["id"] + follower["id"])}
+
+
+def channel(corner, sizing=BUILT, folder=None):
+    """The budget's equations on simulated devices of one sizing: TIA, pair, followers, noise, power."""
+    vdd = devices.CORNERS[corner]["vdd"]
+    inverter = devices.inverter(corner, sizing.wn, sizing.wp, sizing.l, finger_width=sizing.inverter_finger,
+                                folder=folder)
+    feedback = devices.rsil(corner, RF_WIDTH, sizing.rf_length, folder=folder)
+    follower = devices.follower(corner, BUILT_FOLLOWER["width"], BUILT_FOLLOWER["length"],
+                                BUILT_FOLLOWER["current"], BUILT_FOLLOWER["load"], (1 - DROP_FRACTION) * vdd,
+                                folder=folder)
+    # the standing sink current flows through Rf and lifts tm above the trip point
+    gate = inverter["vm"] + SINK_STANDING * feedback["r"] * inverter["av"] / (1 + inverter["av"])
+    pair_point = pair_stage(corner, gate, sizing, follower["cin"], folder)
+    return chain_from_parts(corner, inverter, feedback["r"], sizing.rf_length, feedback["c_end"], pair_point,
+                            follower)
+
+
+def flat_on_built_loads(corner, built, sizing=BUILT, folder=None):
+    """The budget's flat-width rule at the built length, |Zg0| and loads, the inverter simulated at each pass."""
+    rsil = Rsil(corner, folder)
+    c_input = C_DIODE + C_PAD + BUILT_WIRE
+    cy_add = built["pair"]["c_in"] + TM_WIRE - C_LOAD
+    zg0 = abs(built["tia"].zg0)
+    unit = devices.inverter(corner, 10e-6, 10e-6 * sizing.ratio, sizing.l, finger_width=sizing.inverter_finger,
+                            folder=folder)
+    previous = unit["wn"]
+    for _ in range(8):
+        wn, flat = flat_width(corner, unit, zg0, rsil, cy_add=cy_add, c_input=c_input)
+        unit = devices.inverter(corner, wn, wn * sizing.ratio, sizing.l, finger_width=sizing.inverter_finger,
+                                folder=folder)
+        if abs(wn / previous - 1) < 0.01:
+            break
+        previous = wn
+    rf = feedback_resistor(unit, zg0)
+    point = chain_from_parts(corner, unit, rf, rsil.length(rf), rsil.end_cap(rf), built["pair"], built["follower"])
+    point["flat"] = flat
+    return point
+
+
+def against_built(folder=None, corners=None):
+    folder = devices.run_folder(folder)
+    corners = list(devices.CORNERS) if corners is None else corners
+    rows = {}
+    for corner in corners:
+        built = channel(corner, BUILT, folder)
+        flat = flat_on_built_loads(corner, built, BUILT, folder)
+        try:
+            report = budget(corner, folder)
+            proposal = {"tia": report["design"], "check": report["corners"][corner],
+                        "f_target": report["f_target"], "ratio": report["ratio"]}
+        except (devices.SimulationError, ValueError) as error:
+            proposal = {"error": str(error)}
+        rows[corner] = {"built": built, "flat": flat, "proposal": proposal}
+    return rows
+
 # REPORT
 def si(value, unit, digits=3):
     prefixes = [(1e9, "G"), (1e6, "M"), (1e3, "k"), (1, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"),
@@ -638,18 +808,166 @@ def render(report):
     return "\n".join(out)
 
 
+QUANTITIES = [
+    ("Wn (um)", lambda tia, check: tia.wn * 1e6, "{:.1f}"),
+    ("Wp (um)", lambda tia, check: tia.wp * 1e6, "{:.1f}"),
+    ("Rf (ohm)", lambda tia, check: tia.rf, "{:.0f}"),
+    ("Av", lambda tia, check: tia.av, "{:.1f}"),
+    ("Ro (ohm)", lambda tia, check: tia.ro, "{:.0f}"),
+    ("Q", lambda tia, check: tia.q, "{:.3f}"),
+    ("TIA (GHz)", lambda tia, check: tia.f3db / 1e9, "{:.3f}"),
+    ("Chain (GHz)", lambda tia, check: check["chain_f3db"] / 1e9, "{:.3f}"),
+    ("zt (dBOhm)", lambda tia, check: check["zt_dbohm"], "{:.1f}"),
+    ("Noise (nA)", lambda tia, check: check["noise"]["total"] * 1e9, "{:.0f}"),
+]
+
+
+def difference_percent(name, value, reference):
+    """Percent of the reference; zt is compared as transimpedance in ohm, not in dB."""
+    if not (math.isfinite(value) and math.isfinite(reference)) or reference == 0:
+        raise ValueError(f"{name}: cannot compare {value!r} with {reference!r}")
+    if name.startswith("zt"):
+        return 100 * (10 ** ((value - reference) / 20) - 1)
+    return 100 * (value / reference - 1)
+
+
+def proposal_reason(corner, built, proposal):
+    if "error" in proposal:
+        return f"The budget gives no proposal at {corner} ({proposal['error']})."
+    tia, check = proposal["tia"], proposal["check"]
+    return (f"The proposal takes the highest abs(Zg0) that keeps its own chain at "
+            f"{proposal['f_target'] / 1e9:.1f} GHz ({abs(tia.zg0):.0f} ohm against {abs(built['tia'].zg0):.0f} ohm "
+            f"built) at L {tia.l * 1e6:.2f} um and Wp/Wn {proposal['ratio']:.2f}, with Cy {tia.cy * 1e15:.0f} fF, "
+            f"a pair gain of {check['pair']['gain']:.2f} and a {PAIR_POLE / 1e9:.0f} GHz pair pole where the built "
+            f"TIA sees {built['tia'].cy * 1e15:.0f} fF, {built['pair']['gain']:.2f} and "
+            f"{built['pair']['pole'] / 1e9:.1f} GHz.")
+
+
+def flat_reason(corner, built, flat):
+    width = difference_percent("Wn", built["tia"].wn, flat["tia"].wn)
+    side = "wider" if width > 0 else "narrower"
+    if not flat["flat"]:
+        return (f"On the built loads Q never reaches 0.707 (at most {flat['tia'].q:.3f}), so the rule returns the "
+                f"width of highest Q and the built inverter is {abs(width):.0f} percent {side}.")
+    return (f"The built inverter is {abs(width):.0f} percent {side} than the widest flat one at its own abs(Zg0) "
+            f"and loads, so its Q is {built['tia'].q:.3f}.")
+
+
+def rst_table(headings, rows):
+    """Simple table; the first column of every row must be filled, or RST reads it as a continuation."""
+    if any(not str(row[0]).strip() for row in rows):
+        raise ValueError("every row needs its first cell")
+    widths = [max(len(str(row[k])) for row in [headings] + rows) for k in range(len(headings))]
+    rule = " ".join("=" * width for width in widths)
+
+    def line(row):
+        return " ".join(str(item).ljust(width) for item, width in zip(row, widths)).rstrip()
+
+    return [rule, line(headings), rule] + [line(row) for row in rows] + [rule]
+
+
+def quantity_rows(label, tia, check, reference):
+    values = [function(tia, check) for _, function, _ in QUANTITIES]
+    shown = [form.format(value) for value, (_, _, form) in zip(values, QUANTITIES)]
+    if reference is None:
+        return [[label] + shown], values
+    percent = [f"{round(difference_percent(name, value, base)) + 0:+d}"
+               for value, base, (name, _, _) in zip(values, reference, QUANTITIES)]
+    return [[label] + shown, [f"{label}, percent"] + percent], values
+
+
+def render_built(rows):
+    out = [".. Generated by make budget (python3 -m model.budget --built doc/budget.rst in model/budget.py). "
+           "Do not edit by hand.", "",
+           "Error budget against the circuit as built", "=" * 41, "",
+           "We evaluate the budget's equations on simulated devices of the channel as built, at every corner. "
+           f"The inverter is {BUILT.wn * 1e6:.0f}/{BUILT.wp * 1e6:.0f} um at L {BUILT.l * 1e6:.1f} um (20 and 40 "
+           f"fingers). Rf is rsil {RF_WIDTH * 1e6:.1f} x {BUILT.rf_length * 1e6:.0f} um. Each pair side is "
+           f"{BUILT.pair_width * 1e6:.0f} um at L {BUILT.pair_length * 1e6:.1f} um with RD rsil "
+           f"{RD_WIDTH * 1e6:.1f} x {BUILT.rd_length * 1e6:.0f} um at a {DROP_FRACTION:.2f} VDD drop, and the "
+           f"followers are {BUILT_FOLLOWER['width'] * 1e6:.0f}/{BUILT_FOLLOWER['length'] * 1e6:.2f} um at "
+           f"{BUILT_FOLLOWER['current'] * 1e3:.2f} mA into {BUILT_FOLLOWER['load'] * 1e15:.0f} fF.", "",
+           "The model is built as follows:", "",
+           f"- Cx is {(C_DIODE + C_PAD + BUILT_WIRE) * 1e15:.0f} fF (photodiode, pad and wire) plus the inverter "
+           "input and the Rf body.",
+           "- Cy is the CS gate with its Miller capacitance, the inverter output and the Rf body.",
+           "- The CS gate sits above the trip point by the standing sink current times Rf. The tail Mt is taken "
+           f"in triode with ctlt {CTLT_MARGIN:.1f} V below the rail, and the drop is held only where the CS "
+           "devices can carry the current.",
+           f"- The pair pole is RD against the CS drain, the RD body, the follower input and {PM_WIRE * 1e15:.0f} fF "
+           "of wire. The follower is a single pole at its simulated -3 dB frequency.",
+           "- Power counts both inverters, both pair sides and both followers.", "",
+           "Each corner has three rows:", "",
+           "- built: the budget's equations on the built devices",
+           "- proposal: the budget's own sizing at that corner (``python3 -m model.budget --corner CORNER``), "
+           f"with its {C_LOAD * 1e15:.0f} fF load, its own pair and a {PAIR_POLE / 1e9:.0f} GHz pair pole",
+           "- flat: the budget's flat-width rule (widest Wn with Q at least 0.707) at the built length, "
+           "abs(Zg0) and loads, with the inverter simulated at that width", "",
+           "The percent rows give the difference from the built row. For zt the difference is taken on the "
+           "transimpedance in ohm.", ""]
+
+    table_rows = []
+    for corner, row in rows.items():
+        built = row["built"]
+        shown, reference = quantity_rows("built", built["tia"], built, None)
+        table_rows += [[corner] + shown[0]]
+        proposal = row["proposal"]
+        if "error" in proposal:
+            table_rows.append([corner, "proposal"] + ["none"] * len(QUANTITIES))
+        else:
+            table_rows += [[corner] + line for line in quantity_rows("proposal", proposal["tia"], proposal["check"],
+                                                                      reference)[0]]
+        table_rows += [[corner] + line for line in quantity_rows("flat", row["flat"]["tia"], row["flat"],
+                                                                  reference)[0]]
+    out += rst_table(["Corner", "Row"] + [name for name, _, _ in QUANTITIES], table_rows)
+
+    out += ["", "Reasons", "-------", ""]
+    for corner, row in rows.items():
+        out.append(f"- {corner}: {proposal_reason(corner, row['built'], row['proposal'])} "
+                   f"{flat_reason(corner, row['built'], row['flat'])}")
+
+    out += ["", "Model against the extracted channel", "-" * 35, "",
+            "The measured figures are from ``signoff run signoff/sumrix.toml`` on the extracted channel. "
+            "The ratios and offsets are the calibration that ``make design-space`` applies at each corner.", ""]
+    table_rows = []
+    for corner, row in rows.items():
+        built = row["built"]
+        measured = MEASURED[corner]
+        table_rows.append([corner, f"{built['chain_f3db'] / 1e9:.3f}", f"{measured['bw'] / 1e9:.3f}",
+                           f"{measured['bw'] / built['chain_f3db']:.3f}", f"{built['noise']['total'] * 1e9:.0f}",
+                           f"{measured['noise'] * 1e9:.0f}", f"{measured['noise'] / built['noise']['total']:.3f}",
+                           f"{built['zt_dbohm']:.2f}", f"{measured['zt']:.2f}",
+                           f"{measured['zt'] - built['zt_dbohm']:+.2f}"])
+    out += rst_table(["Corner", "Chain, model (GHz)", "Chain, measured (GHz)", "Ratio", "Noise, model (nA)",
+                      "Noise, measured (nA)", "Ratio", "zt, model (dBOhm)", "zt, measured (dBOhm)", "Offset (dB)"],
+                     table_rows)
+    if "tt" in rows:
+        power = rows["tt"]["built"]["power"]
+        out += ["", f"At tt the model's supply power is {power * 1e3:.2f} mW against {MEASURED_POWER_TT * 1e3:.2f} mW "
+                f"measured. The remaining {(MEASURED_POWER_TT - power) * 1e3:.2f} mW is drawn by the OTAs, the bias "
+                "and the input sinks."]
+    return "\n".join(out) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.budget")
     parser.add_argument("--corner", default="ss_cold", choices=sorted(devices.CORNERS))
     parser.add_argument("--run-dir", default=None, help="folder for the ngspice decks and logs")
     parser.add_argument("--f3db", type=float, default=F_TARGET / 1e9, help="TIA bandwidth target in GHz")
+    parser.add_argument("--built", metavar="RST", default=None,
+                        help="compare the circuit as built with the budget at every corner and write RST")
     args = parser.parse_args(argv)
     try:
-        report = budget(args.corner, args.run_dir, args.f3db * 1e9)
+        if args.built:
+            text = render_built(against_built(args.run_dir))
+        else:
+            text = render(budget(args.corner, args.run_dir, args.f3db * 1e9))
     except (devices.SimulationError, ValueError) as error:
         print(f"budget failed: {error}", file=sys.stderr)
         return 1
-    print(render(report))
+    if args.built:
+        Path(args.built).write_text(text)
+    print(text)
     return 0
 
 

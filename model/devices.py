@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.measure import read_ngspice_table
+from model.measure import bandwidth_3db, read_ngspice_table
 
 
 # CORNERS
@@ -17,6 +17,7 @@ CORNERS = {
     "ss_hot": {"process": "ss", "passives": "wcs", "temp": 85.0, "vdd": 1.08},
     "ff_cold": {"process": "ff", "passives": "bcs", "temp": 0.0, "vdd": 1.32},
     "ff_hot": {"process": "ff", "passives": "bcs", "temp": 85.0, "vdd": 1.32},
+    "ss_bcs_cold": {"process": "ss", "passives": "bcs", "temp": 0.0, "vdd": 1.08},
 }
 
 OSDI_MODELS = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
@@ -112,13 +113,13 @@ def run_ngspice(deck, name, folder=None, outputs=()):
     return folder
 
 
-def fingers(width):
-    return max(1, int(math.ceil(width / FINGER_WIDTH - 1e-9)))
+def fingers(width, finger_width=FINGER_WIDTH):
+    return max(1, int(math.ceil(width / finger_width - 1e-9)))
 
 
-def mos_line(name, drain, gate, source, bulk, kind, width, length):
+def mos_line(name, drain, gate, source, bulk, kind, width, length, finger_width=FINGER_WIDTH):
     return (f"X{name} {drain} {gate} {source} {bulk} sg13_lv_{kind}mos "
-            f"w={width:.6g} l={length:.6g} ng={fingers(width)}")
+            f"w={width:.6g} l={length:.6g} ng={fingers(width, finger_width)}")
 
 
 def device_vector(name, kind, parameter):
@@ -135,17 +136,18 @@ def two_port(table, frequency):
 
 # INVERTER
 @memoised
-def inverter(corner, wn, wp, length, folder=None):
+def inverter(corner, wn, wp, length, finger_width=FINGER_WIDTH, folder=None):
     vdd = CORNERS[corner]["vdd"]
     header = corner_header(corner)
+    finger = {"finger_width": finger_width}
 
     # trip point
     operating = [
         "self-biased inverter at its trip point",
         header,
         "vdd vdd 0 {vdd}",
-        mos_line("mn", "io", "io", "0", "0", "n", wn, length),
-        mos_line("mp", "io", "io", "vdd", "vdd", "p", wp, length),
+        mos_line("mn", "io", "io", "0", "0", "n", wn, length, **finger),
+        mos_line("mp", "io", "io", "vdd", "vdd", "p", wp, length, **finger),
         ".control",
         "save v(io) i(vdd) " + " ".join(device_vector(f"m{kind}", kind, parameter)
                                         for kind in "np" for parameter in ("ids", "sid", "sfl")),
@@ -172,10 +174,10 @@ def inverter(corner, wn, wp, length, folder=None):
         f"vda da 0 dc {vm:.9g}",
         f"vgb gb 0 dc {vm:.9g}",
         f"vdb db 0 dc {vm:.9g} ac 1",
-        mos_line("mna", "da", "ga", "0", "0", "n", wn, length),
-        mos_line("mpa", "da", "ga", "vdd", "vdd", "p", wp, length),
-        mos_line("mnb", "db", "gb", "0", "0", "n", wn, length),
-        mos_line("mpb", "db", "gb", "vdd", "vdd", "p", wp, length),
+        mos_line("mna", "da", "ga", "0", "0", "n", wn, length, **finger),
+        mos_line("mpa", "da", "ga", "vdd", "vdd", "p", wp, length, **finger),
+        mos_line("mnb", "db", "gb", "0", "0", "n", wn, length, **finger),
+        mos_line("mpb", "db", "gb", "vdd", "vdd", "p", wp, length, **finger),
         ".control",
         f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
         "wrdata inverter_ac.txt i(vga) i(vda) i(vgb) i(vdb)",
@@ -285,6 +287,77 @@ def gate_sweep(corner, kind, width, length, vds, vgs_stop=None, step=0.005, fold
         raise SimulationError(f"{kind}mos gate sweep at {corner} gave no current")
     return result
 
+
+@memoised
+def mos_capacitances(corner, kind, width, length, vds, vgs_values, folder=None):
+    """Cgg, Cgd and Cdd from a two-port at each gate voltage, source and bulk on the rail."""
+    vdd = CORNERS[corner]["vdd"]
+    header = corner_header(corner)
+    lines = [f"{kind}mos two-port against gate voltage", header, "vdd vdd 0 {vdd}"]
+    currents = []
+    for k, vgs in enumerate(vgs_values):
+        if kind == "n":
+            gate, drain, source = vgs, vds, "0"
+        else:
+            gate, drain, source = vdd - vgs, vdd - vds, "vdd"
+        lines += [f"vga{k} ga{k} 0 dc {gate:.9g} ac 1", f"vda{k} da{k} 0 dc {drain:.9g}",
+                  f"vgb{k} gb{k} 0 dc {gate:.9g}", f"vdb{k} db{k} 0 dc {drain:.9g} ac 1",
+                  mos_line(f"a{k}", f"da{k}", f"ga{k}", source, source, kind, width, length),
+                  mos_line(f"b{k}", f"db{k}", f"gb{k}", source, source, kind, width, length)]
+        currents += [f"i(vga{k})", f"i(vda{k})", f"i(vgb{k})", f"i(vdb{k})"]
+    lines += [".control", f"save {' '.join(currents)}", f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+              f"wrdata caps_ac.txt {' '.join(currents)}", ".endc", ".end"]
+    folder = run_ngspice("\n".join(lines) + "\n", f"caps_{kind}", folder, ["caps_ac.txt"])
+    table = read_ngspice_table(folder / "caps_ac.txt", columns=12 * len(vgs_values))
+    result = {"vgs": np.array(vgs_values, dtype=float), "cgg": [], "cgd": [], "cdd": []}
+    for k in range(len(vgs_values)):
+        (y11, y21, y12, y22), omega = two_port(table[:, 12 * k:12 * (k + 1)], AC_FREQUENCY)
+        result["cgg"].append(y11.imag / omega)
+        result["cgd"].append(-y12.imag / omega)
+        result["cdd"].append(y22.imag / omega)
+    for key in ("cgg", "cgd", "cdd"):
+        result[key] = np.array(result[key])
+        if not np.all(result[key] > 0):
+            raise SimulationError(f"{kind}mos two-port at {corner} gave a {key} that is not positive")
+    return result
+
+
+# SOURCE FOLLOWER
+@memoised
+def follower(corner, width, length, current, load, vin, finger_width=5e-6, folder=None):
+    """NMOS follower with an ideal sink: gain, -3 dB frequency and input capacitance."""
+    vdd = CORNERS[corner]["vdd"]
+    vectors = " ".join(device_vector("m1", "n", parameter) for parameter in ("ids", "gm", "sid"))
+    lines = [
+        "source follower into its load",
+        corner_header(corner),
+        "vdd vdd 0 {vdd}",
+        f"vin g 0 dc {vin:.9g} ac 1",
+        mos_line("m1", "vdd", "g", "out", "0", "n", width, length, finger_width),
+        f"isink out 0 dc {current:.9g}",
+        f"cload out 0 {load:.9g}",
+        ".control",
+        f"save v(out) i(vin) {vectors}",
+        f"dc vin {vin:.9g} {vin:.9g} 0.1",
+        f"wrdata follower_op.txt v(out) {vectors}",
+        "ac dec 50 1e6 1e11",
+        "wrdata follower_ac.txt v(out) i(vin)",
+        ".endc",
+        ".end",
+    ]
+    folder = run_ngspice("\n".join(lines) + "\n", "follower", folder, ["follower_op.txt", "follower_ac.txt"])
+    row = read_ngspice_table(folder / "follower_op.txt", columns=8)[0]
+    level, gm, sid = row[1], row[5], row[7]
+    table = read_ngspice_table(folder / "follower_ac.txt", columns=6)
+    f = table[:, 0]
+    h = table[:, 1] + 1j * table[:, 2]
+    admittance = -(table[:, 4] + 1j * table[:, 5])
+    k = int(np.argmin(np.abs(f - AC_FREQUENCY)))
+    gain = abs(h[0])
+    if not 0.05 < level < vin or not 0.3 < gain < 1.0 or gm <= 0:
+        raise SimulationError(f"follower at {corner} not plausible: output {level:.3f} V, gain {gain:.3f}")
+    return {"corner": corner, "w": width, "l": length, "id": current, "level": level, "gm": gm, "sid": sid,
+            "gain": gain, "f3db": bandwidth_3db(f, h), "cin": admittance[k].imag / (2 * math.pi * f[k])}
 
 # RSIL
 @memoised

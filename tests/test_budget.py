@@ -88,3 +88,92 @@ def test_failed_simulation_raises(tmp_path):
 def test_unknown_corner_raises():
     with pytest.raises(ValueError, match="unknown corner"):
         devices.corner_header("tt_warm")
+
+
+def test_slow_corner_with_lowest_rsil():
+    header = devices.corner_header("ss_bcs_cold")
+    assert "mos_ss" in header and "res_bcs" in header and "cap_bcs" in header
+    assert ".temp 0" in header and "vdd=1.08" in header
+
+
+# CIRCUIT AS BUILT
+def test_rising_keeps_the_leading_rise():
+    x, y = budget.rising(np.arange(6.0), np.array([1.0, 2.0, 4.0, 4.0, 5.0, 6.0]))
+    assert list(x) == [0.0, 1.0, 2.0] and list(y) == [1.0, 2.0, 4.0]
+    x, y = budget.rising(np.arange(3.0), np.array([1.0, 2.0, 3.0]))
+    assert list(y) == [1.0, 2.0, 3.0]
+
+
+def test_difference_percent():
+    assert budget.difference_percent("Wn um", 60.0, 50.0) == pytest.approx(20.0)
+    assert budget.difference_percent("Wn um", 50.0, 60.0) == pytest.approx(-100 / 6)
+    assert budget.difference_percent("zt dBOhm", 66.0206, 60.0) == pytest.approx(100.0, rel=1e-4)
+    with pytest.raises(ValueError):
+        budget.difference_percent("Q", math.nan, 0.7)
+    with pytest.raises(ValueError):
+        budget.difference_percent("Q", 0.7, 0.0)
+
+
+def synthetic_parts(pair_pole, follower_pole):
+    inverter = {"gm": 23.5 / 3080.0, "gds": 1 / 3080.0, "av": 23.5, "ro": 3080.0, "ci": 150e-15, "co": 25e-15,
+                "cm": 0.0, "l": 0.2e-6, "wn": 50e-6, "wp": 100e-6, "power": 1e-3, "vm": 0.5, "id": 0.5e-3,
+                "sid": 1e-22, "sfl": 0.0}
+    pair_point = {"rd": 500.0, "id": 0.4e-3, "gm": 5e-3, "gain": 2.5, "sid": 1e-23, "sfl": 0.0, "c_in": 0.0,
+                  "pole": pair_pole}
+    follower = {"gm": 3.4e-3, "gain": 0.8, "f3db": follower_pole, "id": 0.32e-3}
+    return inverter, pair_point, follower
+
+
+def test_chain_known_answer():
+    inverter, pair_point, follower = synthetic_parts(1e14, 1e14)
+    check = budget.chain_from_parts("tt", inverter, 1240.0, 70e-6, 0.0, pair_point, follower)
+    tia = check["tia"]
+    assert check["chain_f3db"] == pytest.approx(tia.f3db, rel=0.005)
+    assert check["zt_dbohm"] == pytest.approx(20 * math.log10(abs(tia.zg0) * 2.5 * 0.8), abs=1e-9)
+    assert check["power"] == pytest.approx(1.2 * 2 * (0.5e-3 + 0.4e-3 + 0.32e-3))
+    assert tia.cx == pytest.approx(budget.C_DIODE + budget.C_PAD + budget.BUILT_WIRE + 150e-15)
+
+    # a slow pair pole alone sets the chain bandwidth
+    inverter, pair_point, follower = synthetic_parts(50e6, 1e14)
+    check = budget.chain_from_parts("tt", inverter, 1240.0, 70e-6, 0.0, pair_point, follower)
+    assert check["chain_f3db"] == pytest.approx(50e6, rel=0.01)
+
+
+def test_chain_rejects_unknown_corner():
+    inverter, pair_point, follower = synthetic_parts(1e10, 1e10)
+    with pytest.raises(KeyError):
+        budget.chain_from_parts("tt_warm", inverter, 1240.0, 70e-6, 0.0, pair_point, follower)
+
+
+def test_follower_characterisation(tmp_path):
+    follower = devices.follower("tt", 20e-6, 0.15e-6, 320e-6, 105e-15, 0.996, folder=tmp_path)
+    assert 0.8 < follower["gain"] < 0.95
+    assert 3e9 < follower["f3db"] < 8e9
+    assert 8e-15 < follower["cin"] < 18e-15
+    assert 0.2 < follower["level"] < 0.6
+
+
+def test_capacitances_rise_with_gate_voltage(tmp_path):
+    caps = devices.mos_capacitances("tt", "n", 10e-6, 0.2e-6, 0.9, (0.3, 0.5, 0.7), folder=tmp_path)
+    assert np.all(np.diff(caps["cgg"]) > 0)
+    assert np.all(caps["cgd"] < caps["cgg"])
+
+
+def test_built_channel_near_the_extracted_figures(tmp_path):
+    # the model leaves out the extracted wiring, so it may read fast by up to 15 percent
+    check = budget.channel("tt", budget.BUILT, tmp_path)
+    measured = budget.MEASURED["tt"]
+    assert 1.0 <= check["chain_f3db"] / measured["bw"] < 1.15
+    assert check["noise"]["total"] / measured["noise"] == pytest.approx(1.0, abs=0.1)
+    assert check["zt_dbohm"] == pytest.approx(measured["zt"], abs=1.0)
+    assert check["power"] == pytest.approx(budget.MEASURED_POWER_TT, rel=0.1)
+    assert check["pair"]["held"]
+    assert check["pair"]["drop"] == pytest.approx(0.17 * 1.2, rel=1e-6)
+
+
+def test_rst_table_layout():
+    lines = budget.rst_table(["Corner", "Q"], [["tt", "0.697"], ["ss_bcs_cold", "0.742"]])
+    assert lines == ["=========== =====", "Corner      Q", "=========== =====", "tt          0.697",
+                     "ss_bcs_cold 0.742", "=========== ====="]
+    with pytest.raises(ValueError, match="first cell"):
+        budget.rst_table(["Corner", "Q"], [["tt", "0.697"], ["", "0.742"]])
