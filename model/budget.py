@@ -565,7 +565,7 @@ PAIR_VGS = tuple(round(0.2 + 0.025 * k, 3) for k in range(33))
 TAIL_RATIO = 200 / 56             # Mt width over CS width
 TAIL_PROBE = 0.02                 # Mt drain voltage at which its on-resistance is read
 CTLT_MARGIN = 0.2                 # ctlt kept this far below the rail
-BUILT_FOLLOWER = {"width": 20e-6, "length": 0.15e-6, "current": 320e-6, "load": C_LOAD + 5e-15}
+BUILT_FOLLOWER = {"width": 100e-6, "length": 0.3e-6, "current": 320e-6, "load": C_LOAD + 5e-15}
 
 # signoff run on the extracted channel (README results)
 MEASURED = {
