@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 cases through it by hand at the worst corner and reported only faults they could show. A later
 review of the plan added one case on the model. The landed first-cut channel was reviewed again
 before the core was drawn (cases 14 to 18), with simulations of the crossings and of the supply
-rejection. The table keeps each failing case, its severity, the fix and the run that now covers
+rejection. Cases 19 to 21 came from the first runs of the channel model. The table keeps each failing case, its severity, the fix and the run that now covers
 it. Runs are ``signoff run signoff/sumrix.toml``, whose rows simulate the extracted core with the
 other cells on the schematic.
 
@@ -76,9 +76,10 @@ other cells on the schematic.
    * - 9
      - The eye budget of 59 percent sat under the 60 percent row.
      - blocks eye
-     - ISI and noise are budgeted at 12 percent and 0.3 uA rms. The model that checks them is not
-       built yet.
-     - row eye, open in ``signoff/pending``
+     - ISI and noise were budgeted at 12 percent and 0.3 uA rms. The model bench now computes both
+       from the fitted blocks at every corner: ISI 1.4 to 2.6 percent, noise 19 to 25 percent, with
+       sigma the output noise in the noise row's band (case 21).
+     - row eye, ``signoff sim signoff/sumrix.toml model --samples 0``
    * - 10
      - An 80 nA sink noise line at 150 uA needs a degeneration drop larger than V(in) at ss_cold.
      - blocks the sink at ss_cold
@@ -101,10 +102,11 @@ other cells on the schematic.
      - The model's noise comes from equations and leaves out the followers, so the eye row could
        pass at 64 percent while the true figure is 57 percent.
      - false pass on eye
-     - The model must take its noise from .noise runs of the blocks at each corner, followers
-       included, and its total output noise must be checked against .noise of the whole channel.
-       The model is not built yet.
-     - open in ``signoff/pending`` (model_noise)
+     - The model bench runs .noise of each block at its operating point in the channel (the main
+       TIA at tm, the pair with its dummy side at pm - pd with tm held, the followers at the
+       outputs with pm and pd held) and carries each density through the fitted stages that
+       follow. It prints the total against .noise of the whole channel.
+     - project row model_noise (at most 10 percent, 1 MHz to 10 GHz) at every corner
    * - 14
      - Slow MOS with the lowest rsil (bcs) at 0 C and 1.08 V read 416.9 nA of noise, zt 60.01
        dBOhm, and a railed drop loop (ctlt 1.0765 V, drop 0.174 V). Rf fell near 660 Ohm, and RD
@@ -148,3 +150,29 @@ other cells on the schematic.
        reach (``doc/failures.rst``).
      - project rows psr (open in ``signoff/pending``) and balance at every corner, by
        ``signoff sim signoff/sumrix.toml psr --samples 0`` and ``... balance --samples 0``
+   * - 19
+     - The followers lie outside the offset loop, so their Vt mismatch lands on the limiting
+       amplifier's 0 V decision level: 3.16 mV rms and 7.7 mV worst at outp - outn over the 40
+       samples at ss_cold, which closes the model eye to about 35 percent.
+     - blocks eye under mismatch
+     - Followers 100 by 0.3 um and an offset OTA with a three times wider input stage (a cell
+       parameter, so the drop OTA keeps its poles): 1.19 mV rms and 2.85 mV worst. ss_hot keeps
+       0.91 GHz, 1 percent above the bw row, so the followers can grow no further
+       (``doc/failures.rst``).
+     - project row eye_mismatch (model eye of each of the 40 samples, at least 60 percent)
+   * - 20
+     - A one-pole fit of the pair on its complex response takes the gain 5 percent high, because
+       the pair's response rises slightly before its pole, and the model's bandwidth reads 9.3
+       percent off the channel at ff_cold.
+     - false fail on model_bw
+     - The gain is taken at 10 MHz and the pole fits the magnitude to 3 GHz.
+     - row model_bw at every corner and over the 40 samples
+   * - 21
+     - The eye's noise sigma depends on the band. Integrated to 10 GHz, the output noise closes the
+       model eye by up to 42 percent at ss_bcs_cold (eye 57 percent), while the specification's
+       noise figure, and the 400 nA row that the eye's 60 percent assumes, end at 1 GHz.
+     - false fail or pass on eye, depending on the limiting amplifier
+     - sigma is the output noise from 1 MHz to 1 GHz, the band of the noise row. The model bench
+       prints eye_wide_pct with the noise to 10 GHz beside it, and the datasheet gives both, so
+       that a limiting amplifier wider than 1 GHz can be judged against the wider figure.
+     - figures eye_pct and eye_wide_pct of the model bench at every corner

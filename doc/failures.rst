@@ -230,18 +230,21 @@ Open limits
 The row psr is missed at every corner whose cap corner is not typical (-14.3 dB worst against
 -20 dB on the extracted core, above). It is out of reach in this architecture and listed in
 signoff/pending. Every other binding limit is met by ``signoff run signoff/sumrix.toml`` on the
-extracted core at the six corners of signoff/sumrix.toml. The stretch bandwidth of 1.4 GHz is missed
-at ss_cold (1.04 GHz), ss_hot (0.96 GHz) and ss_bcs_cold (1.22 GHz). It gates nothing, and no
-attempt at it has been made yet. The error budget (``python3 -m model.budget --corner ss_hot``)
-puts this TIA's Butterworth optimum near 1.1 GHz at ss_hot.
+extracted core at the six corners of signoff/sumrix.toml.
+
+The stretch bandwidth of 1.4 GHz is missed at ss_cold, ss_hot and ss_bcs_cold. It gates nothing.
+The design space of this architecture (``make design-space``, ``doc/design_space.rst``) reaches at
+most 1.03 GHz at ss_hot with the noise at most 400 nA at the worst corner and 10 mW at tt, and
+1.33 GHz on its grid with no limit at all, so no attempt on transistors was made. Noise binds
+first and zt next, because a faster TIA needs a lower Rf.
 
 Block budgets missed
 --------------------
 
-The follower's own pole, from a 1 kOhm source into 100 fF, reaches 3.7 to 4.8 GHz at four corners
-against a 5 GHz budget, and 5.3 GHz at ff_cold. A wider follower reaches 5 GHz only near 60 um, with
-about 33 fF of input capacitance that would load the pair. We kept the 20 um follower, because the
-channel's bandwidth row is met with it.
+The first follower (20 um) had its own pole, from a 1 kOhm source into 100 fF, at 3.7 to 4.8 GHz
+at four corners against a 5 GHz budget. The 100 by 0.3 um follower that matching later asked for
+(above) has a higher pole of its own, but it loads pm more, so the pair's pole falls instead and
+ss_hot keeps only 1 percent of bandwidth margin.
 
 The offset loop crosses at 143 to 452 kHz, inside its 100 to 500 kHz budget, with at least 81.7 deg
 (``signoff sim signoff/sumrix.toml loop --samples 0``, figure crossover_khz). The drop loop crosses
