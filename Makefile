@@ -3,7 +3,7 @@ KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise dc prbs loop drop_loop tia_loop startup psr balance
 
-.PHONY: test unit signoff typical budget prbs crossings layout layout-png layout-caps clean
+.PHONY: test unit signoff typical budget prbs crossings datasheet layout layout-png layout-caps clean
 
 test: unit signoff
 
@@ -24,6 +24,12 @@ crossings: layout
 budget:
 	$(PYTHON) -m model.budget --corner ss_cold
 	$(PYTHON) -m model.budget --corner tt
+
+# Datasheet curves and results table, from the spec folder of signoff run unless DATASHEET_SPEC names others
+DATASHEET_SPEC ?= build/signoff/sumrix/spec
+
+datasheet:
+	$(PYTHON) -m model.datasheet $(DATASHEET_SPEC)
 
 prbs: benches/prbs7_current.inc
 
