@@ -2,9 +2,9 @@ PYTHON ?= python3
 KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MODEL_RUN_DIR ?= build/model
-BENCHES := ac noise dc prbs loop drop_loop tia_loop startup psr balance
+BENCHES := ac noise dc prbs loop drop_loop tia_loop startup psr balance model
 
-.PHONY: test unit signoff typical budget design-space prbs crossings layout layout-png layout-caps clean
+.PHONY: test unit signoff typical budget design-space prbs crossings datasheet layout layout-png layout-caps clean
 
 test: unit signoff
 
@@ -28,6 +28,12 @@ budget:
 
 design-space:
 	$(PYTHON) -m model.design_space --run-dir $(MODEL_RUN_DIR)
+
+# Datasheet curves and results table, from the spec folder of signoff run unless DATASHEET_SPEC names others
+DATASHEET_SPEC ?= build/signoff/sumrix/spec
+
+datasheet:
+	$(PYTHON) -m model.datasheet $(DATASHEET_SPEC)
 
 prbs: benches/prbs7_current.inc
 
