@@ -33,14 +33,14 @@ other cells on the schematic.
        0.6 GHz and its noise near 450 nA.
      - blocks bw, mc_flat, noise
      - Sized at ss_cold first: L 0.2 um for a lower Vt, inverter 50/100 um, more gain in the pair.
-       Rf is 140 squares since case 14. ss_cold reads 1.04 GHz and 338 nA on the extracted core.
+       Rf is 140 squares since case 14. ss_cold reads 1.01 GHz and 336 nA on the extracted core.
      - rows bw, noise and mc_flat at ss_cold; ``python3 -m model.budget --corner ss_cold``
    * - 3
      - rsil's temperature coefficient outweighs its process corner, so a corner set that paired fast
        passives with 85 C kept every corner within 4 percent of typical Rf.
      - degrades margin
      - The locked corners pair the passives with the process corner at both temperatures.
-       ff_cold carries the lowest Rf and sets zt (62.6 dBOhm).
+       ff_cold carries the lowest Rf of the locked corners (zt 63.8 dBOhm).
      - the locked corners; the crossings stay open in ``signoff/pending``
    * - 4
      - In the dark both halves are identical, so a dead bias with railed OTAs still reads pm = pd
@@ -64,8 +64,8 @@ other cells on the schematic.
    * - 7
      - ss_cold was budgeted at exactly 0.9 GHz, so mismatch would fail half the samples.
      - blocks mc_flat
-     - ss_cold is designed for more than 1.0 GHz (1.04 GHz on the extracted core).
-     - row mc_flat; project row bw_spread (sigma/mean 0.31 percent over 40 samples)
+     - ss_cold is designed for more than 1.0 GHz (1.01 GHz on the extracted core).
+     - row mc_flat; project row bw_spread (sigma/mean 0.28 percent over 40 samples)
    * - 8
      - The noise budget undercounted the pair and the sinks.
      - degrades noise margin
@@ -114,7 +114,7 @@ other cells on the schematic.
      - blocks noise and drop_pm at a crossing
      - Mt widened from 80 to 200 um, Rf lengthened from 120 to 140 squares (three attempts in
        ``doc/failures.rst``). The crossing is corner ss_bcs_cold of ``signoff/sumrix.toml``, where
-       the extracted core reads 378.8 nA, 61.7 dBOhm and drop_pm 89.7 deg with ctlt at 0.85 V.
+       the extracted core reads 374.7 nA, 61.8 dBOhm and drop_pm 89.7 deg.
        The other three crossings break no row but psr (``doc/crossings.rst``).
      - every row at corner ss_bcs_cold in CI; ``make crossings``
    * - 15
@@ -123,20 +123,20 @@ other cells on the schematic.
      - blocks lvs or tia_pm on the extraction
      - ``fb`` is a pin of its own on the core's right edge, beside ``tm``. The top level links them
        and carries 1 fF for the link.
-     - lvs of ``signoff/core.toml``; row tia_pm on the extracted core (63.3 to 74.0 deg)
+     - lvs of ``signoff/core.toml``; row tia_pm on the extracted core (64.0 to 74.6 deg)
    * - 16
      - Once the drawn cells lose their cparasitic, the wires between cells are counted nowhere.
      - false pass on bw
      - ``spice/sumrix.sp`` and ``benches/channel_open.sp`` carry estimates for the pad to ``in``
        (10 fF), ``pm`` and ``pd`` (6 fF each) and the ``tm`` to ``fb`` link (1 fF), sized from the
        floorplan in ``doc/layout.rst``.
-     - row bw on the extracted core: 0.964 GHz at ss_hot
+     - row bw on the extracted core: 0.914 GHz at ss_hot
    * - 17
      - A 25-finger inverter NMOS cannot share a centroid with its dummy in one row.
      - degrades matching
      - The inverters have 20 and 40 fingers at the same widths, drawn as two-finger units in ABBA
        on every row, so main and dummy share a centroid.
-     - rows mc_offset (2.66 mV worst of 40) and bw_spread (0.31 percent) on the extracted core
+     - rows mc_offset (1.94 mV worst of 40) and bw_spread (0.28 percent) on the extracted core
    * - 18
      - The offset OTA's PMOS output stage and its Miller capacitor make ctlm follow vdd above the
        dominant pole, while nbs stays with vss, so a supply move becomes a differential input
@@ -144,8 +144,8 @@ other cells on the schematic.
      - blocks supply rejection
      - The OTA's output stage is an NMOS common source, so ctlm and ctlt are referred to vss; ctlm
        carries the same 2.4 pF to vss as nbs, in the loop network; the drop OTA senses the mean of
-       pm and pd, so both pair outputs carry the same load. tt reads -37.9 dB and every corner
-       -33 dB or better at 1 MHz. Near 1 GHz the cap corners still read -14.3 dB, from the dummy
+       pm and pd, so both pair outputs carry the same load. tt reads -39.0 dB and every corner
+       -32 dB or better at 1 MHz. Near 1 GHz the cap corners still read -14.6 dB, from the dummy
        cmim against the fixed photodiode capacitance, which neither the loops nor the core can
        reach (``doc/failures.rst``).
      - project rows psr (open in ``signoff/pending``) and balance at every corner, by

@@ -227,16 +227,16 @@ hold a block's input.
 Open limits
 -----------
 
-The row psr is missed at every corner whose cap corner is not typical (-14.3 dB worst against
--20 dB on the extracted core, above). It is out of reach in this architecture and listed in
+The row psr is missed at every corner whose cap corner is not typical (-14.6 dB worst against
+-20 dB on the extracted core). It is out of reach in this architecture and listed in
 signoff/pending. Every other binding limit is met by ``signoff run signoff/sumrix.toml`` on the
 extracted core at the six corners of signoff/sumrix.toml.
 
 The stretch bandwidth of 1.4 GHz is missed at ss_cold, ss_hot and ss_bcs_cold. It gates nothing.
 The design space of this architecture (``make design-space``, ``doc/design_space.rst``) reaches at
-most 1.03 GHz at ss_hot with the noise at most 400 nA at the worst corner and 10 mW at tt, and
-1.33 GHz on its grid with no limit at all, so no attempt on transistors was made. Noise binds
-first and zt next, because a faster TIA needs a lower Rf.
+most 1.00 GHz at ss_hot with the noise at most 400 nA at the worst corner and 10 mW at tt, and
+1.28 GHz on its grid with no limit at all, so no attempt on transistors was made. Noise and zt
+bind, because a faster TIA needs a lower Rf.
 
 Block budgets missed
 --------------------

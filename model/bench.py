@@ -1,5 +1,3 @@
-"""Command bench `model`: fits the channel model from block simulations at one corner and prints
-its eye, its bandwidth against the whole channel and its noise against the whole channel."""
 import json
 import math
 import os
@@ -104,8 +102,14 @@ def deck(header, netlist):
         "op",
         "let offset_pair = v(pm) - v(pd)",
         "let offset_out = v(outp) - v(outn)",
+        "let in_level = v(in)",
+        "let out_level = (v(outp) + v(outn)) / 2",
+        "let supply = -i(vdd)",
         "echo \"offset_pair_v = $&offset_pair\"",
         "echo \"offset_out_v = $&offset_out\"",
+        "echo \"in_v = $&in_level\"",
+        "echo \"out_cm_v = $&out_level\"",
+        "echo \"supply_a = $&supply\"",
         "",
         "* CLOSED CHANNEL",
         "ac dec 40 1e6 1e10",
@@ -188,9 +192,12 @@ def real_columns(path, count):
     return table[:, 0], [table[:, 2 * k + 1] for k in range(count)]
 
 
-def operating_offsets(log):
+OPERATING_POINT = ("offset_pair_v", "offset_out_v", "in_v", "out_cm_v", "supply_a")
+
+
+def operating_point(log, names=OPERATING_POINT):
     values = {}
-    for name in ("offset_pair_v", "offset_out_v"):
+    for name in names:
         found = re.findall(rf"^{name} = (\S+)$", log, re.M)
         if len(found) != 1:
             raise ValueError(f"the model deck printed {name} {len(found)} times")
@@ -253,7 +260,7 @@ def eye(channel, sigma, ideal_swing):
 
 def evaluate(folder):
     log = (folder / "model.log").read_text(errors="replace")
-    offsets = operating_offsets(log)
+    offsets = operating_point(log)
     channel, extra = fit(folder)
     channel.offset = offsets["offset_out_v"]
     figures = {}
@@ -315,6 +322,7 @@ def evaluate(folder):
         "follower_gain": channel.follower_gain, "follower_pole_ghz": channel.follower_pole / 1e9,
         "offset_corner_khz": channel.offset_corner / 1e3, "drop_corner_khz": channel.drop_corner / 1e3,
         "offset_pair_mv": offsets["offset_pair_v"] * 1e3, "offset_out_mv": offsets["offset_out_v"] * 1e3,
+        "in_v": offsets["in_v"], "out_cm_v": offsets["out_cm_v"], "supply_ma": offsets["supply_a"] * 1e3,
         "sackinger_pct": 100 * abs(channel.zg0) / channel.transimpedance_limit(tia_bw),
     })
 

@@ -569,14 +569,14 @@ BUILT_FOLLOWER = {"width": 100e-6, "length": 0.3e-6, "current": 320e-6, "load": 
 
 # signoff run on the extracted channel (README results)
 MEASURED = {
-    "tt": {"bw": 1.431e9, "noise": 291.7e-9, "zt": 65.18},
-    "ss_cold": {"bw": 1.044e9, "noise": 337.9e-9, "zt": 65.20},
-    "ss_hot": {"bw": 0.964e9, "noise": 338.6e-9, "zt": 66.73},
-    "ff_cold": {"bw": 1.864e9, "noise": 286.2e-9, "zt": 63.90},
-    "ff_hot": {"bw": 1.466e9, "noise": 303.1e-9, "zt": 65.00},
-    "ss_bcs_cold": {"bw": 1.215e9, "noise": 378.8e-9, "zt": 61.72},
+    "tt": {"bw": 1.341e9, "noise": 289.6e-9, "zt": 65.24},
+    "ss_cold": {"bw": 1.009e9, "noise": 336.0e-9, "zt": 65.30},
+    "ss_hot": {"bw": 0.9142e9, "noise": 337.5e-9, "zt": 66.80},
+    "ff_cold": {"bw": 1.755e9, "noise": 283.5e-9, "zt": 63.79},
+    "ff_hot": {"bw": 1.343e9, "noise": 301.0e-9, "zt": 65.00},
+    "ss_bcs_cold": {"bw": 1.181e9, "noise": 374.7e-9, "zt": 61.82},
 }
-MEASURED_POWER_TT = 4.83e-3
+MEASURED_POWER_TT = 4.866e-3
 
 
 def rising(x, y):

@@ -241,3 +241,32 @@ def test_row_the_configuration_lacks_fails():
 def test_disagreeing_folders_fail():
     with pytest.raises(DatasheetError, match="zt at tt reads"):
         SpecData([CASES / "spec", CASES / "disagreeing"])
+
+
+# MODEL PARAMETERS
+def model_folder(tmp_path, figures):
+    spec = tmp_path / "spec"
+    (spec / "model" / "tt").mkdir(parents=True)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n")
+    import json
+    (spec / "model" / "tt" / "model.json").write_text(json.dumps({"figures": figures}))
+    return SpecData([spec])
+
+
+def test_model_table_lists_every_figure(tmp_path):
+    figures = {key: 1.5 for key, _, _ in datasheet.MODEL_FIGURES}
+    rows = table_rows(datasheet.model_table(model_folder(tmp_path, figures), ["tt"]))
+    assert len(rows) == len(datasheet.MODEL_FIGURES) + 1
+    assert rows[1] == ["TIA Av", "1.5"]
+
+
+def test_model_table_fails_on_a_missing_figure(tmp_path):
+    figures = {key: 1.5 for key, _, _ in datasheet.MODEL_FIGURES[1:]}
+    with pytest.raises(DatasheetError, match="tia_av"):
+        datasheet.model_table(model_folder(tmp_path, figures), ["tt"])
+
+
+def test_model_table_fails_on_a_missing_corner(tmp_path):
+    figures = {key: 1.5 for key, _, _ in datasheet.MODEL_FIGURES}
+    with pytest.raises(DatasheetError, match="ss_cold"):
+        datasheet.model_table(model_folder(tmp_path, figures), ["tt", "ss_cold"])

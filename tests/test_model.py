@@ -196,13 +196,16 @@ def test_bench_readers_refuse_bad_simulator_output(name):
         bench.complex_columns(CASES / name, 1)
 
 
-def test_offsets_must_be_printed_once():
-    assert bench.operating_offsets("offset_pair_v = 1e-3\noffset_out_v = -2e-3\n") == {
+def test_operating_point_must_be_printed_once():
+    names = ("offset_pair_v", "offset_out_v")
+    assert bench.operating_point("offset_pair_v = 1e-3\noffset_out_v = -2e-3\n", names) == {
         "offset_pair_v": 1e-3, "offset_out_v": -2e-3}
     with pytest.raises(ValueError, match="0 times"):
-        bench.operating_offsets("offset_pair_v = 1e-3\n")
+        bench.operating_point("offset_pair_v = 1e-3\n", names)
+    with pytest.raises(ValueError, match="2 times"):
+        bench.operating_point("offset_pair_v = 1e-3\noffset_pair_v = 1e-3\noffset_out_v = 0\n", names)
     with pytest.raises(ValueError):
-        bench.operating_offsets("offset_pair_v = 1e-3\noffset_out_v = nan\n")
+        bench.operating_point("offset_pair_v = 1e-3\noffset_out_v = nan\n", names)
 
 
 def test_channel_netlist_brings_out_both_loops():

@@ -30,51 +30,62 @@ MOS, rsil, rppd, rhigh or cap_cmim from the kit.
 
 ## Results
 
-Every figure below is from `signoff run signoff/sumrix.toml`, run by `.ci/run` in a clean clone on
-2026-12-21, at the six corners of `signoff/sumrix.toml` (the five locked corners and ss_bcs_cold,
-slow MOS with the lowest rsil at 0 C and 1.08 V). Every row simulates the extracted core
-(`build/layout/sumrix_core.gds`, capacitance only) with the follower, both OTAs, the loop network and
-the bias on the schematic, and with estimated loads for the wires between cells. signoff labels
-such a mixed netlist "on the schematic" in its table. The 40 mismatch samples run at ss_cold on the
-same netlist. No figure is from the model yet.
+Every figure below is from `signoff run signoff/sumrix.toml` on 2026-12-21, at the six corners of
+`signoff/sumrix.toml` (the five locked corners and ss_bcs_cold, slow MOS with the lowest rsil at
+0 C and 1.08 V). The same figures are printed by the clean-clone run of `.ci/run`. "extraction"
+marks a transistor-level bench on the extracted core (`build/layout/sumrix_core.gds`, capacitance
+only) with the follower, both OTAs, the loop network and the bias on the schematic, and with
+estimated loads for the wires between cells; signoff labels such a mixed netlist "on the
+schematic" in its table. "model" marks a figure of the channel model, which the bench `model`
+fits from the same netlist at the same corner and sample. The 40 mismatch samples run at ss_cold.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_bcs_cold | Status |
-|---|---|---|---|---|---|---|---|---|
-| zt, differential transimpedance at 10 MHz (dBOhm) | >= 60 | 65.18 | 65.20 | 66.73 | 63.90 | 65.00 | 61.72 | met |
-| bw, -3 dB bandwidth (GHz) | >= 0.9 | 1.431 | 1.044 | 0.964 | 1.864 | 1.466 | 1.215 | met |
-| bw_stretch (GHz) | >= 1.4 | 1.431 | 1.044 | 0.964 | 1.864 | 1.466 | 1.215 | missed at ss_cold, ss_hot and ss_bcs_cold (stretch) |
-| peaking (dB) | <= 1.5 | 0 | 0.12 | 0 | 0 | 0 | 0.07 | met |
-| noise, input-referred, 1 MHz to 1 GHz, .noise estimate (nA) | <= 400 | 291.7 | 337.9 | 338.6 | 286.2 | 303.1 | 378.8 | met |
-| mc_flat, samples meeting bw and peaking | >= 38 of 40 | | 40 of 40 | | | | | met |
-| mc_offset, offset at the pair outputs after the loop (mV) | <= 6 | | 2.66 (worst of 40) | | | | | met |
-| power, dark (mW) | <= 10 | 4.83 | | | | | | met |
-| pair_drop (V) | <= 0.25 | 0.204 | 0.184 | 0.184 | 0.224 | 0.224 | 0.184 | met |
-| main and main_tt, PRBS7 eye about 0 V (mV) | >= 12 | 35.6 | 34.5 | 41.9 | 30.2 | 34.2 | 23.0 | met |
-| loop_pm, offset loop (deg) | >= 60 | 83.6 | 83.5 | 81.7 | 85.7 | 83.3 | 84.0 | met |
-| drop_pm, drop loop (deg) | >= 60 | 73.6 | 85.7 | 69.7 | 71.8 | 71.3 | 89.7 | met |
-| tia_pm, main TIA shunt loop (deg) | >= 50 | 68.0 | 63.5 | 66.8 | 70.5 | 74.0 | 63.3 | met |
-| startup, from a 1 us supply ramp (us) | <= 20 | 3.66 | 5.42 | 6.39 | 2.42 | 3.27 | 4.57 | met |
-| psr, worst (outp - outn) / vdd, 1 MHz to 1 GHz (dB) | <= -20 | -37.9 | -15.5 | -14.5 | -14.8 | -14.3 | -17.2 | unmet, out of reach after three attempts (pending) |
-| balance, pm against pd load, 1 MHz to 1 GHz (%) | <= 1 | 0.036 | 0.048 | 0.062 | 0.046 | 0.031 | 0.043 | met |
-| startup_slow, from a 100 us supply ramp (us) | <= 120 | 81.7 | 104.1 | 91.4 | 70.2 | 63.2 | 98.7 | met |
-| startup_dark, 1 us ramp, no light (us) | <= 20 | 3.67 | 5.43 | 6.55 | 2.41 | 3.26 | 4.54 | met |
-| eye, model, noise at 7 sigma (%) | >= 60 | | | | | | | open: no model yet |
-| model_bw, model against transistors (%) | <= 10 | | | | | | | open: no model yet |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_bcs_cold | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| zt, differential transimpedance at 10 MHz (dBOhm) | >= 60 | 65.24 | 65.30 | 66.80 | 63.79 | 65.00 | 61.82 | extraction | met |
+| bw, -3 dB bandwidth (GHz) | >= 0.9 | 1.341 | 1.009 | 0.914 | 1.755 | 1.343 | 1.181 | extraction | met |
+| bw_stretch (GHz) | >= 1.4 | 1.341 | 1.009 | 0.914 | 1.755 | 1.343 | 1.181 | extraction | missed at ss_cold, ss_hot and ss_bcs_cold (stretch) |
+| peaking (dB) | <= 1.5 | 0.00 | 0.11 | 0.00 | 0.00 | 0.00 | 0.07 | extraction | met |
+| noise, input-referred, 1 MHz to 1 GHz, .noise estimate (nA) | <= 400 | 289.6 | 336.0 | 337.5 | 283.5 | 301.0 | 374.7 | extraction | met |
+| mc_flat, samples meeting bw and peaking | >= 38 of 40 | | 40 of 40 | | | | | extraction | met |
+| mc_offset, offset at the pair outputs after the loop (mV) | <= 6 | | 1.94 (worst of 40) | | | | | extraction | met |
+| power, dark (mW) | <= 10 | 4.87 |  |  |  |  |  | extraction | met |
+| pair_drop (V) | <= 0.25 | 0.204 | 0.184 | 0.184 | 0.224 | 0.224 | 0.184 | extraction | met |
+| main and main_tt, PRBS7 eye about 0 V (mV) | >= 12 | 35.9 | 34.8 | 42.9 | 30.7 | 34.4 | 23.0 | extraction | met |
+| loop_pm, offset loop (deg) | >= 60 | 77.4 | 78.2 | 76.7 | 78.4 | 77.4 | 79.4 | extraction | met |
+| drop_pm, drop loop (deg) | >= 60 | 73.6 | 85.7 | 69.6 | 71.7 | 71.2 | 89.7 | extraction | met |
+| tia_pm, main TIA shunt loop (deg) | >= 50 | 68.8 | 64.2 | 67.5 | 71.3 | 74.6 | 64.0 | extraction | met |
+| startup, from a 1 us supply ramp (us) | <= 20 | 3.55 | 5.29 | 6.20 | 2.34 | 3.20 | 4.49 | extraction | met |
+| eye, 7 sigma of noise to 1 GHz (%) | >= 60 | 78.1 | 75.8 | 77.7 | 77.6 | 78.6 | 71.2 | model | met |
+| model_bw, model against the channel (%) | <= 10 | 3.99 | 1.16 | 3.31 | 1.37 | 4.88 | 1.71 | model and extraction | met |
+| model_noise, output noise to 10 GHz against the channel (%) | <= 10 | 1.30 | 0.70 | 1.28 | 0.04 | 1.40 | 0.78 | model and extraction | met |
+| eye_mismatch, model eye of each of the 40 samples (%) | >= 60 | | 63.4 (worst of 40) | | | | | model | met |
+| psr, worst (outp - outn) / vdd, 1 MHz to 1 GHz (dB) | <= -20 | -39.0 | -15.6 | -14.8 | -14.9 | -14.6 | -17.5 | extraction | unmet, out of reach after three attempts (pending) |
+| balance, pm against pd load, 1 MHz to 1 GHz (%) | <= 1 | 0.049 | 0.055 | 0.076 | 0.073 | 0.049 | 0.051 | extraction | met |
+| startup_slow, from a 100 us supply ramp (us) | <= 120 | 81.7 | 104.1 | 91.4 | 70.2 | 63.3 | 98.7 | extraction | met |
+| startup_dark, 1 us ramp, no light (us) | <= 20 | 3.60 | 5.36 | 6.43 | 2.35 | 3.22 | 4.49 | extraction | met |
+| out_cm, follower output level (V) | >= 0.2 | 0.582 | 0.447 | 0.493 | 0.689 | 0.732 | 0.439 | extraction | met |
 
-The rows psr, balance, startup_slow and startup_dark are the project's own. psr misses near 1 GHz
-at every corner off the typical cap corner, because the dummy's cmim follows the cap corner and the
-off-chip photodiode does not; at 1 MHz every corner reads -33 dB or better. The analysis and the
-three attempts are in `doc/failures.rst` and `doc/attempts/`. The other project rows (polarity,
-follower output level, sink headroom at 0 and 50 uA, bandwidth spread over the samples at 0.31
+The rows psr, balance, startup_slow, startup_dark, model_noise, eye_mismatch and out_cm are the
+project's own. psr misses near 1 GHz at every corner off the typical cap corner, because the
+dummy's cmim follows the cap corner and the off-chip photodiode does not; at 1 MHz every corner
+reads -32 dB or better. The analysis and the three attempts are in `doc/failures.rst` and
+`doc/attempts/`. The stretch bandwidth of 1.4 GHz is out of reach for this architecture within the
+noise limit (`doc/design_space.rst`). The eye takes its noise sigma in the noise row's band, 1 MHz
+to 1 GHz; with the noise to 10 GHz it reads 57.0 to 71.0 percent (`doc/datasheet.rst`). The other
+project rows (polarity, sink headroom at 0 and 50 uA, bandwidth spread over the samples at 0.28
 percent, operating-point convergence of the ac, noise, psr and balance benches) are met at every
-corner and are listed in `signoff/sumrix.toml`. Open items, each with its reason, are in
-`signoff/pending`, which CI prints.
+corner and are listed in `signoff/sumrix.toml`. The three circuit faults and the layout fault in
+`tests/faults/` are each caught. Open items, each with its reason, are in `signoff/pending`, which
+CI prints.
 
 The same CI run signs off the drawn core alone: `signoff run signoff/core.toml` ends SIGNOFF PASS with
 no DRC error, an LVS match, the main TIA's bandwidth from `in` to `tm` on the extraction (at least
 1.0 GHz at tt, ss_hot and ff_cold) and the planted layout fault caught by LVS. The crossings of the
 corner ranges, run once outside CI with `make crossings` on the extracted core, break no row but psr
 (`doc/crossings.rst`).
+
+The datasheet, with the ports and levels, the model's parameters at every corner and the main
+curves, is `doc/datasheet.rst`.
 
 ## Commands
 
@@ -101,6 +112,23 @@ rsil at 0 C and 1.08 V, fast with the highest at 85 C and 1.32 V, fast at 85 C a
 make crossings
 ```
 
+The channel model at one corner: the bench `model` fits the blocks from the signoff netlist and
+prints the eye, its closures, the bandwidth and noise errors and the fitted parameters:
+
+```
+signoff sim signoff/sumrix.toml model --corner ss_hot --samples 0
+```
+
+The error budget against the circuit as built (`doc/budget.rst`), the design space at ss_hot
+(`doc/design_space.rst` and its plot), and the datasheet's curves and tables from the spec folders
+of a signoff run (`doc/datasheet_*.png`, `doc/datasheet_results.rst`, `doc/datasheet_model.rst`):
+
+```
+make budget
+make design-space
+make datasheet
+```
+
 The tests, as CI runs them (pytest, then the core layout and `signoff run` on each configuration in
 `signoff/`, then the pending list):
 
@@ -114,7 +142,7 @@ ngspice, KLayout and the SG13G2 kit under `$PDK_ROOT`, which the machine image c
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the machine and is the project's
-sign-off. It judges the benches in `benches/` against the locked limits in
+sign-off. It judges the benches in `benches/` and the model bench against the locked limits in
 `signoff/sumrix.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`, which is the state of the project now.
 The drawn core has a configuration of its own, `signoff/core.toml` (kind analog), which runs DRC, LVS
@@ -126,9 +154,9 @@ and extraction on `build/layout/sumrix_core.gds` and one bench on the extracted 
 |---|---|
 | `spice/` | one subcircuit per file: `sumrix`, `sumrix_core`, `sumrix_tia`, `sumrix_pair`, `sumrix_follower`, `sumrix_ota`, `sumrix_bias`, `sumrix_loopnet` |
 | `benches/` | ngspice testbenches, the photodiode and load fixture, the PRBS7 generator and the scripts that read waveforms |
-| `model/` | the Butterworth error budget (`python3 -m model.budget --corner ss_cold`), device characterisation, measurement code |
+| `model/` | the channel model (`channel.py`), its command bench and fits (`bench.py`, `fit.py`), the long PRBS7 eye (`eye.py`), the Butterworth error budget and design space, device characterisation, measurement code, the datasheet script |
 | `crossings/` | the configuration with the crossing corners and the script that writes `doc/crossings.rst` |
 | `layout/` | the KLayout script that draws `sumrix_core`, its picture script, the capacitance summary of its extraction |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the channel's configuration and locked limits, the core's configuration, the pending list |
-| `doc/` | design review, failure notes, core layout note and picture, crossing results |
+| `doc/` | datasheet and its curves, design review, failure notes, budget and design space, core layout note and picture, crossing results |
