@@ -29,10 +29,11 @@ budget:
 design-space:
 	$(PYTHON) -m model.design_space --run-dir $(MODEL_RUN_DIR)
 
-# Datasheet curves and results table, from the spec folder of signoff run unless DATASHEET_SPEC names others
+# Datasheet curves and tables, from the spec folder of signoff run unless DATASHEET_SPEC names others,
+# with the design-space plot and the layout picture made anew
 DATASHEET_SPEC ?= build/signoff/sumrix/spec
 
-datasheet:
+datasheet: design-space layout-png
 	$(PYTHON) -m model.datasheet $(DATASHEET_SPEC)
 
 prbs: benches/prbs7_current.inc

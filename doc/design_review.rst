@@ -41,7 +41,7 @@ other cells on the schematic.
      - degrades margin
      - The locked corners pair the passives with the process corner at both temperatures.
        ff_cold carries the lowest Rf of the locked corners (zt 63.8 dBOhm).
-     - the locked corners; the crossings stay open in ``signoff/pending``
+     - the locked corners; ``make crossings`` (``doc/crossings.rst``)
    * - 4
      - In the dark both halves are identical, so a dead bias with railed OTAs still reads pm = pd
        and passes the start-up row.
