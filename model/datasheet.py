@@ -12,7 +12,7 @@ import numpy as np
 
 from benches import gen_prbs7
 from model.eye import eye_height
-from model.measure import read_ngspice_table, worst_corner
+from model.measure import read_complete_text, read_ngspice_table, worst_corner
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = Path("signoff/sumrix.toml")
@@ -193,14 +193,10 @@ def parse_where(where):
 def read_columns(path, names):
     """A table written by numpy.savetxt under the heading '# names'; garbled or cut data fails."""
     path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: not found")
-    text = path.read_text(errors="replace")
-    if not text.strip():
-        raise DatasheetError(f"{path}: empty file")
-    if not text.endswith("\n"):
-        raise DatasheetError(f"{path}: last line has no newline, the file is truncated")
-    lines = text.splitlines()
+    try:
+        lines = read_complete_text(path).splitlines()
+    except (OSError, ValueError) as error:
+        raise DatasheetError(str(error)) from None
     if lines[0].split() != ["#", *names]:
         raise DatasheetError(f"{path}: heading {lines[0]!r}, expected '# {' '.join(names)}'")
     rows = []

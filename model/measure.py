@@ -76,16 +76,22 @@ def _read_values(lines, path, columns):
     return _check_rows([(1, values)], columns, path)
 
 
-def read_ngspice_table(path, columns=None):
+def read_complete_text(path, what="file"):
+    """The text of a file that must exist, hold something and end in a newline."""
     path = Path(path)
     if not path.is_file():
-        raise FileNotFoundError(f"{path}: ngspice output not found")
+        raise FileNotFoundError(f"{path}: {what} not found")
     text = path.read_text(errors="replace")
     if not text.strip():
         raise ValueError(f"{path}: empty file")
     if not text.endswith("\n"):
         raise ValueError(f"{path}: last line has no newline, the file is truncated")
-    lines = text.splitlines()
+    return text
+
+
+def read_ngspice_table(path, columns=None):
+    path = Path(path)
+    lines = read_complete_text(path, "ngspice output").splitlines()
 
     if any(line.split()[:1] == ["Index"] for line in lines):
         return _read_print(lines, path, columns)
