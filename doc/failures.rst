@@ -206,6 +206,16 @@ eye by about 42 percent, far below the 60 percent row. Each step below is that d
   16 by 4 um mirror stays. The outputs then read 1.16 mV rms and 3.15 mV worst, and the offset
   loop keeps 75 deg at ss_hot.
 
+Drop loop margin lost to the wider OTA input stage
+--------------------------------------------------
+
+The three times wider input pair and diode loads were first put in the one OTA cell that both loops
+use. ``signoff sim signoff/sumrix.toml drop_loop --corner ss_hot --samples 0`` then read drop_pm
+50.1 deg, and 44.4 deg at ff_hot, against 60. The drop loop crosses at up to 3.7 MHz, and the larger
+gates behind the 50 kOhm input resistors and the larger diode loads at about 1 uA of tail current
+put poles near 2 MHz. The widths are now parameters of ``sumrix_ota``: the offset OTA takes the
+wide stage, the drop OTA the default, and drop_pm reads 69.6 deg at ss_hot and 71.2 deg at ff_hot.
+
 Model bandwidth off by 9 percent at ff_cold
 -------------------------------------------
 
