@@ -6,7 +6,7 @@
 .include sumrix_loopnet.sp
 
 .subckt sumrix in outp outn vdd vss
-XCORE in ctlm ctlt nbs pm pd tm tm vdd vss sumrix_core
+XCORE in ctlm ctlt nbs pm pd tm tm vdd vdd vss sumrix_core
 XFOL pm pd outp outn nb vdd vss sumrix_follower
 
 * LOOPS

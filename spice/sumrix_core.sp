@@ -2,16 +2,17 @@
 .include sumrix_tia.sp
 .include sumrix_pair.sp
 
-.subckt sumrix_core in ctlm ctlt nbs pm pd tm fb vdd vss
+.subckt sumrix_core in ctlm ctlt nbs pm pd tm fb vddi vdd vss
 
 * MAIN SIDE
+* Both inverters and their n-well run from vddi, the filtered supply; the pair loads from vdd.
 * fb is the far end of the main Rf. The top level ties it to tm, and the tia_loop testbench opens
 * the loop there.
-XTM in tm fb vdd vss sumrix_tia
+XTM in tm fb vddi vss sumrix_tia
 
 * DUMMY SIDE
 * 19.1 um square cmim, 547 fF of area plus 3 fF of edge, stands in for the photodiode and its pad
-XTD ind td td vdd vss sumrix_tia
+XTD ind td td vddi vss sumrix_tia
 XCD ind vss cap_cmim w=19.1u l=19.1u
 
 * INPUT SINKS
