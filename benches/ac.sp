@@ -11,12 +11,13 @@ XLN outn la_load
 
 .control
 op
-ac dec 50 1e6 10e9
+* From 1 kHz, so that the offset loop's corner and any bump above it are in the sweep
+ac dec 50 1e3 10e9
 let zd = v(outp) - v(outn)
 meas ac zlf find vdb(zd) at=10e6
 let lim = zlf - 3
 meas ac f3db when vdb(zd)=lim fall=1
-meas ac zmax max vdb(zd) from=10e6 to=10e9
+meas ac zmax max vdb(zd) from=1e3 to=10e9
 meas ac zph find vp(zd) at=10e6
 let zt_dbohm = zlf
 let bw_ghz = f3db / 1e9
