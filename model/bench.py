@@ -29,8 +29,8 @@ AVERAGE_LIGHT = 10e-6
 
 # BANDS
 REFERENCE = 10e6
-NOISE_BAND = (1e6, 10e9)
-EYE_NOISE_BAND = (1e6, 1e9)         # the band of the noise row, 1 MHz to 1 GHz
+NOISE_BAND = (1e6, 10e9)            # the whole output noise, converged by 5 GHz
+ROW_NOISE_BAND = (1e6, 1e9)         # the band of the noise row
 TWO_PORT_BAND = (10e6, 1e9)
 POLE_BAND = (10e6, 3e9)
 
@@ -293,21 +293,22 @@ def evaluate(folder):
     figures["model_out_noise_mv"] = sigma_model * 1e3
     figures["channel_out_noise_mv"] = sigma_channel * 1e3
     figures["noise_error_pct"] = 100 * abs(sigma_model - sigma_channel) / sigma_channel
-    in_band = (f_noise >= EYE_NOISE_BAND[0] * (1 - 1e-9)) & (f_noise <= EYE_NOISE_BAND[1] * (1 + 1e-9))
-    sigma_eye = noise_rms(f_noise[in_band], model_density[in_band])
-    figures["model_out_noise_1ghz_mv"] = sigma_eye * 1e3
+    in_band = (f_noise >= ROW_NOISE_BAND[0] * (1 - 1e-9)) & (f_noise <= ROW_NOISE_BAND[1] * (1 + 1e-9))
+    sigma_row_band = noise_rms(f_noise[in_band], model_density[in_band])
+    figures["model_out_noise_1ghz_mv"] = sigma_row_band * 1e3
     input_density = model_density / np.abs(channel.transimpedance(f_noise)) ** 2
     figures["model_in_noise_na"] = noise_rms(f_noise[in_band], input_density[in_band]) * 1e9
 
     # eye
+    # The limiting amplifier sees the whole output noise, so sigma is taken to 10 GHz. The eye
+    # with the noise of the row's band alone is printed beside it.
     ideal_swing = abs(channel.transimpedance(np.array([REFERENCE]))[0]) * SWING
-    closures, time, value = eye(channel, sigma_eye, ideal_swing)
+    closures, time, value = eye(channel, sigma_model, ideal_swing)
     figures["eye_pct"] = closures["eye_pct"]
     figures["isi_pct"] = closures["isi_pct"]
     figures["offset_pct"] = closures["offset_pct"]
     figures["noise_pct"] = closures["noise_pct"]
-    # the same eye with the noise to 10 GHz, as a limiting amplifier wider than 1 GHz would see it
-    figures["eye_wide_pct"] = closures["eye_pct"] + closures["noise_pct"] - 200 * K_SIGMA * sigma_model / ideal_swing
+    figures["eye_1ghz_pct"] = closures["eye_pct"] + closures["noise_pct"] - 200 * K_SIGMA * sigma_row_band / ideal_swing
     figures["ideal_swing_mv"] = ideal_swing * 1e3
 
     # blocks
@@ -335,7 +336,7 @@ def evaluate(folder):
     write_table(folder / "model_eye.txt", "t_s v_out", [time[last], value[last] + channel.offset])
     summary = {"figures": figures, "channel": channel.as_dict(), "extra": extra,
                "eye": {"bit_time": BIT_TIME, "lead": LEAD, "phase": closures["phase_s"],
-                       "sigma": sigma_eye, "k_sigma": K_SIGMA, "ideal_swing": ideal_swing}}
+                       "sigma": sigma_model, "k_sigma": K_SIGMA, "ideal_swing": ideal_swing}}
     (folder / "model.json").write_text(json.dumps(summary, indent=1) + "\n")
     return figures
 
