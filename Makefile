@@ -15,7 +15,7 @@ signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-typical:
+typical: layout
 	@for bench in $(BENCHES); do signoff sim signoff/sumrix.toml $$bench --corner tt || exit 1; done
 
 # Once-only runs at the crossings of the corner ranges, outside CI
@@ -33,8 +33,12 @@ design-space:
 # with the design-space plot and the layout picture made anew
 DATASHEET_SPEC ?= build/signoff/sumrix/spec
 
-datasheet: design-space layout-png
+datasheet: design-space layout-png $(DATASHEET_SPEC)/values.csv
 	$(PYTHON) -m model.datasheet $(DATASHEET_SPEC)
+
+# The datasheet's default source is a whole signoff run of the channel, made here when it is missing
+build/signoff/sumrix/spec/values.csv: | layout
+	signoff run signoff/sumrix.toml
 
 prbs: benches/prbs7_current.inc
 

@@ -27,12 +27,15 @@ meas tran dm avg dropm from=$&t0 to=$&t1
 meas tran dd avg dropd from=$&t0 to=$&t1
 let ocm = (v(outp) + v(outn)) / 2
 meas tran cm avg ocm from=$&t0 to=$&t1
+let odiff = abs(v(outp) - v(outn))
+meas tran outoff avg odiff from=$&t0 to=$&t1
 let hm = v(in) - v(xdut.xcore.sm)
 let hd = v(xdut.xcore.ind) - v(xdut.xcore.sd)
 meas tran hmain avg hm from=$&t0 to=$&t1
 meas tran hdummy avg hd from=$&t0 to=$&t1
 meas tran ctlt avg v(xdut.ctlt) from=$&t0 to=$&t1
 meas tran ctlm avg v(xdut.ctlm) from=$&t0 to=$&t1
+meas tran supply avg v(vdd) from=$&t0 to=$&t1
 let power_mw = pavg * 1e3
 let offset_mv = offavg * 1e3
 let offset_drift_mv = abs(offavg - offearly) * 1e3
@@ -41,6 +44,8 @@ let out_cm_v = cm
 let sink_headroom_v = (hmain + hdummy) / 2 - abs(hmain - hdummy) / 2
 let ctlt_v = ctlt
 let ctlm_v = ctlm
+let ctlm_headroom_v = supply - ctlm
+let out_offset_mv = outoff * 1e3
 echo "power_mw = $&power_mw"
 echo "drop_v = $&drop_v"
 echo "offset_mv = $&offset_mv"
@@ -49,5 +54,7 @@ echo "out_cm_v = $&out_cm_v"
 echo "sink_headroom_v = $&sink_headroom_v"
 echo "ctlt_v = $&ctlt_v"
 echo "ctlm_v = $&ctlm_v"
+echo "ctlm_headroom_v = $&ctlm_headroom_v"
+echo "out_offset_mv = $&out_offset_mv"
 .endc
 .end

@@ -9,9 +9,10 @@ xmref nb nb vss vss sg13_lv_nmos w=1u l=1u
 xcnb nb vss cap_cmim w=20u l=20u
 
 * DUMMY SINK REPLICA
-* Exact copy of the TIA input sink, fed I0 = 30 uA at tt
+* Drawn as the input sinks are, four fingers, so the dummy sink copies I0 within 5 percent: 29 uA
+* at tt, 22 uA at ss_cold and 37 uA at ff_hot
 xr0 vdd rg vss rppd w=1u l=109u
-xmrep rg rg rs vss sg13_lv_nmos w=20u l=2u
+xmrep rg rg rs vss sg13_lv_nmos w=20u l=2u ng=4
 xrdeg rs vss vss rppd w=0.5u l=3u
 xrf rg nbs vss rhigh w=0.5u l=37u      ; filters replica noise with xcf, pole near 0.6 MHz
 xcf nbs vss cap_cmim w=40u l=40u
