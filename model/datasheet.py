@@ -298,6 +298,38 @@ def fold_eye(time, value, first_bit_start, bit_time, phase, bits, points=129):
     return offset, np.interp(instants[:, None] + offset[None, :], time, value)
 
 
+def centred_phase(time, value, bits, bit_time, first_bit_start, skip_bits, threshold=0.0, phases=128):
+    """Sampling phase in the middle of the eye's opening about a decision level.
+
+    A flat-topped eye has its largest height anywhere along the top, so the phase of the
+    largest height can sit near an edge. The phases whose height is at least half the largest
+    are taken, walking out from the best one by less than a bit each way, and their middle is
+    returned."""
+    bits = np.asarray(bits, dtype=int)
+    # the last three bits are left out, since the walk samples up to a bit past the search
+    index = np.arange(skip_bits, len(bits) - 3)
+    ones = bits[index] == 1
+
+    def height(phase):
+        samples = np.interp(first_bit_start + index * bit_time + phase, time, value)
+        return 2 * min(samples[ones].min() - threshold, threshold - samples[~ones].max())
+
+    best, best_phase = eye_height(time, value, bits[:-3], bit_time, first_bit_start, skip_bits,
+                                  threshold=threshold)
+    if not best > 0:
+        raise DatasheetError("the eye is closed, so it has no centre")
+    step = bit_time / phases
+    ends = []
+    for direction in (-1, 1):
+        reach = 0.0
+        for k in range(1, phases):
+            if height(best_phase + direction * k * step) < best / 2:
+                break
+            reach = k * step
+        ends.append(best_phase + direction * reach)
+    return (ends[0] + ends[1]) / 2
+
+
 def model_eye(data, corner):
     path = data.file("model", corner, "model_eye.txt")
     summary_path = data.file("model", corner, "model.json")
@@ -325,10 +357,11 @@ def transistor_eye(data, corner):
     bits = gen_prbs7.prbs7(127) * gen_prbs7.REPEATS
 
     # as benches/prbs_eye.py, without the first repeat and with the decision at 0 V
-    height, phase = eye_height(time, value, bits, gen_prbs7.BIT_TIME, gen_prbs7.LEAD, skip_bits=127,
-                               threshold=0.0)
+    height, _ = eye_height(time, value, bits, gen_prbs7.BIT_TIME, gen_prbs7.LEAD, skip_bits=127,
+                           threshold=0.0)
+    phase = centred_phase(time, value, bits, gen_prbs7.BIT_TIME, gen_prbs7.LEAD, 127)
     offset, traces = fold_eye(time, value, gen_prbs7.LEAD, gen_prbs7.BIT_TIME, phase,
-                              np.arange(127, len(bits)))
+                              np.arange(127, len(bits) - 4))
     return offset, traces, height
 
 
@@ -469,17 +502,22 @@ def plot_mismatch(data, config):
     plt = pyplot()
     bandwidth, pair, output = mismatch_data(data, config)
     counts = sorted({len(bandwidth), len(pair), len(output)})
+    from matplotlib.ticker import MaxNLocator
     figure, (left, right) = plt.subplots(1, 2, figsize=FIGURE_SIZE)
     left.hist(bandwidth, bins=12, color="tab:blue")
     left.set_xlabel("Bandwidth (GHz)")
-    left.set_ylabel("Samples")
-    left.set_title("Bandwidth, extracted core", fontsize=9)
+    left.set_title(f"Bandwidth, extracted core, lowest {bandwidth.min():.3f} GHz", fontsize=9)
     edges = np.histogram_bin_edges(np.concatenate([pair, output]), bins=16)
-    right.hist(pair, bins=edges, color="tab:orange", alpha=0.7, label="|pm - pd|, extracted core")
-    right.hist(output, bins=edges, color="tab:purple", alpha=0.7, label="outp - outn, extracted core (model bench)")
+    right.hist(pair, bins=edges, color="tab:orange", alpha=0.7,
+               label=f"|pm - pd|, worst {np.abs(pair).max():.2f} mV")
+    right.hist(output, bins=edges, color="tab:purple", alpha=0.7,
+               label=f"outp - outn (model bench), worst {np.abs(output).max():.2f} mV")
     right.set_xlabel("Offset (mV)")
-    right.set_title("Offset after the offset loop", fontsize=9)
+    right.set_title("Offset after the offset loop, extracted core", fontsize=9)
     right.legend(fontsize=7)
+    for axes in (left, right):
+        axes.set_ylabel("Samples")
+        axes.yaxis.set_major_locator(MaxNLocator(integer=True))
     figure.suptitle(f"Mismatch at {MISMATCH_CORNER}, {' and '.join(map(str, counts))} samples read",
                     fontsize=10)
     return png(figure)

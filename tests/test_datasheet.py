@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model import datasheet
-from model.datasheet import (DatasheetError, SpecData, eye_corner, fold_eye, load_config, parse_where,
+from model.datasheet import (DatasheetError, SpecData, centred_phase, eye_corner, fold_eye, load_config, parse_where,
                              read_columns, read_figure, read_transient, results_table, row_cells, source_of)
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
@@ -104,6 +104,23 @@ def test_fold_needs_the_whole_window():
         fold_eye(time, value, LEAD, BIT, BIT / 2, range(-3, 5))
     with pytest.raises(DatasheetError, match="does not cover"):
         fold_eye(time, value, LEAD, BIT, BIT / 2, range(1, len(bits) + 1))
+
+
+@pytest.mark.parametrize("delay", [0.0, 0.3 * BIT])
+def test_flat_eye_is_sampled_in_its_middle(delay):
+    # Each level holds from the end of its edge to the next bit's edge, so the half-height
+    # points lie three quarters into one edge and a quarter into the next
+    bits = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0] * 4
+    time, value = square_wave(bits, 0.01)
+    phase = centred_phase(time + delay, value, bits, BIT, LEAD, 2)
+    assert phase == pytest.approx((BIT + EDGE) / 2 + delay, abs=BIT / 64)
+
+
+def test_closed_eye_has_no_centre():
+    bits = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0] * 4
+    time, value = square_wave(bits, 0.01)
+    with pytest.raises(DatasheetError, match="closed"):
+        centred_phase(time, value - 0.02, bits, BIT, LEAD, 2)
 
 
 # MISSING OR GARBLED INPUT
