@@ -2,12 +2,13 @@
 * testbench can open one
 * Each loop node comes in two halves: _drv on the driving side, _ld on the loaded side
 
-.subckt sumrix_open in outp outn vdd vss tm_drv tm_ld ctlm_drv ctlm_ld ctlt_drv ctlt_ld
+.subckt sumrix_open in outp outn vdd vss tm_drv tm_ld ctlm_drv ctlm_ld ctlt_drv ctlt_ld ctlf_drv ctlf_ld
 XCORE in ctlm_ld ctlt_ld nbs pm pd tm_drv tm_ld vdd vdd vss sumrix_core
-XFOL pm pd outp outn nb vdd vss sumrix_follower
+XFOL pm pd outp outn ctlf_ld nb vdd vss sumrix_follower
 XOFS pm pd ctlm_drv nb vdd vss sumrix_ota wpair=240u npair=24 wload=180u nload=18
 XNET pm pd pcm ctlm_ld vss sumrix_loopnet
 XDROP pcm vref ctlt_drv nb vdd vss sumrix_ota
+XOUT outp outn ctlf_drv nb vdd vss sumrix_ota wpair=240u npair=24 wload=180u nload=18
 XBIAS nb nbs vref vdd vss sumrix_bias
 XCWIN in vss cparasitic c=10f
 XCWPM pm vss cparasitic c=6f

@@ -11,7 +11,7 @@ SUMRIX drop loop phase margin
 VDD vdd 0 {vdd}
 IPH 0 in dc 10u
 XPD in photodiode_pad
-XDUT in outp outn vdd 0 tm tm ctlm ctlm brk_drv brk_ld sumrix_open
+XDUT in outp outn vdd 0 tm tm ctlm ctlm brk_drv brk_ld ctlf ctlf sumrix_open
 XLP outp la_load
 XLN outn la_load
 

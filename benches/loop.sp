@@ -11,7 +11,7 @@ SUMRIX offset loop phase margin
 VDD vdd 0 {vdd}
 IPH 0 in dc 10u
 XPD in photodiode_pad
-XDUT in outp outn vdd 0 tm tm brk_drv brk_ld ctlt ctlt sumrix_open
+XDUT in outp outn vdd 0 tm tm brk_drv brk_ld ctlt ctlt ctlf ctlf sumrix_open
 XLP outp la_load
 XLN outn la_load
 

@@ -45,7 +45,7 @@ def channel_lines():
     if not match:
         raise ValueError("spice/sumrix.sp holds no .subckt sumrix in outp outn vdd vss")
     lines = []
-    renamed = {"XOFS": ("ctlm", "ctlm_drv"), "XDROP": ("ctlt", "ctlt_drv")}
+    renamed = {"XOFS": ("ctlm", "ctlm_drv"), "XDROP": ("ctlt", "ctlt_drv"), "XOUT": ("ctlf", "ctlf_drv")}
     for line in match.group(1).splitlines():
         line = line.split(";")[0].rstrip()
         if not line or line.startswith("*"):
@@ -85,8 +85,11 @@ def deck(header, netlist):
         "IINJM 0 ctlm dc 0 ac 0",
         "VINJT ctlt ctlt_drv dc 0 ac 0",
         "IINJT 0 ctlt dc 0 ac 0",
+        "VINJF ctlf ctlf_drv dc 0 ac 0",
+        "IINJF 0 ctlf dc 0 ac 0",
         "CSM ctlm 0 1e-21",
         "CST ctlt 0 1e-21",
+        "CSF ctlf 0 1e-21",
         "",
         "* NOISE SHORTS",
         "* Raised to 1 F, so that a block's input is held at its operating point for .noise",
@@ -154,10 +157,19 @@ def deck(header, netlist):
         "ac dec 20 10 100e6",
         "wrdata drop_loop_i.txt v(ctlt) i(vinjt)",
         "alter iinjt acmag = 0",
+        "alter vinjf acmag = 1",
+        "ac dec 20 10 100e6",
+        "wrdata output_loop_v.txt v(ctlf) i(vinjf)",
+        "alter vinjf acmag = 0",
+        "alter iinjf acmag = 1",
+        "ac dec 20 10 100e6",
+        "wrdata output_loop_i.txt v(ctlf) i(vinjf)",
+        "alter iinjf acmag = 0",
         "",
         "* TWO-PORT, PAIR AND FOLLOWERS WITH BOTH LOOPS OPEN",
         "alter csm = 1",
         "alter cst = 1",
+        "alter csf = 1",
         "alter iph acmag = 1",
         "alter vpdx acmag = 1",
         "ac dec 40 1e6 1e10",
@@ -172,7 +184,8 @@ def deck(header, netlist):
 
 
 OUTPUTS = ["channel_ac.txt", "channel_noise.txt", "tia_noise.txt", "pair_noise.txt", "follower_noise.txt",
-           "offset_loop_v.txt", "offset_loop_i.txt", "drop_loop_v.txt", "drop_loop_i.txt", "port_in.txt",
+           "offset_loop_v.txt", "offset_loop_i.txt", "drop_loop_v.txt", "drop_loop_i.txt",
+           "output_loop_v.txt", "output_loop_i.txt", "port_in.txt",
            "port_tm.txt"]
 
 
@@ -234,7 +247,7 @@ def fit(folder):
     follower = fit_one_pole(f, (v_outp - v_outn) / (v_pm - v_pd), *POLE_BAND)
 
     corners = {}
-    for name in ("offset", "drop"):
+    for name in ("offset", "drop", "output"):
         f_loop, (v1, i1) = complex_columns(folder / f"{name}_loop_v.txt", 2)
         f_loop_i, (v2, i2) = complex_columns(folder / f"{name}_loop_i.txt", 2)
         same_grid(f_loop, f_loop_i)
@@ -243,7 +256,7 @@ def fit(folder):
     channel = Channel(av=tia["av"], ro=tia["ro"], rf=tia["rf"], cx=tia["cx"], cy=tia["cy"], cm=tia["cm"],
                       pair_gain=pair["gain"], pair_pole=pair["pole"], follower_gain=follower["gain"],
                       follower_pole=follower["pole"], offset_corner=corners["offset"],
-                      drop_corner=corners["drop"])
+                      drop_corner=corners["drop"], output_corner=corners["output"])
     return channel, {"c_photodiode": c_photodiode, "g_input": tia["g_input"]}
 
 
@@ -322,6 +335,7 @@ def evaluate(folder):
         "pair_gain": abs(channel.pair_gain), "pair_pole_ghz": channel.pair_pole / 1e9,
         "follower_gain": channel.follower_gain, "follower_pole_ghz": channel.follower_pole / 1e9,
         "offset_corner_khz": channel.offset_corner / 1e3, "drop_corner_khz": channel.drop_corner / 1e3,
+        "output_corner_khz": channel.output_corner / 1e3,
         "offset_pair_mv": offsets["offset_pair_v"] * 1e3, "offset_out_mv": offsets["offset_out_v"] * 1e3,
         "in_v": offsets["in_v"], "out_cm_v": offsets["out_cm_v"], "supply_ma": offsets["supply_a"] * 1e3,
         "sackinger_pct": 100 * abs(channel.zg0) / channel.transimpedance_limit(tia_bw),

@@ -8,7 +8,8 @@ from model.budget import tia_coefficients
 
 @dataclass
 class Channel:
-    """The channel as a cascade: TIA, CS pair, followers, and the offset loop as a high-pass.
+    """The channel as a cascade: TIA, CS pair, followers, and the offset and output loops as
+    high-passes.
 
     The TIA is the second-order transimpedance of "Predictive design space exploration of maximum
     bandwidth CMOS photoreceiver preamplifiers", Section 2, with Cx and Cy everything at its input
@@ -25,6 +26,7 @@ class Channel:
     follower_pole: float
     offset_corner: float
     drop_corner: float
+    output_corner: float = 0.0
     offset: float = 0.0
 
     # TIA
@@ -60,8 +62,12 @@ class Channel:
         s = 1j * np.asarray(f, dtype=float)
         return s / (s + self.offset_corner)
 
+    def output_loop(self, f):
+        s = 1j * np.asarray(f, dtype=float)
+        return s / (s + self.output_corner)
+
     def transimpedance(self, f):
-        return self.tia(f) * self.pair(f) * self.follower(f) * self.offset_loop(f)
+        return self.tia(f) * self.pair(f) * self.follower(f) * self.offset_loop(f) * self.output_loop(f)
 
     def factors(self):
         """Gain, zeros and poles (rad/s) of the transimpedance, for the time-domain response."""
@@ -72,6 +78,9 @@ class Channel:
         wc = 2 * math.pi * self.offset_corner
         poles += [-wp, -wf, -wc]
         zeros = [0.0]
+        if self.output_corner > 0:
+            poles.append(-2 * math.pi * self.output_corner)
+            zeros.append(0.0)
         gain = self.pair_gain * wp * self.follower_gain * wf
         # Cm's feed-forward zero lies far out, and is dropped where it cannot be told from infinity
         zero = -zg0 / a1 if a1 != 0 else math.inf

@@ -669,6 +669,7 @@ MODEL_FIGURES = [
     ("follower_pole_ghz", "follower pole (GHz)", "{:.2f}"),
     ("offset_corner_khz", "offset loop corner (kHz)", "{:.0f}"),
     ("drop_corner_khz", "drop loop corner, common mode (kHz)", "{:.0f}"),
+    ("output_corner_khz", "output loop corner (kHz)", "{:.0f}"),
     ("model_bw_ghz", "model bandwidth (GHz)", "{:.3f}"),
     ("channel_bw_ghz", "channel bandwidth, extracted core (GHz)", "{:.3f}"),
     ("model_in_noise_na", "model input noise, 1 MHz to 1 GHz (nA)", "{:.0f}"),

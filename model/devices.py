@@ -82,6 +82,32 @@ def run_folder(folder=None):
 
 
 # NGSPICE RUNNER
+def log_problems(log, allowed=()):
+    """Lines of an ngspice log that void its run.
+
+    ngspice often exits 0 after a failed analysis, so the log is read. An operating point that
+    gmin stepping cannot reach but source stepping then does is converged, so the gmin lines
+    are dropped when every failed true gmin stepping is followed by a completed source stepping."""
+    keys = ("error", "transient op", "timestep too small", "singular matrix", "no convergence",
+            "gmin stepping failed", "source stepping failed")
+    lines = log.splitlines()
+    problems = [line for line in lines
+                if any(key in line.lower() for key in keys) and not any(key in line.lower() for key in allowed)]
+    pending = 0
+    unresolved = False
+    for line in lines:
+        lower = line.lower()
+        if "true gmin stepping failed" in lower:
+            pending += 1
+        elif "source stepping completed" in lower and pending:
+            pending -= 1
+        elif "source stepping failed" in lower:
+            unresolved = True
+    if pending == 0 and not unresolved:
+        problems = [line for line in problems if "gmin stepping failed" not in line.lower()]
+    return problems
+
+
 def run_ngspice(deck, name, folder=None, outputs=(), allowed=()):
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
@@ -99,12 +125,7 @@ def run_ngspice(deck, name, folder=None, outputs=(), allowed=()):
     log = result.stdout + result.stderr
     log_path.write_text(log)
 
-    # ngspice often exits 0 after a failed analysis, so the log is read too
-    problems = [line for line in log.splitlines()
-                if any(key in line.lower() for key in ("error", "transient op", "timestep too small",
-                                                        "singular matrix", "no convergence",
-                                                        "gmin stepping failed", "source stepping failed"))
-                and not any(key in line.lower() for key in allowed)]
+    problems = log_problems(log, allowed)
     if result.returncode != 0 or problems:
         detail = "\n".join(problems[:8]) or log[-2000:]
         raise SimulationError(f"{deck_path}: ngspice failed (exit {result.returncode})\n{detail}")

@@ -7,15 +7,17 @@
 
 .subckt sumrix in outp outn vdd vss
 XCORE in ctlm ctlt nbs pm pd tm tm vdd vdd vss sumrix_core
-XFOL pm pd outp outn nb vdd vss sumrix_follower
+XFOL pm pd outp outn ctlf nb vdd vss sumrix_follower
 
 * LOOPS
 * Offset loop: pm against pd drives the main sink's gate ctlm. Drop loop: the mean of pm and pd,
-* taken in the loop network, against vref drives the gate of Mt. Both OTA outputs are referred to
-* vss, as the dummy sink's gate nbs is.
+* taken in the loop network, against vref drives the gate of Mt. Output loop: outp against outn
+* drives ctlf, which moves current between the two follower sinks and takes out the followers'
+* offset. Every OTA output is referred to vss, as the dummy sink's gate nbs is.
 XOFS pm pd ctlm nb vdd vss sumrix_ota wpair=240u npair=24 wload=180u nload=18
 XNET pm pd pcm ctlm vss sumrix_loopnet
 XDROP pcm vref ctlt nb vdd vss sumrix_ota
+XOUT outp outn ctlf nb vdd vss sumrix_ota wpair=240u npair=24 wload=180u nload=18
 
 XBIAS nb nbs vref vdd vss sumrix_bias
 

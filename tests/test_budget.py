@@ -177,3 +177,26 @@ def test_rst_table_layout():
                      "ss_bcs_cold 0.742", "=========== ====="]
     with pytest.raises(ValueError, match="first cell"):
         budget.rst_table(["Corner", "Q"], [["tt", "0.697"], ["", "0.742"]])
+
+
+GMIN_THEN_SOURCE = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+"""
+
+
+def test_operating_point_reached_by_source_stepping_is_kept():
+    assert devices.log_problems(GMIN_THEN_SOURCE * 3) == []
+
+
+@pytest.mark.parametrize("tail", [
+    "Warning: True gmin stepping failed\n",
+    "Warning: source stepping failed\n",
+    "Note: Transient op started\n",
+    "Error: no convergence\n",
+])
+def test_unresolved_operating_point_voids_the_run(tail):
+    assert devices.log_problems(GMIN_THEN_SOURCE + tail) != []

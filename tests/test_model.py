@@ -181,6 +181,20 @@ def test_bandwidth_of_the_model_against_its_poles():
     assert bandwidth_3db(f, model.transimpedance(f)) == pytest.approx(bandwidth_3db(f, model.tia(f)), rel=1e-3)
 
 
+def test_output_loop_is_a_second_high_pass():
+    # with the offset loop's corner far below, the output loop alone is 3 dB down at its corner
+    alone = channel(offset_corner=1e-3, output_corner=20e3)
+    reference = abs(alone.transimpedance(np.array([10e6]))[0])
+    corner = abs(alone.transimpedance(np.array([20e3]))[0])
+    assert corner / reference == pytest.approx(1 / math.sqrt(2), rel=1e-3)
+
+    # and its pole and zero enter the factors, so the time response sees it
+    gain, zeros, poles = channel(output_corner=20e3).factors()
+    assert sorted(zeros)[:2] == [0.0, 0.0]
+    assert any(abs(pole + 2 * math.pi * 20e3) < 1e-6 for pole in poles)
+    assert len(channel().factors()[2]) == len(poles) - 1
+
+
 # BENCH READERS
 def test_complex_columns_read_wrdata(tmp_path):
     path = tmp_path / "ac.txt"
@@ -208,8 +222,9 @@ def test_operating_point_must_be_printed_once():
         bench.operating_point("offset_pair_v = 1e-3\noffset_out_v = nan\n", names)
 
 
-def test_channel_netlist_brings_out_both_loops():
+def test_channel_netlist_brings_out_every_loop():
     lines = bench.channel_lines()
     assert any(line.startswith("XOFS ") and line.split()[3] == "ctlm_drv" for line in lines)
     assert any(line.startswith("XDROP ") and line.split()[3] == "ctlt_drv" for line in lines)
+    assert any(line.startswith("XOUT ") and line.split()[3] == "ctlf_drv" for line in lines)
     assert not any(" vss" in f" {line} " for line in lines)
