@@ -12,13 +12,18 @@ XLN outn la_load
 
 .control
 op
+let supply_drop_mv = (v(vdd) - v(xdut.vddi)) * 1e3
+echo "supply_drop_mv = $&supply_drop_mv"
 ac dec 50 1e6 1e9
 let hd = (v(outp) - v(outn)) / v(vdd)
 meas ac psr_max max vdb(hd) from=1e6 to=1e9
 meas ac psr_1m find vdb(hd) at=1e6
+meas ac psr_1g find vdb(hd) at=1e9
 let psr_db = psr_max
 let psr_1mhz_db = psr_1m
+let psr_1ghz_db = psr_1g
 echo "psr_db = $&psr_db"
 echo "psr_1mhz_db = $&psr_1mhz_db"
+echo "psr_1ghz_db = $&psr_1ghz_db"
 .endc
 .end

@@ -4,9 +4,11 @@
 .include sumrix_ota.sp
 .include sumrix_bias.sp
 .include sumrix_loopnet.sp
+.include sumrix_supply.sp
 
 .subckt sumrix in outp outn vdd vss
-XCORE in ctlm ctlt nbs pm pd tm tm vdd vdd vss sumrix_core
+XCORE in ctlm ctlt nbs pm pd tm tm vddi vdd vss sumrix_core
+XSUP vdd vddi vss sumrix_supply
 XFOL pm pd outp outn nb vdd vss sumrix_follower
 
 * LOOPS
