@@ -4,6 +4,7 @@ SUMRIX offset loop phase margin
 .include spice/sumrix_ota.sp
 .include spice/sumrix_bias.sp
 .include spice/sumrix_loopnet.sp
+.include spice/sumrix_supply.sp
 .include benches/channel_open.sp
 .include benches/fixture.sp
 .include benches/tian.inc

@@ -18,7 +18,8 @@ GROUPS = [
     ("dummy_cap", r"^xcore\.xcd\."),
     ("pair", r"^xcore\.xpair\."),
     ("followers", r"^xfol\."),
-    ("otas", r"^x(ofs|drop|net)\."),
+    ("otas", r"^x(ofs|drop|out|net)\."),
+    ("supply", r"^xsup\."),
     ("bias", r"^xbias\."),
 ]
 # Extracted core devices, by model and terminal nets
