@@ -107,23 +107,35 @@ The first-cut loops (the channel of commit ebf8ee6 with the psr bench added) rea
 At every corner whose cap corner is not typical, the worst point sits at 0.8 to 1 GHz. The same
 command on a scratch copy whose photodiode capacitance follows the kit's cap corner (500 fF times
 cap_cpara in the fixture) read -37.8, -40.6, -41.6, -35.4, -33.0 and -39.2 dB at the six corners,
-each at 1 MHz. What remains is therefore the difference between the fixed 500 fF of the off-chip
-photodiode and the dummy's 550 fF cmim, which moves by 10 percent with the cap corner: near the
-TIA's bandwidth the two TIA inputs answer a supply move differently, and neither loop acts there.
-The loops cannot reach it, and the core cannot either:
+each at 1 MHz. What remains is the difference between the fixed 500 fF of the off-chip photodiode
+and the dummy's 550 fF cmim, which moves by 10 percent with the cap corner: near the TIA's
+bandwidth the two TIA inputs answer a supply move differently, and neither loop acts there. Every
+on-chip capacitor follows the cap corner, so no dummy capacitance removes it, and the three
+attempts above ended with the row listed as out of reach.
 
-- The difference of the two input capacitances is 500 fF times the cap-corner shift, whatever the
-  dummy is made of, because every on-chip capacitor follows the cap corner and the photodiode does
-  not.
-- The inverter threshold follows vdd by about half, so both inputs must follow a supply move and
-  their capacitances must be charged through Rf. A supply filter for the two inverters that acts
-  below 1 GHz needs near 20 Ohm and 80 pF for a 100 MHz corner. The 80 pF of cmim is 16 times
-  the core's area, and 20 to 50 mV less supply costs the inverters at ss, where the bandwidth row has 7 percent
-  left.
+That analysis ruled out a filter for the inverters' supply on cmim area alone (80 pF). MOS gate
+capacitance is ten times denser, and the residue needs only 6 to 10 dB near 1 GHz, so the row was
+reopened with a supply filter (cell ``sumrix_supply``, the inverters and their n-well on ``vddi``).
+Runs are ``signoff sim signoff/sumrix.toml psr --samples 0 --schematic`` and ``... ac --corner
+ss_hot``; the schematic channel reads -12.8 dB worst without the filter, against -14.6 dB on the
+extracted core.
 
-The row therefore stays printed as unmet, listed in signoff/pending with its best figure. Its three
-attempts are also kept as records in ``doc/attempts/``, which the row's out_of_reach names. On the extracted core with the top-level wire loads
-(``signoff sim signoff/sumrix.toml psr --samples 0``) it reads -14.3 dB worst, at ff_hot.
+- 72 um wide by 2 um rppd with 5,000 um2 of NMOS gate on vddi, simulated with the kit's RF MOS
+  model: -18.7 dB at ff_hot. That model adds a fixed 40 Ohm of gate resistance per instance
+  whatever its finger count, so the default model is used for the decoupling.
+- The same with the default model: -22.6 dB at ff_hot, -23.4 at ff_cold, but the drop at ss_hot
+  (9.3 mV) cost 8.7 MHz of bandwidth there.
+- rppd 84 um wide, no cmim: -21.5 dB at ff_hot, 7.5 MHz at ss_hot.
+- A PMOS header (380 by 0.13 um, gate on vss) at the same cost at ss_hot: -19.3 dB at ff_hot and
+  -19.4 at ff_cold. Its on-resistance halves at the fast corners, where the most filtering is
+  needed, while rppd keeps 0.84 of its ss_hot value there.
+
+The filter kept is the 84 um rppd with five 500 by 2 um NMOS capacitors (5,000 um2 of gate, 62 to
+66 pF over the corners) and five 36 um cmim that will lie over them (8 to 11 pF), together about
+6,500 um2. On the schematic it reads -37.9 dB at tt and -22.3 dB worst (ff_hot), with 1 MHz
+unchanged; it costs 7.5 MHz at ss_hot (a drop of 8 mV there, 0.95 MHz per mV) and 2.9 nA of noise
+at ss_bcs_cold. The crossings read -24.3 dB at ff_wcs_hot, -23.5 at ff_hot_low and -24.5 at
+ss_cold_high. The results table gives the figures on the extracted core.
 
 Loop gain of the vss-referred OTA at ff_hot
 -------------------------------------------
@@ -242,7 +254,7 @@ The row psr is missed at every corner whose cap corner is not typical (-14.6 dB 
 signoff/pending. Every other binding limit is met by ``signoff run signoff/sumrix.toml`` on the
 extracted core at the six corners of signoff/sumrix.toml.
 
-The stretch bandwidth of 1.4 GHz is missed at ss_cold, ss_hot and ss_bcs_cold. It gates nothing.
+The stretch bandwidth of 1.4 GHz is missed at every corner but ff_cold. It gates nothing.
 The design space of this architecture (``make design-space``, ``doc/design_space.rst``) reaches at
 most 1.00 GHz at ss_hot with the noise at most 400 nA at the worst corner and 10 mW at tt, and
 1.28 GHz on its grid with no limit at all, so no attempt on transistors was made. Noise and zt
