@@ -17,49 +17,47 @@ TAIL = {"w": "200u", "l": "0.2u", "ng": 80}         # XMT
 # Rule values in um (SG13G2 Process Specification, layout rules)
 CONT = 0.16          # Cnt.a
 CONT_POLY = 0.07     # Cnt.d
+CONT_METAL = 0.05    # M1.c1, Metal1 endcap over Cont
 VIA = 0.19           # V1.a, Vn.a
 VIA_PAD = 0.29       # V1.a plus the 0.05 endcap of V1.c1 and Vn.c1 on each side
+VIA_SIDE = 0.01      # V1.c
 ENDCAP = 0.18        # Gat.c
 POLY_SPACE = 0.18    # Gat.b
-BUS = CONT + 2 * CONT_POLY                # gate strap, poly and Metal1
-BUS_GAP = ENDCAP + POLY_SPACE             # from Activ to a strap that passes other gates' end caps
+METAL_SPACE = 0.18   # M1.b
+PAD = CONT + 2 * CONT_POLY                # poly pad around a gate contact
+STRAP = METAL_SPACE + CONT / 2            # gate strap centre from the Activ: its Metal1, as tall as the
+                                          # contacts, clears the strips' ends
+STRAP_LOW = STRAP + VIA / 2 + VIA_SIDE - CONT / 2   # a strap with a slim Via1 on it
+SHARED_GAP = round(STRAP_LOW + PAD / 2 + POLY_SPACE + ENDCAP + 0.025, 2)   # two rows sharing a strap:
+                     # a dummy finger's pad on the strap and the facing row's end cap fit between
 TRACK = 0.3          # Metal2 and Metal3 wires
 LANDING = 0.4        # Metal2 to Metal4 pad inside a via stack, over the 0.144 um2 of Mn.d
 TAP = 0.78           # ptap1 and ntap1 length
+RAIL_TAP = 1.0       # length of the taps under the main rails
 RESISTOR_PITCH = 0.8 # side by side rsil, so that their EXTBlock merges (EXTB.b)
-NWELL_ACTIV = 0.31   # NW.c
 NWELL_TAP = 0.24     # NW.e
+TOP_METAL_PAD = 1.64 # TopMetal1 of a via_stack PCell (TM1.a)
+JOIN = 0.3           # contact-free Activ where a ptap column meets a rail end to end
 
 # Floorplan columns (x, um)
-X_IN = 1.0           # Metal3 spine of in
-X_IND = 2.0          # Metal3 spine of ind
-X_RAIL = 2.5         # left end of the tap rails
-X_SOURCE = 3.0       # Metal2 riser from the inverter sources to the rails
-X_RESISTOR = 3.0     # left end of the Rf bodies
-X_INVERTER = 4.0
-X_SINK = 4.2
-X_CAP = 27.6
-X_TM = 28.6          # Metal3 spines of the inverter outputs
-X_TD = 29.6
-X_PAIR = 31.0
-X_LOAD = 31.5
-X_CTLT = 47.2
-X_TAIL_SOURCE = 47.9
-X_TAIL = 48.5
-X_PM = 68.8
-X_PD = 69.8
-X_CS = 72.8
-X_VSS = 74.0         # Metal3 spine joining the two vss rails
-X_EDGE = 75.5
+X_GUARD = 0.3        # ptap column along the left edge, beside the in spine
+X_IN = 1.9           # Metal3 spine of in
+X_IND = 3.4          # Metal3 spine of ind, 1.2 um clear of in
+X_INVERTER = 4.4     # left end of the inverter rows (their dummy fingers)
+X_RESISTOR = 4.2     # left end of the Rf bodies
+X_SINK = 4.6         # left end of the sink rows
 
 # Floorplan spacings (um)
 GAP = 0.6            # between neighbouring devices, and from a hung row to its rail
-STRAP_CLEARANCE = 0.8  # from an inverter gate strap to the supply rail beside it
+STRAP_CLEARANCE = 0.8  # from a gate strap to the rail beside it
+WELL_GAP = 0.5       # NWell to the ptap ring (NW.f asks 0.24)
+WELL_MARGIN = 1.2    # NWell beyond the Activ of the PMOS dummy fingers (NW.c asks 0.31)
 TD_CHANNEL = 1.2     # td wire above the top dummy Rf
 CHANNEL_PITCH = 2.0  # tm wire above the td wire, far enough to keep their coupling low
-LOAD_HEIGHT = 5.3    # first RD above the pair's Activ
-Y_IND = 12.0         # ind wire under the sinks
-TOP_METAL_PAD = 1.64 # TopMetal1 of a via_stack PCell (TM1.a)
+CHANNEL_RAIL = 2.0   # tm wire below the upper vss rail
+LOAD_HEIGHT = 3.6    # first RD strip above the pair's Activ
+RAIL = 1.0           # Metal2 over the main rails; with their Metal1 the supplies carry mA
+VIA_STEP = 1.0       # Via1 pitch along a rail
 
 # Metal2 track heights over a row (um above its Activ)
 INVERTER_TRACKS = {"B": 0.45, "S": 1.25, "A": 2.05}    # sources between tm and td
@@ -73,7 +71,7 @@ layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 top = layout.create_cell("sumrix_core")
 
-ACTIV, GATPOLY, CONTACT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
+ACTIV, GATPOLY, CONTACT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
 TOP_METAL = 126
 METAL = {1: 8, 2: 10, 3: 30, 4: 50, 5: 67}
 VIAS = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
@@ -100,10 +98,13 @@ def vertical(level, x, y1, y2, width=TRACK):
     metal(level, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
 
 
-def via(level, x, y):
+def via(level, x, y, slim=False):
+    """Via with its pads; slim keeps the lower pad to the 0.01 um side enclosure (V1.c), for a Via1 on a
+    gate strap that runs 0.18 um from the strips' ends."""
     half, pad = VIA / 2, VIA_PAD / 2
     box(VIAS[level], x - half, y - half, x + half, y + half)
-    metal(level, x - pad, y - pad, x + pad, y + pad)
+    low = half + VIA_SIDE if slim else pad
+    metal(level, x - pad, y - low, x + pad, y + low)
     metal(level + 1, x - pad, y - pad, x + pad, y + pad)
 
 
@@ -112,6 +113,15 @@ def stack(x, y, low, high):
         via(level, x, y)
     for level in range(low + 1, high):
         metal(level, x - LANDING / 2, y - LANDING / 2, x + LANDING / 2, y + LANDING / 2)
+
+
+def poly_contact(x, y, along="x"):
+    """A contact on poly with its poly pad, and Metal1 with its end caps along x or y, centred at (x, y)."""
+    half = CONT / 2
+    box(GATPOLY, x - half - CONT_POLY, y - half - CONT_POLY, x + half + CONT_POLY, y + half + CONT_POLY)
+    box(CONTACT, x - half, y - half, x + half, y + half)
+    cap_x, cap_y = (CONT_METAL, 0) if along == "x" else (0, CONT_METAL)
+    metal(1, x - half - cap_x, y - half - cap_y, x + half + cap_x, y + half + cap_y)
 
 
 def pin(name, level, x1, y1, x2, y2):
@@ -148,25 +158,36 @@ def shapes(cell, layer):
 
 
 class Row:
-    """Units of a MOS PCell side by side, sharing their outer source diffusion."""
+    """Units of a MOS PCell side by side, sharing their outer source diffusion, between two dummy fingers.
+
+    Each dummy finger is a one-finger PCell of the row's finger size that shares the row's end source
+    diffusion. Its gate and its outer diffusion are tied to that source, so all its terminals are on
+    one net and LVS drops it."""
 
     def __init__(self, kind, size, pattern, x0, y0, fingers=2, rows=1):
         for letter in set(pattern):
             assert pattern.count(letter) * fingers * rows == size["ng"], f"{pattern} does not make ng={size['ng']}"
         self.fingers = fingers
-        self.width = um(size["w"]) * fingers / size["ng"]
-        cell = device(kind, w=f"{self.width:g}u", l=size["l"], ng=self.fingers)
+        finger_width = um(size["w"]) / size["ng"]
+        cell = device(kind, w=f"{finger_width * fingers:g}u", l=size["l"], ng=self.fingers)
+        dummy = device(kind, w=f"{finger_width:g}u", l=size["l"], ng=1)
         strips, gates = shapes(cell, (METAL[1], 0)), shapes(cell, GATPOLY)
         self.pitch = strips[-1].left - strips[0].left
         self.step = self.pitch / self.fingers
         self.finger = max(item.height() for item in shapes(cell, ACTIV))
         self.length = um(size["l"])
-        self.pattern, self.x0, self.y0 = pattern, x0, y0
         self.strip0, self.gate0 = strips[0].center().x, gates[0].center().x
-        for index in range(len(pattern)):
-            place(cell, x0 + index * self.pitch, y0)
+        self.pattern, self.y0 = pattern, y0
         self.left = x0
-        self.right = x0 + len(pattern) * self.pitch + (strips[0].right - strips[0].left) + 2 * strips[0].left
+        self.x0 = x0 + self.step                  # first unit, after the left dummy finger
+        place(dummy, x0, y0)
+        for index in range(len(pattern)):
+            place(cell, self.x0 + index * self.pitch, y0)
+        end = self.x0 + len(pattern) * self.pitch
+        place(dummy, end, y0)
+        self.right = end + max(item.right for item in shapes(dummy, ACTIV))
+        self.dummy_gates = [x0 + self.gate0, end + self.gate0]
+        self.dummy_strips = [x0 + self.strip0, end + self.step + self.strip0]
 
     def strips(self, letter=None, drains=True):
         found = []
@@ -176,30 +197,31 @@ class Row:
                     found.append(self.x0 + self.strip0 + (index * self.fingers + finger) * self.step)
         return sorted(set(found))
 
+    def sources(self):
+        """Source strips with the outer strips of the dummy fingers."""
+        return sorted(self.strips(drains=False) + self.dummy_strips)
+
     def gates(self, letter=None):
         return [self.x0 + self.gate0 + (index * self.fingers + finger) * self.step
                 for index, unit in enumerate(self.pattern) if letter is None or unit == letter
                 for finger in range(self.fingers)]
 
-    def bus(self, letter=None, side="top", reach=None):
-        """Gates of one kind up or down to a poly strap under a Metal1 strap; returns its centre y."""
+    def edge(self, side):
+        return self.y0 + self.finger if side == "top" else self.y0
+
+    def bus(self, letter=None, side="top", reach=None, y=None):
+        """Gates of one kind to a contact each on a Metal1 strap at height y (by default STRAP off the
+        Activ on that side); returns y. Rows that share a strap pass the same y."""
         xs = self.gates(letter)
-        if side == "top":
-            low = self.y0 + self.finger + BUS_GAP
-            for x in xs:
-                box(GATPOLY, x - self.length / 2, self.y0 + self.finger, x + self.length / 2, low + BUS)
-        else:
-            low = self.y0 - BUS_GAP - BUS
-            for x in xs:
-                box(GATPOLY, x - self.length / 2, low, x + self.length / 2, self.y0)
-        left = min(xs[0] - self.length / 2, xs[0] - CONT / 2 - CONT_POLY)
-        right = max(xs[-1] + self.length / 2, xs[-1] + CONT / 2 + CONT_POLY)
-        box(GATPOLY, left, low, right, low + BUS)
+        edge = self.edge(side)
+        if y is None:
+            y = edge + STRAP if side == "top" else edge - STRAP
         for x in xs:
-            box(CONTACT, x - CONT / 2, low + CONT_POLY, x + CONT / 2, low + CONT_POLY + CONT)
-        reach = [left, right] + ([reach] if reach is not None else [])
-        metal(1, min(reach), low, max(reach), low + BUS)
-        return low + BUS / 2
+            box(GATPOLY, x - self.length / 2, min(edge, y), x + self.length / 2, max(edge, y))
+            poly_contact(x, y)
+        ends = [xs[0] - CONT / 2 - CONT_METAL, xs[-1] + CONT / 2 + CONT_METAL] + ([reach] if reach is not None else [])
+        metal(1, min(ends), y - CONT / 2, max(ends), y + CONT / 2)
+        return y
 
     def track(self, y, xs, reach=()):
         """Metal2 track at row height y over the strips at xs, with a Via1 on each."""
@@ -209,9 +231,57 @@ class Row:
         horizontal(2, self.y0 + y, min(ends), max(ends))
         return self.y0 + y
 
+    def tie_to_rail(self, side, rail_edge):
+        """Dummy gates past the strap on that side to a contact between strap and rail, Metal1 into the rail.
 
-def tap(kind, x1, x2, y):
-    place(device(kind, w=f"{x2 - x1:g}u", l=f"{TAP:g}u"), x1, y)
+        For rows whose end sources are the rail, so the dummy fingers have every terminal on it."""
+        sign = 1 if side == "top" else -1
+        outer = self.edge(side) + sign * (STRAP + CONT / 2)
+        y = (outer + rail_edge) / 2
+        for x in self.dummy_gates:
+            box(GATPOLY, x - self.length / 2, min(self.edge(side), y), x + self.length / 2, max(self.edge(side), y))
+            poly_contact(x, y, along="y")
+            vertical(1, x, y, rail_edge + 0.3 * sign, width=CONT)
+
+    def tie_to_source(self, side, y):
+        """Dummy gates to a contact at height y on a side that no strap reaches, Metal1 to their outer strip."""
+        for x, strip in zip(self.dummy_gates, self.dummy_strips):
+            box(GATPOLY, x - self.length / 2, min(self.edge(side), y), x + self.length / 2, max(self.edge(side), y))
+            poly_contact(x, y)
+            horizontal(1, y, x, strip, width=CONT)
+            metal(1, strip - CONT / 2, min(self.edge(side), y - CONT / 2), strip + CONT / 2, max(self.edge(side), y + CONT / 2))
+
+
+def tap(kind, x1, x2, y1, y2, metal_box=None):
+    """ptap1 or ntap1 over the box, with Metal1 over all of it (or over metal_box, to join a neighbour)."""
+    place(device(kind, w=f"{x2 - x1:g}u", l=f"{y2 - y1:g}u"), x1, y1)
+    inset = 0.09
+    metal(1, *(metal_box or (x1 + inset, y1 + inset, x2 - inset, y2 - inset)))
+
+
+def bridge(x1, x2, y1, y2):
+    """Activ, pSD and Metal1 with no contacts between two ptaps that meet end to end, whose
+    contact arrays would otherwise come closer than Cnt.b."""
+    box(ACTIV, x1, y1, x2, y2)
+    box(PSD, x1 - 0.03, y1, x2 + 0.03, y2)
+    metal(1, x1 + 0.09, y1 - 0.2, x2 - 0.09, y2 + 0.2)
+
+
+def column(x, y1, y2):
+    """Vertical ptap from the rail below to the rail above, bridged to both."""
+    tap("ptap1", x, x + TAP, y1 + JOIN, y2 - JOIN)
+    bridge(x, x + TAP, y1, y1 + JOIN)
+    bridge(x, x + TAP, y2 - JOIN, y2)
+
+
+def rail_metal2(x1, x2, y, via_from, via_to, avoid=(), width=RAIL):
+    """Metal2 rail over a Metal1 rail, with a Via1 every VIA_STEP where both are, except near avoid."""
+    metal(2, x1, y - width / 2, x2, y + width / 2)
+    count = int((via_to - via_from - 0.4) / VIA_STEP)
+    for index in range(count + 1):
+        x = via_from + 0.2 + index * VIA_STEP
+        if all(abs(x - other) > 0.6 for other in avoid):
+            via(1, x, y)
 
 
 def resistor(kind, size, x_left, y_centre):
@@ -225,32 +295,61 @@ def resistor(kind, size, x_left, y_centre):
     return heads[0], heads[-1]
 
 
+def centre_y(item):
+    return item.center().y
+
+
 # PLACEMENT
-# Bottom band: the cmim sets its height, and the sinks with their rppd and the tail device hang
-# under the lower vss rail
+# BOTTOM BAND
+# The cmim sets its height. The two sinks hang one above the other in a ptap ring at the left, each
+# with its rppd on the right; the tail device hangs under the lower vss rail right of the cmim.
 cap = device("cmim", w=DUMMY_CAP["w"], l=DUMMY_CAP["l"])
 cap_plate = shapes(cap, (METAL[5], 0))[0]
 cap_top = shapes(cap, (TOP_METAL, 0))[0]
-place(cap, X_CAP, -cap_plate.bottom)
 Y_LOW = cap_plate.height() + 0.3
-tap("ptap1", X_RAIL, X_VSS + 0.4, Y_LOW)
+GUARD_RIGHT = X_GUARD + TAP
 
-sink_y = Y_LOW - GAP - um(SINK["w"]) / SINK["ng"]
-sink_main = Row("nmos", SINK, "A", X_SINK, sink_y, fingers=SINK["ng"])
-sink_dummy = Row("nmos", SINK, "A", sink_main.right + GAP, sink_y, fingers=SINK["ng"])
-
+sink_finger = um(SINK["w"]) / SINK["ng"]
 degeneration = device("rppd", w=DEGENERATION["w"], l=DEGENERATION["l"])
 heads = shapes(degeneration, (METAL[1], 0))
 head_low, head_high = heads[0].center(), heads[-1].center()
-degeneration_y = Y_LOW - 0.7 - head_high.y     # keeps the rppd pSD 0.31 from the rail (pSD.b)
-degeneration_x = [X_SINK - 2 * GAP - heads[0].width(), sink_dummy.right + GAP]
-for x in degeneration_x:
+
+
+def hang_sink(rail_bottom):
+    """A sink row under a rail, its rppd on the right, its gate strap below; returns (row, strap y, rppd x)."""
+    row = Row("nmos", SINK, "A", X_SINK, rail_bottom - GAP - sink_finger, fingers=SINK["ng"])
+    degeneration_y = rail_bottom - 0.7 - head_high.y     # keeps the rppd pSD 0.31 from the rail (pSD.b)
+    x = row.right + GAP
     place(degeneration, x, degeneration_y)
-degeneration_x = [x + head_low.x for x in degeneration_x]
+    x += head_low.x
+    source = row.track(degeneration_y + head_low.y - row.y0, row.sources(), [x])
+    via(1, x, source)
+    vertical(1, x, degeneration_y + head_high.y, rail_bottom + 0.3)
+    row.tie_to_source("top", row.edge("top") + STRAP)
+    strap = row.bus(side="bottom")
+    return row, strap, x
 
-tail_high = Row("nmos", TAIL, "A" * 20, X_TAIL, Y_LOW - GAP - um(TAIL["w"]) / TAIL["ng"], rows=2)
-tail_low = Row("nmos", TAIL, "A" * 20, X_TAIL, tail_high.y0 - 2 * BUS_GAP - BUS - tail_high.finger, rows=2)
 
+sink_main, ctlm_strap, degeneration_main = hang_sink(Y_LOW)
+y_sink_rail = ctlm_strap - CONT / 2 - STRAP_CLEARANCE - TAP
+sink_dummy, nbs_strap, degeneration_dummy = hang_sink(y_sink_rail)
+y_sink_floor = nbs_strap - CONT / 2 - STRAP_CLEARANCE - TAP
+SINK_RING = degeneration_main + 0.25 + GAP + 0.3      # right column of the sink ring
+for y in (y_sink_rail, y_sink_floor):
+    tap("ptap1", GUARD_RIGHT, SINK_RING, y, y + TAP, (X_GUARD + 0.09, y + 0.09, SINK_RING + 0.09, y + TAP - 0.09))
+tap("ptap1", SINK_RING, SINK_RING + TAP, y_sink_floor, y_sink_rail + TAP)
+column(SINK_RING, y_sink_rail + TAP, Y_LOW)
+
+X_CAP = SINK_RING + TAP + 2.0 - cap_plate.left
+place(cap, X_CAP, -cap_plate.bottom)
+X_CTLT = X_CAP + cap_plate.right + 0.8
+X_TAIL_SOURCE = X_CTLT + 0.7
+X_TAIL = X_TAIL_SOURCE + 0.6
+tail_finger = um(TAIL["w"]) / TAIL["ng"]
+tail_high = Row("nmos", TAIL, "A" * 20, X_TAIL, Y_LOW - GAP - tail_finger, rows=2)
+tail_low = Row("nmos", TAIL, "A" * 20, X_TAIL, tail_high.y0 - SHARED_GAP - tail_high.finger, rows=2)
+
+# RESISTOR BAND
 # Feedback resistors: main and dummy between two dummies tied to vss
 y_dummy_low = Y_LOW + TAP + 1.0             # lowest Rf centre, clear of the rail's Activ and Metal1
 rf_ends = {}
@@ -258,83 +357,150 @@ for index, name in enumerate(["dummy_low", "rf_dummy", "rf_main", "dummy_high"])
     rf_ends[name] = resistor("rsil", FEEDBACK, X_RESISTOR, y_dummy_low + index * RESISTOR_PITCH)
 y_td_channel = y_dummy_low + 3 * RESISTOR_PITCH + TD_CHANNEL
 y_tm_channel = y_td_channel + CHANNEL_PITCH
-Y_UP = y_tm_channel + GAP                     # upper vss rail
-tap("ptap1", X_RAIL, X_VSS + 0.4, Y_UP)
+Y_UP = y_tm_channel + CHANNEL_RAIL            # upper vss rail
 
-# Top band: inverters (NMOS row, two PMOS rows), then the pair with its loads
-y_n = Y_UP + TAP + STRAP_CLEARANCE + BUS + BUS_GAP
+# TOP BAND
+# Inverters in a ptap ring: the NMOS row between the two PMOS rows, each PMOS row in an n-well with a
+# vddi ntap rail on its outer side. The rows share their inner straps, so the stack from the bottom
+# is in, PMOS, ind, NMOS, in, PMOS, ind: each side has one strap by a vddi rail and one between
+# rows, and turned upside down with main and dummy swapped the stack is the same.
 CENTROID = "ABBA"                             # A main, B dummy
-inverter_n = Row("nmos", INVERTER_N, CENTROID * 5, X_INVERTER, y_n)
-y_p1 = inverter_n.y0 + inverter_n.finger + 2 * BUS_GAP + BUS
+y_well = Y_UP + RAIL_TAP + WELL_GAP
+y_ntap_low = y_well + NWELL_TAP
+y_p1 = y_ntap_low + TAP + STRAP_CLEARANCE + CONT / 2 + STRAP
 inverter_p1 = Row("pmos", INVERTER_P, CENTROID * 5, X_INVERTER, y_p1, rows=2)
-y_p2 = y_p1 + inverter_p1.finger + 2 * BUS_GAP + BUS
+y_n = inverter_p1.edge("top") + SHARED_GAP
+inverter_n = Row("nmos", INVERTER_N, CENTROID * 5, X_INVERTER, y_n)
+y_p2 = inverter_n.edge("top") + SHARED_GAP
 inverter_p2 = Row("pmos", INVERTER_P, CENTROID * 5, X_INVERTER, y_p2, rows=2)
-y_ntap = y_p2 + inverter_p2.finger + BUS_GAP + BUS + STRAP_CLEARANCE
-tap("ntap1", X_INVERTER, inverter_p2.right, y_ntap)
-box(NWELL, X_INVERTER - NWELL_ACTIV, y_p1 - NWELL_ACTIV, inverter_p2.right + NWELL_ACTIV, y_ntap + TAP + NWELL_TAP)
+y_ntap_top = inverter_p2.edge("top") + STRAP + CONT / 2 + STRAP_CLEARANCE
+y_well_top = y_ntap_top + RAIL_TAP + NWELL_TAP
+y_ptap_top = y_well_top + WELL_GAP
+Y_TOP = y_ptap_top + TAP
+
+rows_right = max(row.right for row in (inverter_n, inverter_p1, inverter_p2))
+x_well = (GUARD_RIGHT + WELL_GAP, rows_right + WELL_MARGIN)
+RING = x_well[1] + WELL_GAP                    # right column of the inverter ring
+X_VDDI = rows_right + 0.6                      # Metal3 riser from the PMOS sources to the vddi rails
+box(NWELL, x_well[0], y_well, x_well[1], inverter_p1.edge("top") + SHARED_GAP / 2)
+box(NWELL, x_well[0], inverter_p2.edge("bottom") - SHARED_GAP / 2, x_well[1], y_well_top)
+tap("ntap1", x_well[0] + NWELL_TAP, x_well[1] - NWELL_TAP, y_ntap_low, y_ntap_low + TAP)
+tap("ntap1", x_well[0] + NWELL_TAP, x_well[1] - NWELL_TAP, y_ntap_top, y_ntap_top + RAIL_TAP)
+tap("ptap1", GUARD_RIGHT, RING + TAP, y_ptap_top, Y_TOP, (X_GUARD + 0.09, y_ptap_top + 0.09, RING + TAP - 0.09, Y_TOP - 0.09))
+column(RING, Y_UP + RAIL_TAP, y_ptap_top)
+
+X_TM = RING + TAP + 0.7                       # Metal3 spines of the inverter outputs
+X_TD = X_TM + 1.6
+X_PAIR = X_TD + 1.4
 
 # The pair sits so that its tm strap lands on the NMOS row's tm track at X_TM
-pair_y = y_n + INVERTER_TRACKS["A"] - um(PAIR["w"]) / PAIR["ng"] - BUS_GAP - BUS / 2
+pair_finger = um(PAIR["w"]) / PAIR["ng"]
+pair_y = y_n + INVERTER_TRACKS["A"] - pair_finger - STRAP
 pair = Row("nmos", PAIR, CENTROID * 7, X_PAIR, pair_y)
+X_LOAD = RING + TAP + 0.9                    # the RD strips pass under the tm and td spines
 load_ends = {}
-for index, name in enumerate(["load_dummy_side", "load_main_side"]):
+for index, name in enumerate(["load_dummy_low", "load_main_side", "load_dummy_side", "load_dummy_high"]):
     load_ends[name] = resistor("rsil", LOAD, X_LOAD, pair.y0 + LOAD_HEIGHT + index * RESISTOR_PITCH)
+X_PM = load_ends["load_main_side"][1].right + 1.0
+X_PD = X_PM + 1.0
+X_CS = X_PD + 1.2
+X_VSS = X_CS + 1.0                            # Metal3 spine joining the vss rails at the right
+X_EDGE = max(X_VSS + 1.2, rf_ends["rf_main"][1].right + 1.5)   # centre of the last track; the
+EDGE = X_EDGE + TRACK / 2                                        # outline ends half a track beyond
+
+# Supply rails and the left guard column
+tap("ptap1", X_GUARD, GUARD_RIGHT, y_sink_floor, Y_TOP)
+tap("ptap1", GUARD_RIGHT, X_EDGE - 0.3, Y_LOW, Y_LOW + TAP, (X_GUARD + 0.09, Y_LOW + 0.09, X_EDGE - 0.39, Y_LOW + TAP - 0.09))
+tap("ptap1", GUARD_RIGHT, X_EDGE - 0.3, Y_UP, Y_UP + RAIL_TAP, (X_GUARD + 0.09, Y_UP + 0.09, X_EDGE - 0.39, Y_UP + RAIL_TAP - 0.09))
+rail_up = Y_UP + RAIL_TAP / 2
+rail_low = Y_LOW + TAP / 2
+rail_vddi = y_ntap_top + RAIL_TAP / 2
+rail_vdd = y_ptap_top + TAP / 2
+rail_metal2(0.0, EDGE, rail_up, GUARD_RIGHT, X_EDGE - 0.3, avoid=(X_VSS,))
+rail_metal2(0.0, EDGE, rail_vddi, x_well[0] + NWELL_TAP, x_well[1] - NWELL_TAP, avoid=(X_VDDI,))
+# vdd runs on Metal2 over the top ptap of the ring, and on Metal1 and Metal2 right of it
+x_vdd = RING + TAP + 0.4
+rail_metal2(0.0, EDGE, rail_vdd, x_vdd, EDGE)
+metal(1, x_vdd, y_ptap_top + 0.09, EDGE, Y_TOP - 0.09)
 
 
 # ROUTING
-def centre_y(item):
-    return item.center().y
+# Inverter gates. The two inner straps are shared by neighbouring rows; ind's reaches its spine on
+# Metal2, so that the NMOS dummy fingers can meet their sources under it. landings lists each strap
+# that ends on a spine in a via stack, with that spine.
+y_shared_ind = inverter_n.edge("bottom") - STRAP_LOW
+y_shared_in = inverter_n.edge("top") + STRAP_LOW
+inverter_p1.bus("B", "top", y=y_shared_ind)
+inverter_n.bus("B", "bottom", y=y_shared_ind)
+inverter_n.bus("A", "top", X_IN, y_shared_in)
+inverter_p2.bus("A", "bottom", y=y_shared_in)
+landings = [(inverter_p1.bus("A", "bottom", X_IN), X_IN), (y_shared_in, X_IN), (inverter_p2.bus("B", "top", X_IND), X_IND)]
+for y, x in landings:
+    stack(x, y, 1, 3)
+ind_start = inverter_n.gates("B")[0]
+via(1, ind_start, y_shared_ind, slim=True)
+horizontal(2, y_shared_ind, ind_start, X_IND)
+via(2, X_IND, y_shared_ind)
+spine_top = {x: max(y for y, spine in landings + [(y_shared_ind, X_IND)] if spine == x) for x in (X_IN, X_IND)}
 
+# Dummy fingers: PMOS gates to the vddi rail beside them, NMOS gates to their own vss diffusion
+inverter_p1.tie_to_rail("bottom", y_ntap_low + TAP)
+inverter_p2.tie_to_rail("top", y_ntap_top)
+inverter_n.tie_to_source("bottom", y_shared_ind)
 
-# Inverter gates: in on the straps above the NMOS row and above the top PMOS row, ind on the others
-in_straps = [inverter_n.bus("A", "top", X_IN), inverter_p1.bus("A", "bottom", X_IN), inverter_p2.bus("A", "top", X_IN)]
-ind_straps = [inverter_n.bus("B", "bottom", X_IND), inverter_p1.bus("B", "top", X_IND), inverter_p2.bus("B", "bottom", X_IND)]
-for y in set(in_straps):
-    stack(X_IN, y, 1, 3)
-for y in set(ind_straps):
-    stack(X_IND, y, 1, 3)
-
-# Inverter drains and sources
+# Inverter drains and sources: NMOS sources to both ring columns, PMOS sources up a Metal3 riser to
+# both vddi rails
 tm_taps, td_taps = [], []
 for row in (inverter_n, inverter_p1, inverter_p2):
     td_taps.append(row.track(INVERTER_TRACKS["B"], row.strips("B"), [X_TD]))
     tm_taps.append(row.track(INVERTER_TRACKS["A"], row.strips("A"), [X_TM]))
-    row.track(INVERTER_TRACKS["S"], row.strips(drains=False), [X_SOURCE])
 for y in tm_taps:
     via(2, X_TM, y)
 for y in td_taps:
     via(2, X_TD, y)
-rail_up = Y_UP + TAP / 2
-rail_vdd = y_ntap + TAP / 2
-vertical(2, X_SOURCE, rail_up, inverter_n.y0 + INVERTER_TRACKS["S"])
-via(1, X_SOURCE, rail_up)
-vertical(2, X_SOURCE, inverter_p1.y0 + INVERTER_TRACKS["S"], rail_vdd)
-via(1, X_SOURCE, rail_vdd)
-metal(1, 0.0, rail_vdd - 0.3, X_LOAD, rail_vdd + 0.3)
-metal(1, 0.0, rail_up - 0.3, X_RAIL + 0.3, rail_up + 0.3)
+n_sources = inverter_n.track(INVERTER_TRACKS["S"], inverter_n.sources(), [X_GUARD + TAP / 2, RING + TAP / 2])
+via(1, X_GUARD + TAP / 2, n_sources)
+via(1, RING + TAP / 2, n_sources)
+for row in (inverter_p1, inverter_p2):
+    via(2, X_VDDI, row.track(INVERTER_TRACKS["S"], row.sources(), [X_VDDI]))
+rail_vddi_low = y_ntap_low + TAP / 2
+stack(X_VDDI, rail_vddi_low, 1, 3)
+stack(X_VDDI, rail_vddi, 1, 3)
+vertical(3, X_VDDI, rail_vddi_low, rail_vddi)
 
-# Pair: gates tm on the top strap and td on the bottom one, drains pm and pd, sources cs
+# Pair: gates tm on the top strap and td on the bottom one, drains pm and pd, sources cs. The td
+# strap reaches its spine on Metal2, so that the dummy fingers' gates can meet their sources below.
 tm_strap = pair.bus("A", "top", X_TM)
-td_strap = pair.bus("B", "bottom", X_TD)
+td_strap = pair.bus("B", "bottom", y=pair.edge("bottom") - STRAP_LOW)
 stack(X_TM, tm_strap, 1, 3)
-stack(X_TD, td_strap, 1, 3)
-cs_track = pair.track(PAIR_TRACKS["S"], pair.strips(drains=False), [X_CS])
+td_start = pair.gates("B")[0]
+via(1, td_start, td_strap, slim=True)
+horizontal(2, td_strap, td_start, X_TD)
+via(2, X_TD, td_strap)
+pair.tie_to_source("bottom", td_strap)
+cs_track = pair.track(PAIR_TRACKS["S"], pair.sources(), [X_CS])
 pm_track = pair.track(PAIR_TRACKS["A"], pair.strips("A"), [X_EDGE])
 pd_track = pair.track(PAIR_TRACKS["B"], pair.strips("B"), [X_EDGE])
 via(2, X_CS, cs_track)
 via(2, X_PM, pm_track)
 via(2, X_PD, pd_track)
 
-# Loads: vdd on the left ends, pm and pd on the right ends
+# Loads: vdd on the left ends, pm and pd on the right ends; the dummy strips beside them on vdd
 left_main, right_main = load_ends["load_main_side"]
 left_dummy, right_dummy = load_ends["load_dummy_side"]
-vertical(1, left_dummy.center().x, left_dummy.bottom + 0.15, rail_vdd)
+low_left, low_right = load_ends["load_dummy_low"]
+high_left, high_right = load_ends["load_dummy_high"]
+vertical(1, low_left.center().x, low_left.bottom + 0.15, rail_vdd)
 horizontal(1, centre_y(right_main), right_main.center().x, X_PM)
 horizontal(1, centre_y(right_dummy), right_dummy.center().x, X_PD)
 stack(X_PM, centre_y(right_main), 1, 3)
 stack(X_PD, centre_y(right_dummy), 1, 3)
 vertical(3, X_PM, pm_track, centre_y(right_main))
 vertical(3, X_PD, pd_track, centre_y(right_dummy))
+via(1, low_right.center().x, centre_y(low_right))
+via(1, high_right.center().x, centre_y(high_right))
+vertical(2, low_right.center().x, centre_y(low_right), centre_y(high_right))
+vertical(1, high_right.center().x, centre_y(high_right), rail_vdd)
 
 # tm and td down to the channel above the feedback resistors
 vertical(3, X_TM, y_tm_channel, max(tm_taps))
@@ -356,51 +522,41 @@ via(1, rf_dummy_right.center().x, centre_y(rf_dummy_right))
 vertical(2, rf_dummy_right.center().x, centre_y(rf_dummy_right), y_td_channel)
 for end in rf_ends["dummy_high"]:
     vertical(1, end.center().x, centre_y(end), rail_up)
-rail_low = Y_LOW + TAP / 2
 for end in rf_ends["dummy_low"]:
     vertical(1, end.center().x, rail_low, centre_y(end))
 
-# Sinks: drains on in and ind, sources through the rppd to the lower rail
-SINK_TRACKS = {"D": SINK_DRAIN, "S": degeneration_y + head_low.y - sink_y}
-in_sink = sink_main.track(SINK_TRACKS["D"], sink_main.strips(), [X_IN])
-sink_main.track(SINK_TRACKS["S"], sink_main.strips(drains=False), [degeneration_x[0]])
-ind_sink = sink_dummy.track(SINK_TRACKS["D"], sink_dummy.strips())
-sink_dummy.track(SINK_TRACKS["S"], sink_dummy.strips(drains=False), [degeneration_x[1]])
-for x in degeneration_x:
-    via(1, x, degeneration_y + head_low.y)
-    vertical(1, x, degeneration_y + head_high.y, rail_low)
+# Sinks: drains on in and ind; ind goes on to the cmim top plate
+in_sink = sink_main.track(SINK_DRAIN, sink_main.strips(), [X_IN])
+ind_sink = sink_dummy.track(SINK_DRAIN, sink_dummy.strips(), [X_IND])
 via(2, X_IN, in_sink)
-vertical(3, X_IN, in_sink, max(in_straps))
-
-# ind: dummy gates, dummy Rf, dummy sink and the cmim top plate
-ind_via = X_CAP - 3 * GAP                     # clear of the bottom plate's Metal5
-vertical(3, X_IND, Y_IND, max(ind_straps))
-via(2, X_IND, Y_IND)
-horizontal(2, Y_IND, X_IND, ind_via)
-sink_dummy_drain = sink_dummy.strips()[0]
-vertical(3, sink_dummy_drain, Y_IND, ind_sink)
-via(2, sink_dummy_drain, Y_IND)
-via(2, sink_dummy_drain, ind_sink)
-place(device("via_stack", b_layer="Metal1", t_layer="TopMetal1"), ind_via, Y_IND)
-box((TOP_METAL, 0), ind_via - TOP_METAL_PAD / 2, Y_IND - TOP_METAL_PAD / 2, X_CAP + cap_top.left + 0.5, Y_IND + TOP_METAL_PAD / 2)
+vertical(3, X_IN, in_sink, spine_top[X_IN])
+via(2, X_IND, ind_sink)
+vertical(3, X_IND, ind_sink, spine_top[X_IND])
+ind_via = X_CAP + cap_plate.left - 1.2        # clear of the bottom plate's Metal5
+horizontal(2, ind_sink, sink_dummy.strips()[-1], ind_via)
+place(device("via_stack", b_layer="Metal2", t_layer="TopMetal1"), ind_via, ind_sink)
+box((TOP_METAL, 0), ind_via - TOP_METAL_PAD / 2, ind_sink - TOP_METAL_PAD / 2, X_CAP + cap_top.left + 0.5, ind_sink + TOP_METAL_PAD / 2)
 
 # cmim bottom plate to the lower rail
 plate_x = X_CAP + cap_plate.center().x
 place(device("via_stack", b_layer="Metal1", t_layer="Metal5"), plate_x, rail_low)
 metal(5, plate_x - 0.5, cap_plate.height() - 0.1, plate_x + 0.5, rail_low + 0.35)
 
-# Sink gates
-ctlm_strap = sink_main.bus(side="bottom", reach=0.0)
-nbs_strap = sink_dummy.bus(side="bottom")
+# Sink gates: ctlm out at the left edge on Metal2, nbs down to the bottom edge on Metal3
+ctlm_x = sink_main.gates()[0]
+via(1, ctlm_x, ctlm_strap)
+horizontal(2, ctlm_strap, 0.15, ctlm_x)
 nbs_x = sink_dummy.gates()[-1]
 stack(nbs_x, nbs_strap, 1, 3)
 vertical(3, nbs_x, 0.15, nbs_strap)
 
 # Tail: gates ctlt on the shared strap, drains cs, sources to the lower rail
 ctlt_strap = tail_low.bus(side="top", reach=X_CTLT)
-tail_high.bus(side="bottom")
+tail_high.bus(side="bottom", y=ctlt_strap)
+tail_high.tie_to_source("top", tail_high.edge("top") + STRAP)
+tail_low.tie_to_source("bottom", tail_low.edge("bottom") - STRAP)
 cs_taps = [row.track(TAIL_TRACKS["D"], row.strips(), [X_CS]) for row in (tail_low, tail_high)]
-sources = [row.track(TAIL_TRACKS["S"], row.strips(drains=False), [X_TAIL_SOURCE]) for row in (tail_low, tail_high)]
+sources = [row.track(TAIL_TRACKS["S"], row.sources(), [X_TAIL_SOURCE]) for row in (tail_low, tail_high)]
 vertical(2, X_TAIL_SOURCE, min(sources), rail_low)
 via(1, X_TAIL_SOURCE, rail_low)
 for y in cs_taps:
@@ -409,22 +565,23 @@ vertical(3, X_CS, min(cs_taps), cs_track)
 stack(X_CTLT, ctlt_strap, 1, 3)
 vertical(3, X_CTLT, 0.15, ctlt_strap)
 
-# vss spine joining the two rails
+# vss spine joining the two rails at the right
 stack(X_VSS, rail_low, 1, 3)
 stack(X_VSS, rail_up, 1, 3)
 vertical(3, X_VSS, rail_low, rail_up)
 
 # PINS
 pin("in", 3, 0.0, centre_y(rf_main_left) - 0.15, X_IN, centre_y(rf_main_left) + 0.15)
-pin("ctlm", 1, 0.0, ctlm_strap - 0.15, 0.3, ctlm_strap + 0.15)
+pin("ctlm", 2, 0.0, ctlm_strap - 0.15, 0.3, ctlm_strap + 0.15)
 pin("nbs", 3, nbs_x - 0.15, 0.0, nbs_x + 0.15, 0.3)
 pin("ctlt", 3, X_CTLT - 0.15, 0.0, X_CTLT + 0.15, 0.3)
 pin("pm", 2, X_EDGE - 0.3, pm_track - 0.15, X_EDGE + 0.15, pm_track + 0.15)
 pin("pd", 2, X_EDGE - 0.3, pd_track - 0.15, X_EDGE + 0.15, pd_track + 0.15)
 pin("tm", 2, X_EDGE - 0.3, y_tm_channel - 0.15, X_EDGE + 0.15, y_tm_channel + 0.15)
 pin("fb", 1, X_EDGE - 0.3, centre_y(rf_main_right) - 0.15, X_EDGE + 0.15, centre_y(rf_main_right) + 0.15)
-pin("vdd", 1, 0.0, rail_vdd - 0.3, 0.6, rail_vdd + 0.3)
-pin("vss", 1, 0.0, rail_up - 0.3, 0.6, rail_up + 0.3)
+for name, y in (("vdd", rail_vdd), ("vddi", rail_vddi), ("vss", rail_up)):
+    pin(name, 2, 0.0, y - RAIL / 2, 0.6, y + RAIL / 2)
+    pin(name, 2, EDGE - 0.6, y - RAIL / 2, EDGE, y + RAIL / 2)
 
 # OUTPUT
 os.makedirs("build/layout", exist_ok=True)

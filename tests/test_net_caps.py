@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from layout.net_caps import main, net_capacitance, spice_value
+from layout.net_caps import main, net_capacitance, net_couplings, sides, spice_value
 
 CASES = Path(__file__).parent / "cases"
 
@@ -38,3 +38,48 @@ def test_bad_netlist_fails(name):
     with pytest.raises((ValueError, OSError)):
         net_capacitance(CASES / name)
     assert main([str(CASES / name)]) == 1
+
+
+# MAIN AGAINST DUMMY
+SIDES_NETLIST = """* sumrix_core, extracted by Magic: main and dummy nets against the supplies and each other
+.subckt sumrix_core in ctlm ctlt nbs pm pd tm fb vddi vdd vss
+C0 in vss 1.5e-15
+C1 in vddi 2f
+C2 ind vss 1.5f
+C3 ind vddi 2f
+C4 in ind 0.5f
+C5 in tm 1f
+C6 ind
++ td 1f
+C7 pm vdd 0.25f
+C8 pd xpair_cs 3f
+.ends sumrix_core
+"""
+
+
+@pytest.fixture
+def sides_netlist(tmp_path):
+    path = tmp_path / "sides.spice"
+    path.write_text(SIDES_NETLIST)
+    return path
+
+
+def test_sides_split_supplies_partner_and_signals(sides_netlist):
+    split = sides(net_couplings(sides_netlist))
+    assert split["in"]["total"] == pytest.approx(5e-15)
+    assert split["in"]["vss"] == pytest.approx(1.5e-15)
+    assert split["in"]["vddi"] == pytest.approx(2e-15)
+    assert split["in"]["partner"] == pytest.approx(0.5e-15)
+    assert split["in"]["signals"] == pytest.approx(1e-15)
+    assert split["ind"] == pytest.approx(split["in"])
+    assert split["pm"]["vdd"] == pytest.approx(0.25e-15)
+    assert split["pd"]["signals"] == pytest.approx(3e-15)
+    assert split["tm"]["total"] == split["tm"]["signals"] == pytest.approx(1e-15)
+
+
+def test_sides_table_puts_main_beside_dummy(sides_netlist, capsys):
+    assert main([str(sides_netlist)]) == 0
+    rows = [line.split() for line in capsys.readouterr().out.splitlines() if line.startswith(("main ", "dummy "))]
+    assert [row[1] for row in rows] == ["``in``", "``ind``", "``tm``", "``td``", "``pm``", "``pd``"]
+    assert rows[0][2:] == ["5.00", "0.00", "2.00", "1.50", "0.50", "1.00"]
+    assert rows[0][2:] == rows[1][2:]
