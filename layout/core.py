@@ -64,6 +64,7 @@ INVERTER_TRACKS = {"B": 0.45, "S": 1.25, "A": 2.05}    # sources between tm and 
 PAIR_TRACKS = {"A": 0.35, "S": 1.0, "B": 1.65}        # cs between pm and pd
 TAIL_TRACKS = {"D": 0.85, "S": 1.65}
 SINK_DRAIN = 3.5
+SINK_SLOT = 5.0      # least height of a sink row, the finger of the 20 um, four-finger sink
 
 # LAYERS
 layout = pya.Layout()
@@ -224,9 +225,12 @@ class Row:
         return y
 
     def track(self, y, xs, reach=()):
-        """Metal2 track at row height y over the strips at xs, with a Via1 on each."""
+        """Metal2 track at row height y over the strips at xs, with a Via1 on each. A track above a
+        finger shorter than y is reached by Metal1 from each strip's end."""
         for x in xs:
             via(1, x, self.y0 + y)
+            if y + VIA_PAD / 2 > self.finger:
+                metal(1, x - CONT / 2, self.y0 + self.finger - CONT, x + CONT / 2, self.y0 + y)
         ends = list(xs) + list(reach)
         horizontal(2, self.y0 + y, min(ends), max(ends))
         return self.y0 + y
@@ -316,8 +320,11 @@ head_low, head_high = heads[0].center(), heads[-1].center()
 
 
 def hang_sink(rail_bottom):
-    """A sink row under a rail, its rppd on the right, its gate strap below; returns (row, strap y, rppd x)."""
-    row = Row("nmos", SINK, "A", X_SINK, rail_bottom - GAP - sink_finger, fingers=SINK["ng"])
+    """A sink row under a rail, its rppd on the right, its gate strap below; returns (row, strap y, rppd x).
+
+    The row takes at least SINK_SLOT of height, so that its drain and source tracks keep their
+    places over a narrower finger."""
+    row = Row("nmos", SINK, "A", X_SINK, rail_bottom - GAP - max(sink_finger, SINK_SLOT), fingers=SINK["ng"])
     degeneration_y = rail_bottom - 0.7 - head_high.y     # keeps the rppd pSD 0.31 from the rail (pSD.b)
     x = row.right + GAP
     place(degeneration, x, degeneration_y)
