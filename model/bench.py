@@ -337,6 +337,7 @@ def evaluate(folder):
         "offset_corner_khz": channel.offset_corner / 1e3, "drop_corner_khz": channel.drop_corner / 1e3,
         "output_corner_khz": channel.output_corner / 1e3,
         "offset_pair_mv": offsets["offset_pair_v"] * 1e3, "offset_out_mv": offsets["offset_out_v"] * 1e3,
+        "offset_out_abs_mv": abs(offsets["offset_out_v"]) * 1e3,
         "in_v": offsets["in_v"], "out_cm_v": offsets["out_cm_v"], "supply_ma": offsets["supply_a"] * 1e3,
         "sackinger_pct": 100 * abs(channel.zg0) / channel.transimpedance_limit(tia_bw),
     })
