@@ -232,6 +232,14 @@ def from_reference(f, h):
 
 
 # MODEL
+def loop_corner(f, gain):
+    """The loop's crossover, or 0 for a loop whose gain stays below 1 over the whole sweep: its OTA
+    sits at a rail, so it high-passes nothing and the offset it should remove stays."""
+    if np.all(np.abs(np.asarray(gain)) < 1):
+        return 0.0
+    return unity_crossing(f, gain)
+
+
 def fit(folder):
     f, (v_in_a, v_tm_a, i_pd) = complex_columns(folder / "port_in.txt", 3)
     f_b, (v_in_b, v_tm_b, v_pm, v_pd, v_outp, v_outn) = complex_columns(folder / "port_tm.txt", 6)
@@ -251,7 +259,7 @@ def fit(folder):
         f_loop, (v1, i1) = complex_columns(folder / f"{name}_loop_v.txt", 2)
         f_loop_i, (v2, i2) = complex_columns(folder / f"{name}_loop_i.txt", 2)
         same_grid(f_loop, f_loop_i)
-        corners[name] = unity_crossing(f_loop, tian_loop_gain(v1, i1, v2, i2))
+        corners[name] = loop_corner(f_loop, tian_loop_gain(v1, i1, v2, i2))
 
     channel = Channel(av=tia["av"], ro=tia["ro"], rf=tia["rf"], cx=tia["cx"], cy=tia["cy"], cm=tia["cm"],
                       pair_gain=pair["gain"], pair_pole=pair["pole"], follower_gain=follower["gain"],

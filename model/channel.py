@@ -75,12 +75,13 @@ class Channel:
         poles = list(np.roots([b2, b1, 1.0]))
         wp = 2 * math.pi * self.pair_pole
         wf = 2 * math.pi * self.follower_pole
-        wc = 2 * math.pi * self.offset_corner
-        poles += [-wp, -wf, -wc]
-        zeros = [0.0]
-        if self.output_corner > 0:
-            poles.append(-2 * math.pi * self.output_corner)
-            zeros.append(0.0)
+        poles += [-wp, -wf]
+        zeros = []
+        # a loop at a rail, with a corner of 0, has no high-pass
+        for corner in (self.offset_corner, self.output_corner):
+            if corner > 0:
+                poles.append(-2 * math.pi * corner)
+                zeros.append(0.0)
         gain = self.pair_gain * wp * self.follower_gain * wf
         # Cm's feed-forward zero lies far out, and is dropped where it cannot be told from infinity
         zero = -zg0 / a1 if a1 != 0 else math.inf

@@ -195,6 +195,22 @@ def test_output_loop_is_a_second_high_pass():
     assert len(channel().factors()[2]) == len(poles) - 1
 
 
+def test_loop_at_a_rail_has_no_corner():
+    f = np.logspace(1, 8, 141)
+    assert bench.loop_corner(f, 3e5 / (1j * f)) == pytest.approx(3e5, rel=1e-6)
+    assert bench.loop_corner(f, np.full(f.shape, 1e-3 + 0j)) == 0.0
+    with pytest.raises(ValueError):
+        bench.loop_corner(f, 1e12 / (1j * f))
+
+
+def test_channel_without_loops_passes_dc():
+    model = channel(offset_corner=0.0, output_corner=0.0)
+    low = abs(model.transimpedance(np.array([10.0]))[0])
+    assert low == pytest.approx(abs(model.transimpedance(np.array([10e6]))[0]), rel=1e-3)
+    gain, zeros, poles = model.factors()
+    assert 0.0 not in zeros and len(poles) == 4
+
+
 # BENCH READERS
 def test_complex_columns_read_wrdata(tmp_path):
     path = tmp_path / "ac.txt"
