@@ -5,8 +5,11 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 cases through it by hand at the worst corner and reported only faults they could show. A later
 review of the plan added one case on the model. The landed first-cut channel was reviewed again
 before the core was drawn (cases 14 to 18), with simulations of the crossings and of the supply
-rejection. Cases 19 to 21 came from the first runs of the channel model. The table keeps each failing case, its severity, the fix and the run that now covers
-it. Runs are ``signoff run signoff/sumrix.toml``, whose rows simulate the extracted core with the
+rejection. Cases 19 to 21 came from the first runs of the channel model. Cases 22 to 29 come from
+a review of the signed-off channel, which read the netlists and benches, swept scratch copies of
+the benches wider and drew further mismatch samples; cases 30 to 34 from a reading of the plan
+for the modes and the drawn slice, of which 31 and 32 bear on the margin and are kept here. The
+table keeps each failing case, its severity, the fix and the run that now covers it. Runs are ``signoff run signoff/sumrix.toml``, whose rows simulate the extracted core with the
 other cells on the schematic.
 
 .. list-table::
@@ -172,7 +175,95 @@ other cells on the schematic.
        model eye by up to 42 percent at ss_bcs_cold (eye 57 percent), while the specification's
        noise figure, and the 400 nA row that the eye's 60 percent assumes, end at 1 GHz.
      - false fail or pass on eye, depending on the limiting amplifier
-     - sigma is the output noise from 1 MHz to 1 GHz, the band of the noise row. The model bench
-       prints eye_wide_pct with the noise to 10 GHz beside it, and the datasheet gives both, so
-       that a limiting amplifier wider than 1 GHz can be judged against the wider figure.
-     - figures eye_pct and eye_wide_pct of the model bench at every corner
+     - First fixed by taking sigma in the noise row's band. Revised by case 23: the limiting
+       amplifier sees the whole output noise, so sigma is now taken from 1 MHz to 10 GHz, and
+       the eye with the 1 GHz noise is printed beside it (eye_1ghz_pct).
+     - rows eye and eye_mismatch; figure eye_1ghz_pct of the model bench at every corner
+   * - 22
+     - The offset loop is not flat above its crossover: its sensitivity peaks at 1.38 to 1.47 dB
+       between 0.5 and 3 MHz, and the ac bench, swept from 1 MHz with peaking taken above 10 MHz,
+       did not see it. From 1 kHz the channel's gain rises 1.12 to 1.39 dB over its 10 MHz value.
+     - degrades peaking margin; not maximally flat
+     - LOOP_FLAT_FIX
+     - row peaking (whole sweep from 1 kHz) and project row loop_flat at every corner
+   * - 23
+     - The eye took its sigma to 1 GHz, while the output noise density peaks near 1 GHz and the
+       channel reaches 1.76 GHz at ff_cold. With the whole output noise the eye reads 57.0 percent
+       at ss_bcs_cold and 59.3 at ff_cold.
+     - false pass on eye and eye_mismatch
+     - sigma is the whole output noise from 1 MHz to 10 GHz (case 21). Three attempts to win the
+       margin back (a longer Rf, a lighter pm for a longer Rf, a wider inverter) each cost ss_hot
+       its bandwidth row or ended lower; the records are in ``doc/attempts/`` and the eye rows stay
+       open in ``signoff/pending`` with their best figures (``doc/failures.rst``).
+     - rows eye and eye_mismatch, ``signoff run signoff/sumrix.toml``
+   * - 24
+     - The followers lie outside the offset loop: one sample with 1.02 mV at the pair had 2.99 mV
+       at outp - outn, which takes 16 points of eye alone.
+     - degrades eye under mismatch
+     - An output loop (a third OTA, outp against outn, on trim sinks of the followers) takes the
+       followers' offset out while the offset loop still senses pm and pd. Over the 40 samples at
+       ss_cold on the schematic the worst output offset fell from 3.07 to 1.84 mV and the worst
+       model eye rose from 49.8 to 55.5 percent. The output loop crosses at 28 to 86 kHz with 88
+       deg of margin and costs 1.4 MHz at ss_hot.
+     - project rows out_loop_pm and out_offset; row eye_mismatch; planted fault
+       ``tests/faults/follower_sink_length.patch`` on out_offset
+   * - 25
+     - sink_headroom passes a sink that has lost the offset loop: sinks 20 times too narrow read
+       a better headroom than the real design, with ctlm at the rail and 21 mV of offset.
+     - false pass on sink_headroom
+     - At 50 uA the dc bench also prints the offset and vdd - ctlm, with project rows
+       offset_light (at most 6 mV) and ctlm_headroom (at least 0.15 V) at every corner. Sinks ten
+       times too narrow (the PCell's 0.3 um finger rules out four fingers of 1 um) leave 0.12 V at
+       ss_cold and 0.015 V at ss_hot.
+     - planted fault ``tests/faults/narrow_input_sinks.patch`` on row ctlm_headroom
+   * - 26
+     - The drawn core's matching: no dummy fingers at the row ends, the ``in`` straps by vdd and
+       the ``ind`` straps by vss (``in`` 26.2 fF against ``ind`` 32.1 fF), tm to pm 1.70 fF against
+       td to pd 0.95 fF, no RD dummies, no guard ring, supplies at one edge only.
+     - degrades matching and supply rejection
+     - Redrawn: a dummy finger at both ends of every matched row, one strap of each side by a
+       vddi rail and one between rows, RD dummy strips, ptap rings round the inverters and the
+       sinks, vdd, vddi and vss on both edges. ``in`` 22.8 fF against ``ind`` 28.1 fF, of which
+       4.3 fF is the cmim's own fringe; tm to pm 1.23 fF against td to pd 1.14 fF.
+     - rows mc_offset, psr and balance on the extraction; ``doc/layout.rst``
+   * - 27
+     - ``make typical`` stopped on a fresh clone for want of the layout, ``make datasheet`` for
+       want of a signoff run, and the README gave bw_stretch missed at three corners of five.
+     - blocks first use
+     - ``make typical`` builds the layout; ``make datasheet`` makes the signoff run it reads when
+       it is missing; the README's statuses come from the run.
+     - each README command in order on a fresh clone
+   * - 28
+     - psr was left open without a supply filter, which MOS gate capacitance (ten times denser
+       than cmim) makes affordable, and without a trimmed dummy capacitance.
+     - row left open without its cheaper fixes
+     - A filter for the inverters' supply (cell ``sumrix_supply``: 84 um of rppd, 5,000 um2 of
+       NMOS gate with cmim over it) meets psr at every corner. A 19.2 um dummy cmim was tried on
+       the extraction and lost 1.2 dB at the slow corners for 0.9 dB at the fast ones, so it stays
+       19.1 um.
+     - row psr at every corner; ``doc/failures.rst``
+   * - 29
+     - The dummy-sink replica had one finger where the sinks have four, so I0 was 17 to 33 uA, not
+       30 uA; the OTA's comment on its pair's saturation failed at ss_hot.
+     - cosmetic; small budget error
+     - The replica has four fingers: the dummy sink carries 29 uA at tt (22 to 37 uA over the
+       corners), within 5 percent of the replica. OTA_COMMENT_FIX
+     - dc operating points with ``--schematic``
+   * - 31
+     - No fixed pole narrows the noise bandwidth at the fast-passive corners while sparing
+       ss_hot, since every rsil, cmim or MOS pole is slowest there.
+     - blocks eye at ss_bcs_cold
+     - Confirmed by the attempts of case 23. The one element that moves the other way is a trim of
+       Rf against rsil's process spread, set per part at test. Its switches sit at the inverters'
+       trip point with 0.5 to 0.6 V of gate drive at ss (case 30), so a leg of a few hundred Ohm
+       puts tens of fF on ``in`` or ``tm``. It was not attempted.
+     - row eye, open in ``signoff/pending``
+   * - 32
+     - ss_hot has 11 MHz of bandwidth left, and the supply filter and the wires of the slice
+       spend it.
+     - blocks bw at ss_hot
+     - A budget at ss_hot in MHz (``doc/failures.rst``): 1.9 MHz per fF on each of pm and pd and
+       0.95 MHz per mV off vddi on the schematic. The redrawn core gave 6 MHz back, the supply
+       filter took 7.9 and the output loop 1.4, so the extraction reads 0.917 GHz. The offset
+       OTA's input resistors must sit at the core's edge when the slice is drawn.
+     - row bw at ss_hot

@@ -246,13 +246,77 @@ At ff_cold the ac runs then stopped on a singular matrix at the offset OTA's com
 The loops are now opened by holding the sink and tail gates with 1 F to vss, as the noise runs
 hold a block's input.
 
+Eye with the whole output noise
+-------------------------------
+
+The limiting amplifier sees the whole output noise, so the model's eye now takes sigma from 1 MHz
+to 10 GHz. Two thirds of that noise lies above 1 GHz at the low-rsil corners, and the eye fell
+from 71 to 57 percent at ss_bcs_cold. ss_bcs_cold and ss_cold differ in rsil alone (5.52 against
+7.31 ohm/sq). At ss_bcs_cold Rf is 25 percent lower and the bandwidth 17 percent higher, so the
+whole noise referred to the input is 608 nA against 456 nA at ss_cold, on the schematic.
+
+Three attempts, each recorded in ``doc/attempts/`` with its command:
+
+- A longer Rf (160 and 180 squares) reaches 58.1 and 61.7 percent at ss_bcs_cold but takes ss_hot
+  to 0.909 and 0.854 GHz on the schematic, which reads 55 MHz above the extraction.
+- Lighter followers win ss_hot back for a longer Rf, but the pair's pole rises with them and the
+  noise bandwidth too: 55.7 percent at ss_bcs_cold with 160 squares.
+- A wider inverter (70/140 um): 56.0 percent at ss_bcs_cold, ss_hot 0.899 GHz.
+
+Every lever that narrows the noise at the low-rsil corners spends ss_hot's bandwidth, because the
+same rsil sets both and it spreads 1.71 times from ss_hot to the low corners. A trim of Rf
+against rsil's process spread, set per part at test, is the one element that moves the other way.
+Its switches would sit at the inverters' trip point, which leaves them 0.5 to 0.6 V of gate drive
+at ss, so a leg of a few hundred Ohm puts tens of fF on ``in`` or ``tm``. It was not attempted.
+The rows eye and eye_mismatch stay open in signoff/pending with their figures.
+
+Follower offset and the output loop
+-----------------------------------
+
+With the whole noise the eye under mismatch at ss_cold read 49.8 percent worst on the schematic
+(``signoff sim signoff/sumrix.toml model --corner ss_cold --schematic``, 40 samples), with
+3.07 mV at outp - outn in that sample. An output loop now takes the followers' offset out: a
+third OTA of the offset OTA's size senses outp against outn and drives the gate of a trim sink on
+outp, while a twin on outn runs from nb. With three unit devices a side the loop crossed at 10 to
+32 kHz, slow for the start-up row, so the trim sinks have nine units (28 to 86 kHz, 88 deg). The
+worst output offset fell to 1.84 mV and the worst eye rose to 55.5 percent, still 12 samples
+under 60 percent. What is left is the output OTA's own offset, mostly its NMOS mirror.
+
+The outn trim sink first took nb straight, which moves with vdd while ctlf, held to vss, does
+not. ``signoff sim signoff/sumrix.toml psr --corner ff_hot`` then read -28.5 dB near 1 MHz against
+-32.1 dB before the output loop, and -33 dB from 3 to 10 MHz. A 1.6 MHz low-pass on that gate
+takes 3 to 10 MHz to -36 dB; near 1 MHz the loop is too slow and the filter too fast, and -28.5 dB
+stays, inside the -20 dB row.
+
+The model first stopped on the planted follower fault, since its output loop sat at a rail and
+had no crossover to fit. A loop whose gain stays below 1 over the whole sweep is now modelled
+with no high-pass, so its offset reaches the rows.
+
+Bandwidth budget at ss_hot
+--------------------------
+
+ss_hot sets the bandwidth row. On the schematic (``signoff sim signoff/sumrix.toml ac --corner
+ss_hot --schematic`` on scratch copies) 10 fF more on each of pm and pd costs 19 MHz, and 10 mV
+less on the inverters' supply 9.5 MHz. On the extracted core the redrawn core gave 6 MHz back
+(0.914 to 0.920 GHz), the supply filter took 7.9 MHz and the output loop 1.4 MHz, so
+``signoff sim signoff/sumrix.toml ac --corner ss_hot`` reads 0.917 GHz. The slice's wires must
+keep pm and pd within the 6 fF each that the top level now estimates.
+
+A fault the core's drawing could not take
+------------------------------------------
+
+The first planted fault on the sinks was a ten times narrower sink in the schematic and in the
+layout's PARAMETERS. With 0.5 um fingers the drain and source tracks, drawn at fixed heights over
+the 5 um fingers, landed off the strips, and LVS failed. A sink row now keeps at least 5 um of
+height, and a track above a shorter finger reaches its strips through Metal1. The drawn core is
+unchanged by this (KLayout's layout comparison finds no difference).
+
 Open limits
 -----------
 
-The row psr is missed at every corner whose cap corner is not typical (-14.6 dB worst against
--20 dB on the extracted core). It is out of reach in this architecture and listed in
-signoff/pending. Every other binding limit is met by ``signoff run signoff/sumrix.toml`` on the
-extracted core at the six corners of signoff/sumrix.toml.
+The rows eye and eye_mismatch are missed at the low-rsil corners and in some mismatch samples
+with the whole output noise (above). Every other binding limit is met by ``signoff run
+signoff/sumrix.toml`` on the extracted core at the six corners of signoff/sumrix.toml.
 
 The stretch bandwidth of 1.4 GHz is missed at every corner but ff_cold. It gates nothing.
 The design space of this architecture (``make design-space``, ``doc/design_space.rst``) reaches at
