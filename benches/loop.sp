@@ -37,8 +37,27 @@ meas ac dc_db find gain_db at=1
 let pm_raw = 180 + phase_c
 let pm_deg = pm_raw - 360 * floor((pm_raw + 180) / 360)
 let crossover_khz = fc / 1e3
+* Sensitivity 1 / (1 + L) above the crossover, the closed loop's bump over the channel's own
+* response. The loop gain at the peak is printed for a hand check, and the sensitivity at 10 MHz,
+* where the ac bench takes its reference.
+let sens_db = -db(1 + gain)
+meas ac sens_max max sens_db from=fc to=100e6
+meas ac sens_peak_hz max_at sens_db from=fc to=100e6
+meas ac gain_pk find gain_db at=sens_peak_hz
+meas ac phase_pk find phase_deg at=sens_peak_hz
+meas ac sens_10m find sens_db at=10e6
+let sens_peak_db = sens_max
+let sens_peak_khz = sens_peak_hz / 1e3
+let gain_at_peak_db = gain_pk
+let phase_at_peak_deg = phase_pk - 360 * floor((phase_pk + 180) / 360)
+let sens_10mhz_db = sens_10m
 echo "pm_deg = $&pm_deg"
 echo "crossover_khz = $&crossover_khz"
 echo "loop_gain_db = $&dc_db"
+echo "sens_peak_db = $&sens_peak_db"
+echo "sens_peak_khz = $&sens_peak_khz"
+echo "gain_at_peak_db = $&gain_at_peak_db"
+echo "phase_at_peak_deg = $&phase_at_peak_deg"
+echo "sens_10mhz_db = $&sens_10mhz_db"
 .endc
 .end

@@ -4,11 +4,13 @@ SUMRIX is the receiver slice of a chip-to-chip optical link in IHP SG13G2. A 500
 shunt-feedback CMOS inverter TIA with rsil feedback. A matched dummy TIA, whose input carries a 550 fF
 cmim for the photodiode and its pad, gives the reference side. A pseudo-differential pair of rsil-loaded NMOS common-source stages
 takes the difference of the two TIA outputs, and NMOS source followers drive the limiting amplifier
-(100 fF per side). Two slow loops built from one Miller two-stage OTA, whose NMOS output stage is referred
-to vss, hold the operating point: the offset loop drives an NMOS sink at the TIA input and removes the
-average photocurrent, and the drop loop holds the pair's load drop at 0.17 VDD through the tail device Mt.
-The drop loop senses the mean of the two pair outputs through two equal resistors, so both outputs carry
-the same load.
+(100 fF per side). Both inverters run from `vddi`, a supply filtered by a series rppd and MOS
+decoupling, so that a supply move near 1 GHz reaches them attenuated. Three slow loops built from one
+Miller two-stage OTA, whose NMOS output stage is referred to vss, hold the operating point: the offset
+loop drives an NMOS sink at the TIA input and removes the average photocurrent, the drop loop holds
+the pair's load drop at 0.17 VDD through the tail device Mt, and the output loop moves current between
+the followers' trim sinks and takes out their offset. The drop loop senses the mean of the two pair
+outputs through two equal resistors, so both outputs carry the same load.
 
 The supply is 1.2 V (1.08 to 1.32 V) and the junction temperature 0 to 85 C. Every device is an sg13_lv
 MOS, rsil, rppd, rhigh or cap_cmim from the kit.
@@ -16,14 +18,15 @@ MOS, rsil, rppd, rhigh or cap_cmim from the kit.
 ```
  photodiode    pad
  I || 500f ---[  ]--- in ---[ main TIA ]---- tm ---> Mcs ---> pm ---> [follower] ---> outp
-                       |                              |
-                  sink (ctlm)                         cs --- Mt (ctlt)
-                                                      |
+                       |          |                   |                   | trim (ctlf)
+                  sink (ctlm)     vddi <- [filter] <- vdd                 |
+                                  |                   cs --- Mt (ctlt)    |
  cmim 550f ---------- ind ---[ dummy TIA ]--- td ---> Mcs ---> pd ---> [follower] ---> outn
-                       |
+                       |                                                  trim (nb, filtered)
                   sink (nbs)
 
  offset OTA: + pm, - pd  --> ctlm       drop OTA: + (pm + pd) / 2, - vref (0.83 VDD) --> ctlt
+ output OTA: + outp, - outn --> ctlf
  loop network: the two averaging resistors, 2.4 pF from ctlm to vss (as nbs carries)
  bias: nb (unit mirror), nbs (I0 = 30 uA replica of the sink), vref
 ```
@@ -152,7 +155,7 @@ and extraction on `build/layout/sumrix_core.gds` and one bench on the extracted 
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one subcircuit per file: `sumrix`, `sumrix_core`, `sumrix_tia`, `sumrix_pair`, `sumrix_follower`, `sumrix_ota`, `sumrix_bias`, `sumrix_loopnet` |
+| `spice/` | one subcircuit per file: `sumrix`, `sumrix_core`, `sumrix_tia`, `sumrix_pair`, `sumrix_follower`, `sumrix_ota`, `sumrix_bias`, `sumrix_loopnet`, `sumrix_supply` |
 | `benches/` | ngspice testbenches, the photodiode and load fixture, the PRBS7 generator and the scripts that read waveforms |
 | `model/` | the channel model (`channel.py`), its command bench and fits (`bench.py`, `fit.py`), the long PRBS7 eye (`eye.py`), the Butterworth error budget and design space, device characterisation, measurement code, the datasheet script |
 | `crossings/` | the configuration with the crossing corners and the script that writes `doc/crossings.rst` |
