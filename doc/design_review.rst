@@ -184,7 +184,12 @@ other cells on the schematic.
        between 0.5 and 3 MHz, and the ac bench, swept from 1 MHz with peaking taken above 10 MHz,
        did not see it. From 1 kHz the channel's gain rises 1.12 to 1.39 dB over its 10 MHz value.
      - degrades peaking margin; not maximally flat
-     - LOOP_FLAT_FIX
+     - The ac bench sweeps from 1 kHz and takes peaking over the whole sweep. The loop bench
+       prints the sensitivity peak (row loop_flat, at most 0.5 dB). The OTA was rebuilt so that
+       its poles lie well above the crossover: input pair at 1 um, the tail at four times the
+       current with first-stage copies of a sixth of it, the second stage at ten times its
+       current against the 2.4 pF on ctlm, Rz 11.5 kOhm. The sensitivity peak reads 0.26 to 0.40
+       dB and the channel's peaking 0.11 to 0.35 dB over the whole sweep.
      - row peaking (whole sweep from 1 kHz) and project row loop_flat at every corner
    * - 23
      - The eye took its sigma to 1 GHz, while the output noise density peaks near 1 GHz and the
@@ -247,7 +252,8 @@ other cells on the schematic.
        30 uA; the OTA's comment on its pair's saturation failed at ss_hot.
      - cosmetic; small budget error
      - The replica has four fingers: the dummy sink carries 29 uA at tt (22 to 37 uA over the
-       corners), within 5 percent of the replica. OTA_COMMENT_FIX
+       corners), within 5 percent of the replica. The OTA's pair comment now gives its operating point: at the
+       edge of saturation at ss_hot (vds 0.127 to 0.133 V against vdsat 0.127 V).
      - dc operating points with ``--schematic``
    * - 31
      - No fixed pole narrows the noise bandwidth at the fast-passive corners while sparing

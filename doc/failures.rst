@@ -246,6 +246,42 @@ At ff_cold the ac runs then stopped on a singular matrix at the offset OTA's com
 The loops are now opened by holding the sink and tail gates with 1 F to vss, as the noise runs
 hold a block's input.
 
+A bump below 10 MHz
+-------------------
+
+The ac bench swept from 1 MHz and took peaking above 10 MHz, so it never saw the offset loop's
+bump. Swept from 1 kHz with peaking over the whole sweep, ``signoff run signoff/sumrix.toml`` read
+1.55 to 1.79 dB against the 1.5 dB row, and mc_flat fell to 1 of 40 with it. The loop's
+sensitivity 1 / abs(1 + L) peaked at 1.25 to 1.57 dB near 1 to 3 MHz: behind 77 deg of margin
+lay the input resistors against the pair's gates and the second stage's pole against the 2.4 pF
+on ctlm, both near 2 to 3 MHz. Runs are ``signoff sim signoff/sumrix.toml loop --samples 0
+--schematic`` (figure sens_peak_db) with drop_loop and ac.
+
+- Input resistors halved to 25 kOhm: 1.17 to 1.49 dB.
+- Tail at three times the current, with first-stage copies at a third: 0.75 to 1.02 dB.
+- With the second stage at three times its current too and Rz left at 30 kOhm: up to 1.51 dB at
+  ff_cold, and drop_pm 47.7 deg there. Rz of 15 or 10 kOhm: 0.46 to 0.65 and 0.61 to 0.74 dB.
+- Input resistors of 8 kOhm with Cc 6 pF: 0.23 to 0.49 dB, but 2.8 MHz of bandwidth lost at ss_hot
+  for each halving of the resistors.
+- A larger Cc (up to 1,900 um2 more cmim an OTA): 0.02 to 0.05 dB at ff_cold.
+- Single copies at a sixth of the width: 3.23 mV worst offset over the 40 samples.
+- Second stage at 1 um: systematic offsets of 1.1 to 3.8 mV.
+
+The OTA kept: input pair at 1 um and half width (same area), tail at four times the current, each
+first-stage copy two devices of a third of the diode's width in series (a sixth of its current),
+NMOS mirror 12 by 5.4 um, second stage at ten times its current (xm9 360 um, load 40 um), Rz 11.5
+kOhm. sens_peak_db reads 0.26 to 0.40 dB, loop_pm 87 deg or more, drop_pm 84 deg or more, and the
+channel's peaking 0.11 to 0.35 dB on the extracted core. A lower peak spreads the loop's positive
+sensitivity to higher frequencies, so the 10 MHz reference rises by up to 0.30 dB at ff_cold. What
+sets the remaining peak at ff_cold is the 2.8 times spread of the crossover over the corners, which
+follows the nb reference.
+
+The mismatch draws follow the order in which devices are listed. With the copies split in two,
+the same 40 seeds draw other values for every later device; listing the extra halves last kept the
+old draws, and the natural order is kept here. On further seeds (``--seed 2``, ``3``, ``4``) the
+eye under mismatch with the 1 GHz noise read 56.8 to 59.9 percent with the first OTA and 58.6 to
+61.8 percent with this one.
+
 Eye with the whole output noise
 -------------------------------
 
@@ -332,9 +368,9 @@ at four corners against a 5 GHz budget. The 100 by 0.3 um follower that matching
 (above) has a higher pole of its own, but it loads pm more, so the pair's pole falls instead and
 ss_hot keeps only 1 percent of bandwidth margin.
 
-The offset loop crosses at 143 to 452 kHz, inside its 100 to 500 kHz budget, with at least 81.7 deg
+The offset loop crosses at 113 to 337 kHz, inside its 100 to 500 kHz budget, with at least 87 deg
 (``signoff sim signoff/sumrix.toml loop --samples 0``, figure crossover_khz). The drop loop crosses
-at 27 kHz at ss_bcs_cold, where Mt runs near the rail, and at 225 kHz to 3.7 MHz elsewhere, with at
-least 69.9 deg (``signoff sim signoff/sumrix.toml drop_loop --samples 0``). Its forward gain spreads
-more than 100 times over the corners, so the budget's crossover near the offset loop's or above is
-missed at ss_bcs_cold; start-up there still settles in 4.6 us.
+at 33 kHz at ss_bcs_cold, where Mt runs near the rail, and at 196 kHz to 2 MHz elsewhere, with at
+least 84 deg (``signoff sim signoff/sumrix.toml drop_loop --samples 0``). Its forward gain spreads
+more than 50 times over the corners, so the budget's crossover near the offset loop's or above is
+missed at ss_bcs_cold; start-up there still settles in under 5 us.
