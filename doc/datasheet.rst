@@ -8,11 +8,15 @@ temperature (0 to 85 C) corners, for NRZ data at 1.25 Gb/s.
 
 A self-biased CMOS inverter with an rsil feedback resistor is the TIA. A matched dummy TIA, whose
 input carries a 550 fF cmim in place of the photodiode and its pad, gives the reference level, so
-that supply and temperature move both sides alike. A pseudo-differential pair of rsil-loaded NMOS
-common-source stages amplifies the difference of the two TIA outputs, and NMOS source followers
-drive the outputs. Two slow loops hold the operating point. The offset loop senses the pair
-outputs and drives an NMOS sink at the TIA input, which takes the average photocurrent. The drop
-loop holds the pair's load drop at 0.17 VDD through the pair's tail device. No trim is needed.
+that supply and temperature move both sides alike. Both inverters run from a supply filtered on
+chip (84 um of rppd and about 70 pF of MOS and cmim decoupling), so that a supply move near the
+TIA's bandwidth, where the dummy cannot match the off-chip photodiode, reaches them attenuated. A
+pseudo-differential pair of rsil-loaded NMOS common-source stages amplifies the difference of the
+two TIA outputs, and NMOS source followers drive the outputs. Three slow loops hold the operating
+point. The offset loop senses the pair outputs and drives an NMOS sink at the TIA input, which
+takes the average photocurrent. The drop loop holds the pair's load drop at 0.17 VDD through the
+pair's tail device. The output loop senses the outputs and moves current between the followers'
+trim sinks, which takes out the followers' offset. No trim is needed.
 
 Ports and levels
 ----------------
@@ -90,14 +94,51 @@ The drawn core alone is signed off by ``signoff run signoff/core.toml`` (DRC, LV
 bandwidth from ``in`` to ``tm`` on the extraction). ``doc/crossings.rst`` gives every bench at
 three further crossings of the ranges (``make crossings``).
 
-Two rows are not met:
+Two rows are not met, both open in ``signoff/pending`` with three recorded attempts each
+(``doc/failures.rst``, ``doc/attempts/``):
 
-- psr, the differential output's response to a supply move, reads -14.6 dB near 1 GHz at ff_hot
-  against -20 dB, and -32 dB or better at 1 MHz. The dummy's cmim follows the cap corner while the
-  off-chip photodiode does not. It is listed as out of reach after three recorded attempts
-  (``doc/failures.rst``, ``doc/attempts/``).
-- bw_stretch, a stretch row of 1.4 GHz, reads 0.91 GHz at ss_hot. The design space below shows
-  that this architecture cannot reach it within the noise limit.
+- eye, with the noise at 7 sigma and sigma the whole output noise from 1 MHz to 10 GHz, which the
+  limiting amplifier sees. It is under 60 percent at the two low-rsil corners (ss_bcs_cold and
+  ff_cold), where Rf is lowest and the bandwidth highest. With the noise of the noise row's band
+  alone, 1 MHz to 1 GHz, the eye reads 70 percent or more at every corner (figure eye_1ghz_pct in
+  the model table below).
+- eye_mismatch, the same eye in each of the 40 mismatch samples at ss_cold, is under 60 percent in
+  a few samples, where the output loop's own offset adds to the noise.
+
+The stretch row bw_stretch (1.4 GHz) is met at ff_cold alone. The design space below shows that
+this architecture cannot reach it within the noise limit.
+
+Supply rejection
+----------------
+
+The row psr takes the largest (outp - outn) / vdd from 1 MHz to 1 GHz in the dark. It depends on
+how well the dummy's 550 fF cmim matches the photodiode and its pad, since near 1 GHz the two TIA
+inputs must follow the inverters' trip point through Rf. At tt, on the extracted core
+(``signoff sim signoff/sumrix.toml psr --corner tt --samples 0 --at cpd=450f,500f,550f``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Photodiode capacitance
+     - Worst, 1 MHz to 1 GHz
+     - At 1 MHz
+     - At 1 GHz
+   * - 450 fF
+     - -24.4 dB
+     - -33.1 dB
+     - -25.1 dB
+   * - 500 fF
+     - -33.0 dB
+     - -33.0 dB
+     - -44.1 dB
+   * - 550 fF
+     - -22.6 dB
+     - -32.9 dB
+     - -23.6 dB
+
+A photodiode within 10 percent of 500 fF therefore keeps -20 dB at tt. The cap corners move the
+dummy's cmim by about the same amount, which the supply filter covers (the psr row at every
+corner).
 
 Curves
 ------
@@ -114,15 +155,17 @@ The input-referred noise current density, from .noise of the whole channel in th
 
 The eye at the corner of the lowest model eye (ss_bcs_cold). On the left is the model's output for
 a long PRBS7 (100 repeats of 127 bits, 20 uA peak to peak with 50 ps edges), with the offset at
-that corner and the band of 7 sigma of output noise about the 0 V decision level. On the right is
-the transistor channel's own PRBS7 run (bench prbs, extracted core, no noise).
+that corner and the band of 7 sigma of the whole output noise (1 MHz to 10 GHz) about the 0 V
+decision level. On the right is the transistor channel's own PRBS7 run (bench prbs, extracted
+core, no noise), folded about the middle of its opening.
 
 .. image:: datasheet_eye.png
 
 Bandwidth and offset over the 40 mismatch samples at ss_cold (1.08 V, slow, 0 C). The offset at
 the pair outputs is the dc bench's figure of the mc_offset row. The offset at ``outp - outn``,
-which the limiting amplifier sees, is the model bench's operating point and includes the
-followers' mismatch.
+which the limiting amplifier sees, is the model bench's operating point: what the output loop
+leaves of the followers' mismatch, mostly the output OTA's own offset. Without mismatch it is
+0.6 mV or less at every corner (row out_offset).
 
 .. image:: datasheet_mismatch.png
 
@@ -141,9 +184,10 @@ Channel model
 The model (``model/channel.py``) is a cascade. The TIA is the second-order transimpedance of
 "Predictive design space exploration of maximum bandwidth CMOS photoreceiver preamplifiers"
 (Section 2), with Zg0, w0 and Q from Av, Ro, Rf, Cx, Cy and Cm. The pair and the followers have a
-gain and a pole each, and the offset loop is a high-pass at its crossover. The drop loop acts on
-the common mode of the pair outputs only, so its corner is given but does not enter the
-differential response.
+gain and a pole each, and the offset and output loops are high-passes at their crossovers. The
+drop loop acts on the common mode of the pair outputs only, so its corner is given but does not
+enter the differential response. A loop held at a rail has no crossover and is modelled with no
+high-pass, so that its offset reaches the eye.
 
 The bench ``model`` (``python3 -m model.bench``) fits these parameters at every corner and sample
 from the signoff netlist, so the extracted core is used:
@@ -152,19 +196,18 @@ from the signoff netlist, so the extracted core is used:
   runs at ``in`` and ``tm`` with both loops held open, gives Av, Ro, Rf, Cx, Cy and Cm;
 - the same run gives the pair's gain and pole from ``tm`` to ``pm - pd`` and the followers' from
   ``pm - pd`` to the outputs;
-- two double-injection runs at each loop give the loop gains and their crossovers;
+- two double-injection runs at each of the three loops give the loop gains and their crossovers;
 - .noise of each block at its operating point: the main TIA at ``tm``, the pair with its dummy
   side at ``pm - pd`` with ``tm`` held, the followers at the outputs with ``pm`` and ``pd`` held.
   The model carries each density through the fitted stages that follow;
 - the offset is the channel's own operating point at the outputs, after the offset loop.
 
 The bench also runs the whole channel's ac and .noise and prints the model's bandwidth error (row
-model_bw, 4.9 percent or less) and its output-noise error from 1 MHz to 10 GHz (row model_noise,
-1.4 percent or less). The eye is decided about 0 V with the offset, less 7 sigma of output noise
-on each side, as a percentage of zt times 20 uA. Sigma is the output noise from 1 MHz to 1 GHz,
-the band of the noise row. With the noise integrated to 10 GHz the eye reads 57.0 to 71.0
-percent, under 60 at ff_cold and ss_bcs_cold, which a limiting amplifier much wider than 1 GHz
-would see (figure eye_wide_pct).
+model_bw) and its output-noise error from 1 MHz to 10 GHz (row model_noise). The eye is decided
+about 0 V with the offset, less 7 sigma of output noise on each side, as a percentage of zt times
+20 uA. Sigma is the whole output noise from 1 MHz to 10 GHz, where it has converged, since the
+limiting amplifier for 1.25 Gb/s is not narrower than the channel. The eye with the noise of the
+noise row's band alone (1 MHz to 1 GHz) is printed beside it as eye_1ghz_pct.
 
 .. include:: datasheet_model.rst
 
@@ -187,8 +230,11 @@ the noise at most 400 nA at the worst corner and 10 mW at tt, the chain reaches 
 Layout
 ------
 
-The core is 75.7 by 42.8 um (``doc/layout.rst``). The main and dummy inverters are common-centroid
-on every row, and the pair is common-centroid about its source node.
+The core is 76.2 by 46.6 um (``doc/layout.rst``). The main and dummy inverters are common-centroid
+on every row, with a dummy finger at both ends of every matched row and guard rings round the
+inverters and the sinks, and the pair is common-centroid about its source node. The supply
+filter, the followers, the OTAs, the bias and the loop network are not drawn yet; the supply
+filter's decoupling (5,000 um2 of gate, with cmim over it) is the largest of them.
 
 .. image:: layout_core.png
    :width: 100%

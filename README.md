@@ -33,62 +33,66 @@ MOS, rsil, rppd, rhigh or cap_cmim from the kit.
 
 ## Results
 
-Every figure below is from `signoff run signoff/sumrix.toml` on 2026-12-21, at the six corners of
+Every figure below is from `signoff run signoff/sumrix.toml` on 2026-12-22, at the six corners of
 `signoff/sumrix.toml` (the five locked corners and ss_bcs_cold, slow MOS with the lowest rsil at
 0 C and 1.08 V). The same figures are printed by the clean-clone run of `.ci/run`. "extraction"
 marks a transistor-level bench on the extracted core (`build/layout/sumrix_core.gds`, capacitance
-only) with the follower, both OTAs, the loop network and the bias on the schematic, and with
-estimated loads for the wires between cells; signoff labels such a mixed netlist "on the
-schematic" in its table. "model" marks a figure of the channel model, which the bench `model`
-fits from the same netlist at the same corner and sample. The 40 mismatch samples run at ss_cold.
+only) with the supply filter, the followers, the three OTAs, the loop network and the bias on the
+schematic, and with estimated loads for the wires between cells; signoff labels such a mixed
+netlist "on the schematic" in its table. "model" marks a figure of the channel model, which the
+bench `model` fits from the same netlist at the same corner and sample. The 40 mismatch samples
+run at ss_cold. Rows with a light level or ramp (`at`) give their worst value at each corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_bcs_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| zt, differential transimpedance at 10 MHz (dBOhm) | >= 60 | 65.24 | 65.30 | 66.80 | 63.79 | 65.00 | 61.82 | extraction | met |
-| bw, -3 dB bandwidth (GHz) | >= 0.9 | 1.341 | 1.009 | 0.914 | 1.755 | 1.343 | 1.181 | extraction | met |
-| bw_stretch (GHz) | >= 1.4 | 1.341 | 1.009 | 0.914 | 1.755 | 1.343 | 1.181 | extraction | missed at ss_cold, ss_hot and ss_bcs_cold (stretch) |
-| peaking (dB) | <= 1.5 | 0.00 | 0.11 | 0.00 | 0.00 | 0.00 | 0.07 | extraction | met |
-| noise, input-referred, 1 MHz to 1 GHz, .noise estimate (nA) | <= 400 | 289.6 | 336.0 | 337.5 | 283.5 | 301.0 | 374.7 | extraction | met |
-| mc_flat, samples meeting bw and peaking | >= 38 of 40 | | 40 of 40 | | | | | extraction | met |
-| mc_offset, offset at the pair outputs after the loop (mV) | <= 6 | | 1.94 (worst of 40) | | | | | extraction | met |
-| power, dark (mW) | <= 10 | 4.87 |  |  |  |  |  | extraction | met |
-| pair_drop (V) | <= 0.25 | 0.204 | 0.184 | 0.184 | 0.224 | 0.224 | 0.184 | extraction | met |
-| main and main_tt, PRBS7 eye about 0 V (mV) | >= 12 | 35.9 | 34.8 | 42.9 | 30.7 | 34.4 | 23.0 | extraction | met |
-| loop_pm, offset loop (deg) | >= 60 | 77.4 | 78.2 | 76.7 | 78.4 | 77.4 | 79.4 | extraction | met |
-| drop_pm, drop loop (deg) | >= 60 | 73.6 | 85.7 | 69.6 | 71.7 | 71.2 | 89.7 | extraction | met |
-| tia_pm, main TIA shunt loop (deg) | >= 50 | 68.8 | 64.2 | 67.5 | 71.3 | 74.6 | 64.0 | extraction | met |
-| startup, from a 1 us supply ramp (us) | <= 20 | 3.55 | 5.29 | 6.20 | 2.34 | 3.20 | 4.49 | extraction | met |
-| eye, 7 sigma of noise to 1 GHz (%) | >= 60 | 78.1 | 75.8 | 77.7 | 77.6 | 78.6 | 71.2 | model | met |
-| model_bw, model against the channel (%) | <= 10 | 3.99 | 1.16 | 3.31 | 1.37 | 4.88 | 1.71 | model and extraction | met |
-| model_noise, output noise to 10 GHz against the channel (%) | <= 10 | 1.30 | 0.70 | 1.28 | 0.04 | 1.40 | 0.78 | model and extraction | met |
-| eye_mismatch, model eye of each of the 40 samples (%) | >= 60 | | 63.4 (worst of 40) | | | | | model | met |
-| psr, worst (outp - outn) / vdd, 1 MHz to 1 GHz (dB) | <= -20 | -39.0 | -15.6 | -14.8 | -14.9 | -14.6 | -17.5 | extraction | unmet, out of reach after three attempts (pending) |
-| balance, pm against pd load, 1 MHz to 1 GHz (%) | <= 1 | 0.049 | 0.055 | 0.076 | 0.073 | 0.049 | 0.051 | extraction | met |
-| startup_slow, from a 100 us supply ramp (us) | <= 120 | 81.7 | 104.1 | 91.4 | 70.2 | 63.3 | 98.7 | extraction | met |
-| startup_dark, 1 us ramp, no light (us) | <= 20 | 3.60 | 5.36 | 6.43 | 2.35 | 3.22 | 4.49 | extraction | met |
-| out_cm, follower output level (V) | >= 0.2 | 0.582 | 0.447 | 0.493 | 0.689 | 0.732 | 0.439 | extraction | met |
+| zt, differential transimpedance at 10 MHz (dBOhm) | >= 60 | 65.38 | 65.31 | 66.77 | 64.12 | 65.21 | 61.88 | extraction | met |
+| bw, -3 dB bandwidth (GHz) | >= 0.9 | 1.317 | 1.003 | 0.914 | 1.682 | 1.307 | 1.166 | extraction | met |
+| bw_stretch (GHz) | >= 1.4 | 1.317 | 1.003 | 0.914 | 1.682 | 1.307 | 1.166 | extraction | missed at tt, ss_cold, ss_hot, ff_hot, ss_bcs_cold (stretch) |
+| peaking, whole sweep from 1 kHz (dB) | <= 1.5 | 0.24 | 0.28 | 0.35 | 0.11 | 0.22 | 0.23 | extraction | met |
+| noise, input-referred, 1 MHz to 1 GHz, .noise estimate (nA) | <= 400 | 293.5 | 339.8 | 340.7 | 287.6 | 304.4 | 378.8 | extraction | met |
+| mc_flat, samples meeting bw and peaking | >= 38 of 40 |  | 40 of 40 |  |  |  |  | extraction | met |
+| mc_offset, offset at the pair outputs after the loop (mV) | <= 6 |  | 1.93 (worst of 40) |  |  |  |  | extraction | met |
+| power, dark (mW) | <= 10 | 4.97 |  |  |  |  |  | extraction | met |
+| pair_drop (V) | <= 0.25 | 0.204 | 0.183 | 0.183 | 0.224 | 0.224 | 0.183 | extraction | met |
+| main and main_tt, PRBS7 eye about 0 V (mV) | >= 12 | 34.5 | 34.4 | 34.1 | 29.7 | 31.7 | 23.5 | extraction | met |
+| loop_pm, offset loop (deg) | >= 60 | 87.5 | 87.9 | 87.7 | 87.3 | 87.2 | 87.8 | extraction | met |
+| drop_pm, drop loop (deg) | >= 60 | 86.0 | 89.1 | 86.3 | 85.2 | 84.1 | 89.9 | extraction | met |
+| tia_pm, main TIA shunt loop (deg) | >= 50 | 68.8 | 64.5 | 67.6 | 71.0 | 74.3 | 64.2 | extraction | met |
+| startup, from a 1 us supply ramp (us) | <= 20 | 4.34 | 5.68 | 7.62 | 2.91 | 4.23 | 4.61 | extraction | met |
+| eye, 7 sigma of the whole output noise, 1 MHz to 10 GHz (%) | >= 60 | 64.7 | 67.1 | 70.8 | 57.8 | 61.7 | 56.5 | model | missed at ff_cold and ss_bcs_cold (pending) |
+| model_bw, model against the channel (%) | <= 10 | 0.41 | 1.78 | 2.38 | 6.59 | 1.29 | 3.02 | model and extraction | met |
+| model_noise, output noise to 10 GHz against the channel (%) | <= 10 | 1.41 | 1.03 | 1.36 | 0.01 | 1.65 | 1.02 | model and extraction | met |
+| eye_mismatch, model eye of each of the 40 samples (%) | >= 60 |  | 52.01 (worst of 40) |  |  |  |  | model | missed in 6 of 40 (pending) |
+| psr, worst (outp - outn) / vdd, 1 MHz to 1 GHz (dB) | <= -20 | -33.0 | -25.1 | -23.9 | -23.7 | -23.0 | -24.7 | extraction | met |
+| balance, pm against pd load, 1 MHz to 1 GHz (%) | <= 1 | 0.039 | 0.039 | 0.040 | 0.036 | 0.034 | 0.039 | extraction | met |
+| startup_slow, from a 100 us supply ramp (us) | <= 120 | 83.1 | 105.7 | 92.6 | 71.6 | 63.0 | 108.5 | extraction | met |
+| startup_dark, 1 us ramp, no light (us) | <= 20 | 4.76 | 6.21 | 8.66 | 3.11 | 4.70 | 4.93 | extraction | met |
+| out_cm, follower output level (V) | >= 0.2 | 0.569 | 0.436 | 0.480 | 0.675 | 0.716 | 0.428 | extraction | met |
+| loop_flat, offset loop sensitivity peak (dB) | <= 0.5 | 0.34 | 0.29 | 0.30 | 0.40 | 0.35 | 0.28 | extraction | met |
+| out_loop_pm, output loop (deg) | >= 60 | 89.7 | 89.7 | 89.7 | 89.6 | 89.8 | 89.6 | extraction | met |
+| out_offset, outp - outn without mismatch (mV) | <= 2 | 0.04 | 0.18 | 0.08 | 0.01 | 0.60 | 0.19 | model | met |
+| offset_light, pair offset at 50 uA (mV) | <= 6 | 0.02 | 0.14 | 0.03 | 0.03 | 0.69 | 0.15 | extraction | met |
+| ctlm_headroom, vdd - ctlm at 50 uA (V) | >= 0.15 | 0.620 | 0.467 | 0.468 | 0.769 | 0.769 | 0.478 | extraction | met |
 
-The rows psr, balance, startup_slow, startup_dark, model_noise, eye_mismatch and out_cm are the
-project's own. psr misses near 1 GHz at every corner off the typical cap corner, because the
-dummy's cmim follows the cap corner and the off-chip photodiode does not; at 1 MHz every corner
-reads -32 dB or better. The analysis and the three attempts are in `doc/failures.rst` and
-`doc/attempts/`. The stretch bandwidth of 1.4 GHz is out of reach for this architecture within the
-noise limit (`doc/design_space.rst`). The eye takes its noise sigma in the noise row's band, 1 MHz
-to 1 GHz; with the noise to 10 GHz it reads 57.0 to 71.0 percent (`doc/datasheet.rst`). The other
-project rows (polarity, sink headroom at 0 and 50 uA, bandwidth spread over the samples at 0.28
-percent, operating-point convergence of the ac, noise, psr and balance benches) are met at every
-corner and are listed in `signoff/sumrix.toml`. The three circuit faults and the layout fault in
-`tests/faults/` are each caught. Open items, each with its reason, are in `signoff/pending`, which
-CI prints.
+The rows from psr down are the project's own. Two rows are open, each with three recorded
+attempts (`doc/failures.rst`, `doc/attempts/`), and stand in `signoff/pending`: eye, whose sigma is
+the whole output noise from 1 MHz to 10 GHz, misses at the two low-rsil corners, where Rf is lowest
+and the bandwidth highest (with the noise to 1 GHz alone it reads 71.3 percent or more at every
+corner), and eye_mismatch misses in 6 of the 40 samples, where the output loop's own offset adds to
+the noise. The stretch bandwidth of 1.4 GHz is out of reach for this architecture within the noise
+limit (`doc/design_space.rst`). The other project rows (polarity, sink headroom at 0 and 50 uA,
+bandwidth spread over the samples at 0.31 percent, operating-point convergence of the ac, noise,
+psr and balance benches) are met at every corner and are listed in `signoff/sumrix.toml`. The
+four circuit faults and the layout fault in `tests/faults/` are each caught.
 
 The same CI run signs off the drawn core alone: `signoff run signoff/core.toml` ends SIGNOFF PASS with
 no DRC error, an LVS match, the main TIA's bandwidth from `in` to `tm` on the extraction (at least
 1.0 GHz at tt, ss_hot and ff_cold) and the planted layout fault caught by LVS. The crossings of the
-corner ranges, run once outside CI with `make crossings` on the extracted core, break no row but psr
-(`doc/crossings.rst`).
+corner ranges, run once outside CI with `make crossings` on the extracted core, are in
+`doc/crossings.rst`.
 
-The datasheet, with the ports and levels, the model's parameters at every corner and the main
-curves, is `doc/datasheet.rst`.
+The datasheet, with the ports and levels, the supply rejection against the photodiode capacitance,
+the model's parameters at every corner and the main curves, is `doc/datasheet.rst`.
 
 ## Commands
 
