@@ -223,7 +223,7 @@ The error budget (``model/budget.py``) sizes the TIA by the Butterworth mapping 
 at every corner. ``doc/design_space.rst`` (``make design-space``) sweeps the sizes of this
 architecture as in the paper's Section 4 (Figure 5), calibrated to the extracted channel. With
 the noise at most 400 nA at the worst corner and 10 mW at tt, the chain reaches at most about
-1.00 GHz at ss_hot, so the stretch row of 1.4 GHz is out of reach. Noise and zt bind.
+0.99 GHz at ss_hot, so the stretch row of 1.4 GHz is out of reach. Noise and zt bind.
 
 .. image:: design_space.png
 

@@ -356,7 +356,7 @@ signoff/sumrix.toml`` on the extracted core at the six corners of signoff/sumrix
 
 The stretch bandwidth of 1.4 GHz is missed at every corner but ff_cold. It gates nothing.
 The design space of this architecture (``make design-space``, ``doc/design_space.rst``) reaches at
-most 1.00 GHz at ss_hot with the noise at most 400 nA at the worst corner and 10 mW at tt, and
+most 0.99 GHz at ss_hot with the noise at most 400 nA at the worst corner and 10 mW at tt, and
 1.28 GHz on its grid with no limit at all, so no attempt on transistors was made. Noise and zt
 bind, because a faster TIA needs a lower Rf.
 

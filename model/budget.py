@@ -569,14 +569,14 @@ BUILT_FOLLOWER = {"width": 100e-6, "length": 0.3e-6, "current": 320e-6, "load": 
 
 # signoff run on the extracted channel (README results)
 MEASURED = {
-    "tt": {"bw": 1.341e9, "noise": 289.6e-9, "zt": 65.24},
-    "ss_cold": {"bw": 1.009e9, "noise": 336.0e-9, "zt": 65.30},
-    "ss_hot": {"bw": 0.9142e9, "noise": 337.5e-9, "zt": 66.80},
-    "ff_cold": {"bw": 1.755e9, "noise": 283.5e-9, "zt": 63.79},
-    "ff_hot": {"bw": 1.343e9, "noise": 301.0e-9, "zt": 65.00},
-    "ss_bcs_cold": {"bw": 1.181e9, "noise": 374.7e-9, "zt": 61.82},
+    "tt": {"bw": 1.317e9, "noise": 293.5e-9, "zt": 65.38},
+    "ss_cold": {"bw": 1.003e9, "noise": 339.8e-9, "zt": 65.31},
+    "ss_hot": {"bw": 0.914e9, "noise": 340.7e-9, "zt": 66.77},
+    "ff_cold": {"bw": 1.682e9, "noise": 287.6e-9, "zt": 64.12},
+    "ff_hot": {"bw": 1.307e9, "noise": 304.4e-9, "zt": 65.21},
+    "ss_bcs_cold": {"bw": 1.166e9, "noise": 378.8e-9, "zt": 61.88},
 }
-MEASURED_POWER_TT = 4.866e-3
+MEASURED_POWER_TT = 4.965e-3
 
 
 def rising(x, y):
