@@ -34,20 +34,20 @@ The levels are the operating point of the model bench at each corner, with 10 uA
      - Current
    * - ``in``
      - input
-     - Held by the TIA at its trip point: 0.51 V (slow corners) to 0.61 V (fast corners),
-       0.56 V at tt. The photodiode's anode connects here and its cathode to a bias at or above
+     - Held by the TIA at its trip point: 0.50 V (slow corners) to 0.59 V (fast corners),
+       0.55 V at tt. The photodiode's anode connects here and its cathode to a bias at or above
        ``vdd``, so that the photocurrent flows into ``in``.
      - Photocurrent 0 to 50 uA average (sink headroom row), 20 uA peak to peak of signal
    * - ``outp``, ``outn``
      - output
-     - Common mode 0.44 V (ss_bcs_cold) to 0.73 V (ff_hot). Light raises ``outp`` against
+     - Common mode 0.43 V (ss_bcs_cold) to 0.72 V (ff_hot). Light raises ``outp`` against
        ``outn``, by zt times the photocurrent about its average.
      - Source followers biased at about 0.33 mA (tt). Each output drives a 100 fF limiting-amplifier
        input. No DC current may be drawn.
    * - ``vdd``
      - supply
      - 1.08 to 1.32 V
-     - 4.05 mA at tt (4.87 mW dark, power row), 1.9 to 7.9 mA over the corners
+     - 4.14 mA at tt (4.97 mW dark, power row), 2.0 to 7.7 mA over the corners
    * - ``vss``
      - ground
      - 0 V

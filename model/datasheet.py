@@ -506,19 +506,20 @@ def plot_mismatch(data, config):
     figure, (left, right) = plt.subplots(1, 2, figsize=FIGURE_SIZE)
     left.hist(bandwidth, bins=12, color="tab:blue")
     left.set_xlabel("Bandwidth (GHz)")
-    left.set_title(f"Bandwidth, extracted core, lowest {bandwidth.min():.3f} GHz", fontsize=9)
+    left.set_title(f"Bandwidth, lowest {bandwidth.min():.3f} GHz", fontsize=9)
     edges = np.histogram_bin_edges(np.concatenate([pair, output]), bins=16)
     right.hist(pair, bins=edges, color="tab:orange", alpha=0.7,
                label=f"|pm - pd|, worst {np.abs(pair).max():.2f} mV")
     right.hist(output, bins=edges, color="tab:purple", alpha=0.7,
                label=f"outp - outn (model bench), worst {np.abs(output).max():.2f} mV")
     right.set_xlabel("Offset (mV)")
-    right.set_title("Offset after the offset loop, extracted core", fontsize=9)
-    right.legend(fontsize=7)
+    right.set_title("Offset after the loops", fontsize=9)
+    right.set_ylim(top=right.get_ylim()[1] * 1.4)
+    right.legend(fontsize=6, loc="upper left")
     for axes in (left, right):
         axes.set_ylabel("Samples")
         axes.yaxis.set_major_locator(MaxNLocator(integer=True))
-    figure.suptitle(f"Mismatch at {MISMATCH_CORNER}, {' and '.join(map(str, counts))} samples read",
+    figure.suptitle(f"Mismatch at {MISMATCH_CORNER}, extracted core, {' and '.join(map(str, counts))} samples read",
                     fontsize=10)
     return png(figure)
 
