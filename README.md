@@ -127,8 +127,10 @@ signoff sim signoff/sumrix.toml model --corner ss_hot --samples 0
 ```
 
 The error budget against the circuit as built (`doc/budget.rst`), the design space at ss_hot
-(`doc/design_space.rst` and its plot), and the datasheet's curves and tables from the spec folders
-of a signoff run (`doc/datasheet_*.png`, `doc/datasheet_results.rst`, `doc/datasheet_model.rst`):
+(`doc/design_space.rst` and its plot), and the datasheet's curves and tables from the spec folder
+of a signoff run (`doc/datasheet_*.png`, `doc/datasheet_results.rst`, `doc/datasheet_model.rst`).
+`make datasheet` reads `build/signoff/sumrix/spec` and runs `signoff run signoff/sumrix.toml`
+first when that folder is missing; `DATASHEET_SPEC=FOLDER` names another run's spec folder:
 
 ```
 make budget
