@@ -149,10 +149,10 @@ other cells on the schematic.
        carries the same 2.4 pF to vss as nbs, in the loop network; the drop OTA senses the mean of
        pm and pd, so both pair outputs carry the same load. tt reads -39.0 dB and every corner
        -32 dB or better at 1 MHz. Near 1 GHz the cap corners still read -14.6 dB, from the dummy
-       cmim against the fixed photodiode capacitance, which neither the loops nor the core can
-       reach (``doc/failures.rst``).
-     - project rows psr (open in ``signoff/pending``) and balance at every corner, by
-       ``signoff sim signoff/sumrix.toml psr --samples 0`` and ``... balance --samples 0``
+       cmim against the fixed photodiode capacitance, which neither loop reaches; the supply
+       filter of case 28 closes it.
+     - project rows psr and balance at every corner, by ``signoff sim signoff/sumrix.toml psr
+       --samples 0`` and ``... balance --samples 0``
    * - 19
      - The followers lie outside the offset loop, so their Vt mismatch lands on the limiting
        amplifier's 0 V decision level: 3.16 mV rms and 7.7 mV worst at outp - outn over the 40

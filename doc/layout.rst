@@ -186,14 +186,15 @@ Every row of ``signoff/sumrix.toml`` simulates this extraction (capacitance only
 "c"``), at every corner and in the mismatch samples. The cells around the core stay schematic with
 their own wire loads. On this drawing, with ``--samples 0``: ac at ss_hot 0.920 GHz (0.914 on the
 drawing before), noise at ss_bcs_cold 373.4 nA (374.7), balance at tt 0.049 percent (the balance
-bench holds no core). psr reads -33.3 dB at tt, -16.7 at ss_cold, -15.9 at ss_hot, -13.9 at ff_cold,
--13.5 at ff_hot and -16.6 at ss_bcs_cold (-39.0, -15.6, -14.8, -14.9, -14.6 and -17.5 before). With
-``in`` and ``ind`` now coupled alike to the supply (before, ``in`` had 2.3 fF more to vdd than ``ind``),
-what is left near 1 GHz is the difference between the two input nodes' totals at tt: 582.8 fF on
-the main side (photodiode and pad 550 fF, the top level's 10 fF wire, 22.8 fF in the core) against
-578.1 fF on the dummy side (cmim 550 fF, 28.1 fF in the core). 5.75 fF more on ``ind``, which a
-19.2 um cmim would give, brings psr back to -39.0, -15.7, -14.9, -14.9, -14.5 and -17.5 dB (found by
-adding a capacitor to the extracted netlist); the cmim's size is the schematic's.
+bench holds no core). Before the supply filter, psr read -33.3 dB at tt and
+-13.5 dB worst (ff_hot) on this drawing, against -14.6 dB on the drawing before. With ``in`` and
+``ind`` now coupled alike to the supply (before, ``in`` had 2.3 fF more to vdd than ``ind``), what
+is left near 1 GHz is the difference between the two input nodes' totals at tt: 582.8 fF on the
+main side (photodiode and pad 550 fF, the top level's 10 fF wire, 22.8 fF in the core) against
+578.1 fF on the dummy side (cmim 550 fF, 28.1 fF in the core). With the supply filter in, a 19.2 um
+cmim (5.75 fF more on ``ind``) reads -22.6 dB worst against -23.1 dB for 19.1 um: the fast corners
+gain 0.9 dB and the slow ones lose 1.2 dB, so the cmim stays 19.1 um (``signoff sim
+signoff/sumrix.toml psr --samples 0`` with both drawings).
 
 The wires between cells are estimated in ``spice/sumrix.sp`` at about 0.1 fF/um for Metal2 and
 Metal3 with their neighbours (the kit's Magic extraction rules give 75 aF/um to substrate for a
