@@ -83,8 +83,9 @@ Results
 -------
 
 Every row below is held by ``signoff run signoff/sumrix.toml``. Its benches simulate the extracted
-core (``build/layout/sumrix_core.gds``, capacitance only) with the follower, both OTAs, the loop
-network and the bias cell on the schematic, and with estimated loads for the wires between cells.
+core (``build/layout/sumrix_core.gds``, capacitance only) with the supply filter, the followers,
+the three OTAs, the loop network and the bias cell on the schematic, and with estimated loads for
+the wires between cells.
 The rows of the bench ``model`` are figures of the channel model, whose parameters that bench fits
 from the same netlist at the same corner.
 

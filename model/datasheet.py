@@ -628,7 +628,7 @@ def results_table(config, data, folders):
         "",
         command_text(folders),
         "Rows of the bench model are figures of the fitted channel model. Every other bench simulates the",
-        "extracted core (capacitance only) with the follower, both OTAs, the loop network and the bias on",
+        "extracted core (capacitance only) with the supply filter, the followers, the three OTAs, the loop network and the bias on",
         "the schematic. A corner shows the worst value there, over the samples for a row with samples",
         "unless the row limits a statistic of them. \"not run\" marks a corner that the data holds no value",
         "for, \"n/a\" a corner that the row does not cover, and \"missed\" a value outside the limit.",
