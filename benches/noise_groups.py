@@ -12,7 +12,8 @@ import sys
 
 # Device paths below xdut, first match wins
 GROUPS = [
-    ("rf", r"^xcore\.xt[md]\.xrf\."),
+    ("rf", r"^xcore\.xt[md]\.x(r[ab]\d?|l\ds\d+)\."),
+    ("trim", r"^xcore\.(xt[md]\.x[np]\d[ab]|x[ib]\d[np])\."),
     ("inverters", r"^xcore\.xt[md]\."),
     ("sinks", r"^xcore\.x(ms|rs)[md]\."),
     ("dummy_cap", r"^xcore\.xcd\."),
@@ -25,7 +26,8 @@ GROUPS = [
 # Extracted core devices, by model and terminal nets
 INVERTER_GATES = {"in", "ind"}
 SINK_GATES = {"ctlm", "nbs"}
-RF_ENDS = [{"in", "fb"}, {"ind", "td"}]
+PAIR_GATES = {"tm", "td", "ctlt"}
+PAIR_OUTPUTS = {"pm", "pd"}
 
 DEVICE = re.compile(r"^inoise_total_n\.xdut\.(\S+?)\.(n\w+)\s*=\s*(\S+)$")
 
@@ -70,11 +72,14 @@ def extracted_core_groups(path):
                 groups[head] = "inverters"
             elif gate in SINK_GATES:
                 groups[head] = "sinks"
-            else:
+            elif gate in PAIR_GATES:
                 groups[head] = "pair"
+            else:
+                # the feedback networks' switches and the inverters that drive their gates
+                groups[head] = "trim"
         elif model == "rsil":
             ends = set(terminals[:2])
-            groups[head] = "rf" if ends in RF_ENDS else "pair"
+            groups[head] = "pair" if ends & PAIR_OUTPUTS else "rf"
         elif model == "rppd":
             groups[head] = "sinks"
         elif model == "cap_cmim":

@@ -1,6 +1,7 @@
 SUMRIX start-up from a supply ramp
 .include spice/sumrix.sp
 .include benches/fixture.sp
+.include benches/trim.inc
 
 * A ramp of tramp from zero. The default 10 uA of light keeps a dead loop from passing as a settled
 * one; iin = 0 is the dark case. The run ends 24 us after the ramp, with steps of at most 20 ns
@@ -11,7 +12,7 @@ SUMRIX start-up from a supply ramp
 VDD vdd 0 PWL(0 0 {tramp} {vdd})
 IPH 0 in dc {iin}
 XPD in photodiode_pad
-XDUT in outp outn vdd 0 sumrix
+XDUT in outp outn trim0 trim1 trim2 vdd 0 sumrix
 XLP outp la_load
 XLN outn la_load
 

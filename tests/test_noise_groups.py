@@ -10,7 +10,7 @@ CASES = Path(__file__).parent / "cases"
 def test_extracted_devices_by_their_nets():
     groups = noise_groups.extracted_core_groups(CASES / "cells_extracted_core.spice")
     assert groups == {"x0": "inverters", "x1": "pair", "x2": "sinks", "x3": "rf", "x4": "pair",
-                      "x5": "sinks", "x6": "dummy_cap", "x7": "pair"}
+                      "x5": "sinks", "x6": "dummy_cap", "x7": "pair", "x8": "trim", "x9": "rf"}
 
 
 def test_schematic_core_uses_names():

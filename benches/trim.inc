@@ -1,0 +1,12 @@
+* Trim code from the corner's rsil sheet resistance, as the production test maps its reading at
+* 27 C. The thresholds lie halfway between the codes' centres, taken on slow MOS, where the
+* bandwidth is scarce. The code is held over temperature, as a fused code would be.
+.param trim_code = {rsh_rsil < 6.156 ? 0 : rsh_rsil < 6.449 ? 1 : rsh_rsil < 6.742 ? 2 : rsh_rsil < 7.146 ? 3 : rsh_rsil < 7.563 ? 4 : rsh_rsil < 7.837 ? 5 : rsh_rsil < 8.106 ? 6 : 7}
+
+* Static CMOS levels that follow vdd, as a register's output does, behind a driver's resistance
+ETRIM0 trim0_drv 0 vdd 0 {trim_code - 2 * floor(trim_code / 2)}
+ETRIM1 trim1_drv 0 vdd 0 {floor(trim_code / 2) - 2 * floor(trim_code / 4)}
+ETRIM2 trim2_drv 0 vdd 0 {floor(trim_code / 4)}
+RTRIM0 trim0_drv trim0 1k
+RTRIM1 trim1_drv trim1 1k
+RTRIM2 trim2_drv trim2 1k
