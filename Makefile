@@ -15,8 +15,9 @@ signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
+# The nominal channel at tt: the mismatch rows run in `make test`
 typical: layout
-	@for bench in $(BENCHES); do signoff sim signoff/sumrix.toml $$bench --corner tt || exit 1; done
+	@for bench in $(BENCHES); do signoff sim signoff/sumrix.toml $$bench --corner tt --samples 0 || exit 1; done
 
 # Once-only runs at the crossings of the corner ranges, outside CI
 crossings: layout

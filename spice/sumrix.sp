@@ -15,8 +15,10 @@ XFOL pm pd outp outn ctlf nb vdd vss sumrix_follower
 * Offset loop: pm against pd drives the main sink's gate ctlm. Drop loop: the mean of pm and pd,
 * taken in the loop network, against vref drives the gate of Mt. Output loop: outp against outn
 * drives ctlf, which moves current between the two follower sinks and takes out the followers'
-* offset. Every OTA output is referred to vss, as the dummy sink's gate nbs is.
-XOFS pm pd ctlm nb vdd vss sumrix_ota wpair=240u npair=24 wload=180u nload=18
+* offset. Every OTA output is referred to vss, as the dummy sink's gate nbs is. The offset OTA's
+* Miller capacitor is 5.4 pF (60 um side), because the trimmed Rf raises its loop gain by a third
+* at the low-rsil corners and the loop must stay flat above its crossing there.
+XOFS pm pd ctlm nb vdd vss sumrix_ota wpair=240u npair=24 wload=180u nload=18 ccside=60u
 XNET pm pd pcm ctlm vss sumrix_loopnet
 XDROP pcm vref ctlt nb vdd vss sumrix_ota
 XOUT outp outn ctlf nb vdd vss sumrix_ota wpair=240u npair=24 wload=180u nload=18

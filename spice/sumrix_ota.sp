@@ -1,5 +1,5 @@
 * Two-stage OTA for the offset, drop and output loops, with an output stage referenced to vss
-.subckt sumrix_ota inp inn out nb vdd vss wpair=80u npair=8 wload=60u nload=6
+.subckt sumrix_ota inp inn out nb vdd vss wpair=80u npair=8 wload=60u nload=6 ccside=52u
 
 * INPUT ISOLATION
 * About 50 kOhm each, so the pair outputs see about 1 fF at 1 GHz instead of the gates behind.
@@ -79,5 +79,5 @@ xsink10 os9 nb vss vss sg13_lv_nmos w=2u l=1u ng=2
 * Rz is four to nine times 1/gm of xm9, so the zero lies near 4 MHz and follows rppd and cmim
 * rather than xm9. Its lead takes back the lag of the input resistors and of the NMOS mirror.
 xrz o1 cz vss rppd w=0.5u l=22u    ; 11.5 kOhm
-xcc cz out cap_cmim w=52u l=52u    ; 4.1 pF, offset loop crossing 119 to 337 kHz
+xcc cz out cap_cmim w={ccside} l={ccside}    ; 4.1 pF at the default side
 .ends sumrix_ota
