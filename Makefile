@@ -2,7 +2,7 @@ PYTHON ?= python3
 KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MODEL_RUN_DIR ?= build/model
-BENCHES := ac noise dc prbs loop drop_loop out_loop tia_loop startup psr balance model
+BENCHES := ac noise dc prbs loop drop_loop out_loop tia_loop startup psr balance model trim
 
 .PHONY: test unit signoff typical budget design-space prbs crossings datasheet layout layout-png layout-caps clean
 

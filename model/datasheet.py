@@ -54,12 +54,27 @@ def load_config(path):
 
 def limit_kind(spec):
     if "min" in spec and "max" in spec:
-        raise DatasheetError(f"row {spec['name']} has both limits, so no single worst value")
+        return "both"
     if "min" in spec:
         return "min"
     if "max" in spec:
         return "max"
     raise DatasheetError(f"row {spec['name']} has no limit")
+
+
+def worst_value(items, spec):
+    """(where, value) of the item worst against the row's limits. A row with both limits takes
+    the value nearest a limit, or furthest past one."""
+    kind = limit_kind(spec)
+    if kind != "both":
+        return worst_corner(items, kind)
+    margins = [(index, min(value - spec["min"], spec["max"] - value)) for index, (_, value) in enumerate(items)]
+    index, _ = worst_corner(margins, "min")
+    return items[index]
+
+
+def missed(spec, value):
+    return ("min" in spec and value < spec["min"]) or ("max" in spec and value > spec["max"])
 
 
 def bench_of(spec):
@@ -559,8 +574,11 @@ def plot_startup(data, corners):
 
 # RESULTS TABLE
 def limit_text(spec):
-    word = "at least" if limit_kind(spec) == "min" else "at most"
-    text = f"{word} {spec[limit_kind(spec)]:g}"
+    kind = limit_kind(spec)
+    if kind == "both":
+        text = f"from {spec['min']:g} to {spec['max']:g}"
+    else:
+        text = f"{'at least' if kind == 'min' else 'at most'} {spec[kind]:g}"
     statistic = spec.get("statistic")
     return f"{statistic} {text}" if spec.get("samples") and statistic else text
 
@@ -577,7 +595,6 @@ def row_label(spec):
 
 def row_cells(spec, corners, values):
     """One cell for each corner: the worst value there, 'not run' or 'n/a'."""
-    kind = limit_kind(spec)
     covered = spec.get("corners", corners)
     by_corner = {}
     for where, value in values:
@@ -595,7 +612,7 @@ def row_cells(spec, corners, values):
         if not found:
             cells.append("not run")
             continue
-        where, value = worst_corner([(where, value) for where, value, _, _ in found], kind)
+        where, value = worst_value([(where, value) for where, value, _, _ in found], spec)
         text = f"{value:.4g}"
         samples = {sample for _, _, sample, _ in found if sample is not None}
         statistics = [statistic for _, _, _, statistic in found if statistic is not None]
@@ -603,7 +620,7 @@ def row_cells(spec, corners, values):
             text += f" ({statistics[0][0]} of {statistics[0][1]})"
         elif samples:
             text += f" (worst of {len(samples)})"
-        if (kind == "min" and value < spec["min"]) or (kind == "max" and value > spec["max"]):
+        if missed(spec, value):
             text += " missed"
         cells.append(text)
     return cells

@@ -70,6 +70,20 @@ def test_value_outside_its_limit_is_marked():
     assert cells[:2] == ["-37.9", "-15.5 missed"]
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_two_sided_row_takes_the_value_nearest_a_limit(order):
+    spec = {"name": "trim_residual", "figure": "trim.residual_pct", "min": -3, "max": 3}
+    assert row_cells(spec, CORNERS, [("tt", 1.3), ("tt", -2.5)][::order])[0] == "-2.5"
+    assert row_cells(spec, CORNERS, [("tt", 2.8), ("tt", -2.5)][::order])[0] == "2.8"
+
+
+def test_two_sided_row_marks_both_sides():
+    spec = {"name": "trim_residual", "figure": "trim.residual_pct", "min": -3, "max": 3}
+    cells = row_cells(spec, CORNERS, [("tt", 3.4), ("ss_cold", -3.1), ("ss_hot", 0.2)])
+    assert cells[:3] == ["3.4 missed", "-3.1 missed", "0.2"]
+    assert datasheet.limit_text(spec) == "from -3 to 3"
+
+
 def test_places_of_values():
     assert parse_where("ss_cold") == ("ss_cold", None, None)
     assert parse_where("tt iin=50u") == ("tt", None, None)

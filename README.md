@@ -126,6 +126,24 @@ prints the eye, its closures, the bandwidth and noise errors and the fitted para
 signoff sim signoff/sumrix.toml model --corner ss_hot --samples 0
 ```
 
+The bench `trim` checks the feedback trim at one corner in one ngspice deck. It runs every code at
+27 C and 1.2 V on the corner's process and rsil and picks the code whose main-TIA transimpedance at
+10 MHz lies nearest the target of 1002 ohm (code 0 on tt MOS at the lowest rsil). That code must be
+the one `benches/trim.inc` gives. Each code whose rsil band lies within the kit's range is then run
+at the top of its band at 85 C and 1.08 V, where its Rf is highest, for the channel's bandwidth.
+
+| Figure | Meaning |
+|---|---|
+| `code`, `include_code`, `code_match` | code of the search, code of `benches/trim.inc`, 1 when they agree |
+| `residual_pct` | chosen code's transimpedance against the target (signed) |
+| `boundary_margin_pct` | distance of the corner's rsil sheet resistance from the nearest threshold |
+| `zt_ohm_N` | main-TIA transimpedance at 10 MHz of code N |
+| `band_top_bw_ghz_N`, `worst_band_top_bw_ghz` | channel bandwidth of code N at its band top, and the lowest of them |
+
+```
+signoff sim signoff/sumrix.toml trim --corner ss_hot --samples 0
+```
+
 The error budget against the circuit as built (`doc/budget.rst`), the design space at ss_hot
 (`doc/design_space.rst` and its plot), and the datasheet's curves and tables from the spec folder
 of a signoff run (`doc/datasheet_*.png`, `doc/datasheet_results.rst`, `doc/datasheet_model.rst`).
