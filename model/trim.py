@@ -115,12 +115,22 @@ def run_lines(name, code, rsh=None, temp=None, vdd=None):
     return lines
 
 
-def deck(header, netlist, tops):
+def deck(header, netlist, tops, match=False):
     fixture = (ROOT / "benches/fixture.sp").read_text()
     control = []
+    if match:
+        # Main against dummy in the dark, with both loops held by CHOLD: the same voltage step on
+        # each sink's gate gives each TIA the same current step
+        for code in CODES:
+            control += run_lines(f"match_{code}", code)
+            control += ["alter vlinkm acmag = 1", f"ac lin 1 {REFERENCE:g} {REFERENCE:g}",
+                        f"wrdata match_main_{code}.txt v(tm)", "alter vlinkm acmag = 0",
+                        "alter vnbs acmag = 1", f"ac lin 1 {REFERENCE:g} {REFERENCE:g}",
+                        f"wrdata match_dummy_{code}.txt v(xcore.td)", "alter vnbs acmag = 0"]
+        tops = {}
 
     # search at 27 C and 1.2 V on the corner's rsh_rsil
-    for code in CODES:
+    for code in CODES if not match else ():
         control += run_lines(f"search_{code}", code)
         control += [f"ac lin 1 {REFERENCE:g} {REFERENCE:g}", f"wrdata search_{code}.txt v(tm)"]
 
@@ -138,15 +148,16 @@ def deck(header, netlist, tops):
         ".param code=0",
         fixture,
         "VDD vdd 0 {vdd}",
-        f"IPH 0 in dc {LIGHT:g} ac 1",
+        f"IPH 0 in dc {0 if match else LIGHT:g} ac {0 if match else 1}",
         "XPD in photodiode_pad",
-        *channel_lines(),
+        *(dummy_gate_opened(channel_lines()) if match else channel_lines()),
         "XLP outp la_load",
         "XLN outn la_load",
         "",
         "* LOOPS CLOSED",
         "* channel_lines brings the three OTA outputs out for the model's loop openings",
-        "VLINKM ctlm ctlm_drv 0",
+        "VLINKM ctlm ctlm_drv dc 0 ac 0",
+        *(MATCH_LINES if match else []),
         "VLINKT ctlt ctlt_drv 0",
         "VLINKF ctlf ctlf_drv 0",
         "",
@@ -166,8 +177,43 @@ def deck(header, netlist, tops):
     ]) + "\n"
 
 
+def dummy_gate_opened(lines):
+    """The top level with the bias cell's nbs output renamed nbs_drv, so that a source between the
+    two drives the dummy sink's gate as VLINKM drives the main sink's."""
+    opened = []
+    for line in lines:
+        fields = line.split()
+        if fields[0].upper() == "XBIAS":
+            if fields.count("nbs") != 1:
+                raise ValueError("XBIAS does not drive nbs")
+            fields[fields.index("nbs")] = "nbs_drv"
+            line = " ".join(fields)
+        opened.append(line)
+    if opened == list(lines):
+        raise ValueError("spice/sumrix.sp has no XBIAS")
+    return opened
+
+
 def outputs(tops):
     return [f"search_{code}.txt" for code in CODES] + [f"top_{code}.txt" for code in tops]
+
+
+MATCH_LINES = [
+    "VNBS nbs nbs_drv dc 0 ac 0",
+    "* 1 F, so that the loops hold both sink gates and the drop",
+    "CHOLDM ctlm_drv 0 1",
+    "CHOLDT ctlt_drv 0 1",
+    "CHOLDN nbs_drv 0 1",
+]
+MATCH_OUTPUTS = [f"match_{side}_{code}.txt" for code in CODES for side in ("main", "dummy")]
+
+
+def match_pct(main, dummy):
+    """Largest difference of the dummy TIA's response from the main one's over the codes, in
+    percent of the main one's."""
+    if set(main) != set(dummy) or not main:
+        raise ValueError("main and dummy were not run at the same codes")
+    return max(100 * abs(dummy[code] - main[code]) / main[code] for code in main)
 
 
 # READERS
@@ -197,6 +243,7 @@ def complex_columns(path, count):
 
 def evaluate(folder, tops, thresholds):
     log = (folder / "trim.log").read_text(errors="replace")
+    match_log = (folder / "match.log").read_text(errors="replace")
     figures = {}
 
     # search
@@ -228,6 +275,18 @@ def evaluate(folder, tops, thresholds):
     for each, value in transimpedance.items():
         figures[f"zt_ohm_{each}"] = value
 
+    # main against dummy
+    main, dummy = {}, {}
+    for each in CODES:
+        name = f"match_{each}"
+        check_conditions(name, sensed(match_log, name), each, **SEARCH)
+        for side, store in (("main", main), ("dummy", dummy)):
+            f, (v,) = complex_columns(folder / f"match_{side}_{each}.txt", 1)
+            if len(f) != 1 or abs(f[0] - REFERENCE) > 1e-6 * REFERENCE:
+                raise ValueError(f"match_{side}_{each}.txt holds no single point at {REFERENCE:g} Hz")
+            store[each] = abs(v[0])
+    figures["match_pct"] = match_pct(main, dummy)
+
     # band tops
     bandwidths = {}
     for each, top in tops.items():
@@ -256,6 +315,8 @@ def main():
         # A first Newton step can meet a singular matrix at vref, as in the model bench; gmin
         # stepping then converges, and a failure of that still stops the run
         devices.run_ngspice(deck(header, netlist, tops), "trim", folder, outputs(tops),
+                            allowed=("singular matrix",))
+        devices.run_ngspice(deck(header, netlist, tops, match=True), "match", folder, MATCH_OUTPUTS,
                             allowed=("singular matrix",))
         figures = evaluate(folder, tops, thresholds)
     except (devices.SimulationError, ValueError, OSError) as error:
