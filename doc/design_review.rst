@@ -8,7 +8,9 @@ before the core was drawn (cases 14 to 18), with simulations of the crossings an
 rejection. Cases 19 to 21 came from the first runs of the channel model. Cases 22 to 29 come from
 a review of the signed-off channel, which read the netlists and benches, swept scratch copies of
 the benches wider and drew further mismatch samples; cases 30 to 34 from a reading of the plan
-for the modes and the drawn slice, of which 31 and 32 bear on the margin and are kept here. The
+for the modes and the drawn slice, of which 31 and 32 bear on the margin and are kept here. Cases
+35 to 38 and 42 to 44 come from the measurements of the margin landing and a reading of the plan
+for the feedback trim. The
 table keeps each failing case, its severity, the fix and the run that now covers it. Runs are ``signoff run signoff/sumrix.toml``, whose rows simulate the extracted core with the
 other cells on the schematic.
 
@@ -262,8 +264,8 @@ other cells on the schematic.
      - Confirmed by the attempts of case 23. The one element that moves the other way is a trim of
        Rf against rsil's process spread, set per part at test. Its switches sit at the inverters'
        trip point with 0.5 to 0.6 V of gate drive at ss (case 30), so a leg of a few hundred Ohm
-       puts tens of fF on ``in`` or ``tm``. It was not attempted.
-     - row eye, open in ``signoff/pending``
+       puts tens of fF on ``in`` or ``tm``. The trim is built (case 35).
+     - row eye at every corner
    * - 32
      - ss_hot has 11 MHz of bandwidth left, and the supply filter and the wires of the slice
        spend it.
@@ -273,3 +275,54 @@ other cells on the schematic.
        filter took 7.9 and the output loop 1.4, so the extraction reads 0.917 GHz. The offset
        OTA's input resistors must sit at the core's edge when the slice is drawn.
      - row bw at ss_hot
+   * - 35
+     - With sigma from the whole output noise the eye read 56.5 percent at ss_bcs_cold and 57.8 at
+       ff_cold on the extracted core. rsil spreads 1.71 times from ss_bcs_cold to ss_hot, 1.33 of
+       it from the process, so the Rf that keeps ss_hot's bandwidth is 759 Ohm at ss_bcs_cold.
+     - blocks eye
+     - Rf is trimmed per part: a tapped rsil network with three switched legs in both TIAs, code 0
+       for the lowest rsil (``doc/failures.rst``, section The feedback trim). Rf at 27 C is near
+       1,080 Ohm at every code centre, so ss_bcs_cold runs near 990 Ohm.
+     - row eye at every corner; trim bench
+   * - 36
+     - A code searched at the corner's own temperature would also take out rsil's 3100 ppm/K,
+       which no fused code can follow.
+     - false pass on eye and bw
+     - The trim bench searches at 27 C and 1.2 V on the corner's process and passives, and every
+       bench takes its code from one include that maps rsil's sheet resistance as the test would,
+       held over temperature.
+     - rows trim_code and trim_residual
+   * - 37
+     - An off leg hangs on ``in`` or ``tm`` as an RC stub, and no locked corner runs a part at the
+       top of a code's band at 85 C on slow MOS.
+     - blocks bw; false pass at ss_hot
+     - A transmission gate at each end of every leg, so an off leg floats. The legs sit across the
+       tap's lower part, so neither legs nor switches load ``in``. The trim bench runs each code's
+       band top at 85 C and 1.08 V on the corner's transistors.
+     - row trim_band_top_bw at every corner
+   * - 38
+     - The plan's ohms were drawn squares, but rsil is drawn 0.01 um wider, and with binary legs
+       tt's 7.00 ohm/sq sat 0.23 percent from a code boundary.
+     - false fail of the trim row at tt
+     - Lengths are calibrated by simulation in the kit's ohms. Eight codes with unequal steps put
+       6.02, 7.00 and 7.98 ohm/sq 2.2, 2.0 and 1.6 percent from the nearest threshold.
+     - trim bench figure boundary_margin_pct; row trim_code
+   * - 42
+     - ``signoff sim ... model --corner ff_cold`` called out_offset "not measured", since 0.0075 mV
+       reads like volts.
+     - cosmetic
+     - The model bench lists offset_out_abs_mv as printed.
+     - ``signoff sim signoff/sumrix.toml model --corner ff_cold --samples 0``
+   * - 43
+     - ``make typical``, the README's first command, stopped on a fresh clone: it ran the model
+       over 40 samples, where eye_mismatch misses.
+     - blocks first use
+     - ``make typical`` runs every bench at tt with ``--samples 0``, the nominal channel. The
+       mismatch rows run in ``make test``.
+     - a fresh clone, ``make typical``
+   * - 44
+     - eye_mismatch ran only at ss_cold, where the nominal eye has the most room.
+     - false comfort on eye_mismatch
+     - eye_mismatch also runs at the corner whose nominal eye is lowest after the trim, and its
+       pending entry gives both.
+     - row eye_mismatch at two corners

@@ -303,8 +303,8 @@ Every lever that narrows the noise at the low-rsil corners spends ss_hot's bandw
 same rsil sets both and it spreads 1.71 times from ss_hot to the low corners. A trim of Rf
 against rsil's process spread, set per part at test, is the one element that moves the other way.
 Its switches would sit at the inverters' trip point, which leaves them 0.5 to 0.6 V of gate drive
-at ss, so a leg of a few hundred Ohm puts tens of fF on ``in`` or ``tm``. It was not attempted.
-The rows eye and eye_mismatch stay open in signoff/pending with their figures.
+at ss, so a leg of a few hundred Ohm puts tens of fF on ``in`` or ``tm``. That trim is now built
+(section The feedback trim below).
 
 Follower offset and the output loop
 -----------------------------------
@@ -346,6 +346,49 @@ layout's PARAMETERS. With 0.5 um fingers the drain and source tracks, drawn at f
 the 5 um fingers, landed off the strips, and LVS failed. A sink row now keeps at least 5 um of
 height, and a track above a shorter finger reaches its strips through Metal1. The drawn core is
 unchanged by this (KLayout's layout comparison finds no difference).
+
+The feedback trim
+-----------------
+
+Rf is now a network trimmed per part against rsil's process spread: ra (25.5 um) from ``in`` to a
+tap x, rb (2 x 31.55 um) from x to fb, and three switched legs across rb, chosen by the pins
+trim0 to trim2 from the sheet resistance that a test at 27 C reads (``benches/trim.inc``). Code 0,
+all legs off, serves the lowest rsil. Figures below are from ``signoff sim signoff/sumrix.toml ac
+--corner ss_hot --schematic --samples 0`` on scratch copies of ``sumrix_tia``, with the leg
+lengths recalibrated for each try so that Rf sits on its target at the code of each locked
+corner.
+
+- Legs from ``in`` to fb, binary (3,300, 1,660 and 830 squares) with transmission gates of 5 to
+  20 um NMOS and twice that PMOS: 0.739 GHz and 0.94 dB at ss_hot against 0.964 GHz for the plain
+  140 square resistor. A leg of several kOhm is a slow RC line (0.2 to 4 ns), and half of its
+  body and all of one switch load ``in``.
+- Legs across rb from a tap at 0.7 of Rf, same switches: 0.854 GHz and 2.74 dB of peaking. The
+  switches' gate capacitance, about 100 fF when two legs are on, sits at x and makes the tap's
+  feedback zero too strong.
+- Same tap, switches a quarter as wide: 0.982 GHz and 0.42 dB, but the legs were 89 percent
+  switch. The code that a part needs then moved by up to three codes between typical and slow MOS
+  at 27 C, so a rsil-only table could not serve both.
+- Kept: the tap at 0.7, NMOS switches of 2, 4 and 8 um at L 0.25 um with PMOS a quarter as wide
+  (at VM the NMOS carries nearly all the current; a 30 um PMOS alone reads 7.6 kOhm at tt).
+  0.992 GHz and 0.46 dB at ss_hot, and the code centres move by at most 3 percent between slow and
+  typical MOS. The thresholds of ``benches/trim.inc`` are taken on slow MOS, where the bandwidth
+  is scarce, so a typical part gets at most one leg more than it needs.
+
+Against a plain rsil of the same Rf at 27 C, the network gives 24 MHz more at ss_hot (0.992
+against 0.968 GHz, the tap's zero), 0.9 nA more noise at ss_bcs_cold (332.0 against 331.1 nA) and
+0.8 points less eye at ff_cold (61.9 against 62.6 percent on the schematic model), where the off
+switches' capacitance on x widens the noise band.
+
+The trimmed Rf raised the offset loop's gain by a third at the low-rsil corners, and its
+sensitivity peak read 0.52 dB at ff_cold against the 0.5 dB row (``signoff sim
+signoff/sumrix.toml loop --corner ff_cold --schematic --samples 0``). The offset OTA's Miller
+capacitor went from 52 to 60 um a side (4.1 to 5.4 pF), which reads 0.43 dB there and 0.32 dB or
+less elsewhere. The drop and output OTAs keep 52 um.
+
+The same gain moves supply rejection, which follows the transimpedance at 1 GHz: ``psr`` on the
+schematic read -20.2 dB at ff_hot and -20.8 dB at ff_cold against -22.2 and -23.0 dB before the
+trim. A larger dummy cmim helps the low-rsil corners and costs the slow ones (19.3 um: -21.9 dB
+at ff_hot, -21.3 dB at ss_hot), as case 28 found on the extraction.
 
 Open limits
 -----------

@@ -12,11 +12,16 @@ the pair's load drop at 0.17 VDD through the tail device Mt, and the output loop
 the followers' trim sinks and takes out their offset. The drop loop senses the mean of the two pair
 outputs through two equal resistors, so both outputs carry the same load.
 
+Rf in both TIAs is an rsil network trimmed per part against rsil's process spread: a tap splits
+it, and three legs switched by the static pins `trim0` to `trim2` lie across its lower part. The
+code is the one that a test at 27 C picks from the rsil sheet resistance, held over temperature
+(`benches/trim.inc`); all legs off serves the lowest sheet resistance.
+
 The supply is 1.2 V (1.08 to 1.32 V) and the junction temperature 0 to 85 C. Every device is an sg13_lv
 MOS, rsil, rppd, rhigh or cap_cmim from the kit.
 
 ```
- photodiode    pad
+ photodiode    pad                 trim0..2 (both TIAs alike)
  I || 500f ---[  ]--- in ---[ main TIA ]---- tm ---> Mcs ---> pm ---> [follower] ---> outp
                        |          |                   |                   | trim (ctlf)
                   sink (ctlm)     vddi <- [filter] <- vdd                 |
@@ -30,6 +35,19 @@ MOS, rsil, rppd, rhigh or cap_cmim from the kit.
  loop network: the two averaging resistors, 2.4 pF from ctlm to vss (as nbs carries)
  bias: nb (unit mirror), nbs (I0 = 30 uA replica of the sink), vref
 ```
+
+The top level is instantiated as
+
+```
+XRX in outp outn trim0 trim1 trim2 vdd vss sumrix
+```
+
+| Pin | Direction | Level |
+|---|---|---|
+| `in` | input | photocurrent into the TIA's trip point, 0.50 to 0.59 V |
+| `outp`, `outn` | output | differential to the limiting amplifier, 100 fF each |
+| `trim0`, `trim1`, `trim2` | static CMOS input | 0 or `vdd`; the code of `benches/trim.inc`, `trim0` the lowest bit |
+| `vdd`, `vss` | supply | 1.08 to 1.32 V, ground |
 
 ## Results
 
@@ -139,6 +157,7 @@ at the top of its band at 85 C and 1.08 V, where its Rf is highest, for the chan
 | `boundary_margin_pct` | distance of the corner's rsil sheet resistance from the nearest threshold |
 | `zt_ohm_N` | main-TIA transimpedance at 10 MHz of code N |
 | `band_top_bw_ghz_N`, `worst_band_top_bw_ghz` | channel bandwidth of code N at its band top, and the lowest of them |
+| `match_pct` | largest difference of the dummy TIA's response from the main one's over the eight codes |
 
 ```
 signoff sim signoff/sumrix.toml trim --corner ss_hot --samples 0
