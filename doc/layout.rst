@@ -1,15 +1,16 @@
 Core layout
 ===========
 
-The core (``sumrix_core``: both TIAs, the dummy cmim, the two input sinks and the pair) is drawn by
+The core (``sumrix_core``: both TIAs with their trimmed feedback networks, the trim inverters, the
+dummy cmim, the two input sinks and the pair) is drawn by
 ``layout/core.py`` from the kit's PCells in KLayout. Every device size comes from the PARAMETERS
 block at the top of the script, which copies the schematic's, and the routing is drawn by hand in
 the script. ``make layout`` writes ``build/layout/sumrix_core.gds``.
 
-The outline is 76.2 x 46.6 um (3546 um2, the area figure of ``signoff run signoff/core.toml``;
-the drawing before the dummy fingers, guard rings and the vddi rails was 75.7 x 42.8 um, 3241 um2).
-The 70 um feedback resistors set the width. The 19.1 um cmim sets the height of the lower band, and
-the stack of three inverter rows with their rails that of the upper band.
+The outline is 77.8 x 86.9 um (6759 um2, the area figure of ``signoff run signoff/core.toml``;
+the drawing with a single 70 um Rf in each TIA was 76.2 x 46.6 um, 3546 um2). The 62 rows of the
+feedback networks set the height of the middle band. The 19.1 um cmim sets the height of the lower
+band, and the stack of three inverter rows with their rails that of the upper band.
 
 .. image:: layout_core.png
    :width: 100%
@@ -20,19 +21,20 @@ Floorplan
 ---------
 
 The core has three bands, from the bottom, separated by two vss rails that run across the whole
-width (ptap; the upper one, at y = 30, also on a 1 um Metal2 strap). A ptap column along the left
+width (ptap; the upper one, at y = 70.3, also on a 1 um Metal2 strap). A ptap column along the left
 edge joins every vss rail on the left and guards the ``in`` and ``ind`` spines from the edge.
 
 - Bottom band (y = 0 to 20.6). The two sinks sit one above the other at the left, each in its own
   ptap ring (the left column, a ptap rail above and below, and a column at x = 21.2), the main sink
   on top. Each sink has its rppd on its right. Then come the dummy cmim (x = 24.6 to 43.7) and the
   tail device Mt (two rows of 20 units), which reaches ``cs`` through one Metal3 spine that crosses
-  the resistor band on the right.
-- Resistor band (y = 20.6 to 30). The feedback resistors, with their ``in`` and ``ind`` ends on the
-  left next to the spines and their ``fb`` and ``td`` ends on the right. Above them run the ``td``
-  and ``tm`` wires from the inverters to the right edge, 2 um apart, and 2 um under the upper vss
-  rail.
-- Upper band (y = 30 to 46.6). On the left the inverters in a ptap ring (the upper vss rail, the left
+  the network band on the right.
+- Network band (y = 20.6 to 70.3). On the left the two feedback networks as one group of rsil
+  strips (x = 4.2 to 41.0). Right of the group come the Metal2 node columns, six switch slots, and
+  the trim inverters in one row on the lower rail. A ptap column between the node columns and the
+  slots ties the switches' substrate (LU.b asks a tie within 20 um). Above the group run the ``td``
+  and ``tm`` wires from the inverters, 2 um apart, and 2 um under the upper vss rail.
+- Upper band (y = 70.3 to 86.9). On the left the inverters in a ptap ring (the upper vss rail, the left
   column, a column at x = 30.8 and a ptap rail on top). Inside the ring, from the bottom: a vddi
   ntap rail, the lower PMOS row, the NMOS row, the upper PMOS row and a second vddi ntap rail. Each
   PMOS row has an n-well of its own that holds its ntap rail. On the right the common-source pair,
@@ -45,10 +47,41 @@ both vddi rails through a Metal3 riser right of the rows; the NMOS sources reach
 on their Metal2 track.
 
 ``in`` and ``ind`` each run on one Metal3 spine at the left, 1.2 um apart, ``in`` outside, between
-the guard column and ``ind``. ``in`` goes from its inverter straps past the resistor end down to the
-main sink's drains, so it stays short; ``ind`` goes on to the dummy sink and from its drain track to
-the cmim's top plate. ``fb`` is a pin of its own and is not joined to ``tm`` inside the core. The top
-level makes that link.
+the guard column and ``ind``. ``in`` goes from its inverter straps past the end of XRA down to the
+main sink's drains; ``ind`` goes on to the dummy sink and from its drain track to the cmim's top
+plate. The spines now cross the 50 um network band, which adds about 3 fF to each. ``fb`` is a pin
+of its own and is not joined to ``tm`` inside the core. The top level makes that link.
+
+Feedback network
+----------------
+
+Each segment of the schematic is one straight rsil PCell laid along x, so LVS sees the same series
+devices. The group holds 62 rows at 0.7 um pitch: a strip tied to vss at each end and, between
+them, the 30 segments of each TIA with main and dummy alternating row by row. Every segment of a
+string has the same length, so main and dummy rows match pair by pair.
+
+- From the bottom the strings are leg 0 (16 x 34.38 um), XRB1 and XRB2 (31.55 um), leg 2
+  (3 x 36.77 um), XRA (25.52 um) and leg 1 (8 x 34.97 um). The strings are aligned on the right,
+  where their ends meet the switches. XRA alone is aligned on the left, so that ``in`` reaches it
+  with a 2.1 um stub from its spine.
+- Each string is a serpentine. Consecutive segments are joined at alternate ends by a Metal1 stub
+  from each head to a Metal2 column beside the heads, 0.6 um out for main and 1.2 um for dummy, so
+  the two sides cross only on different metals.
+- Leg 0 runs up to ``fb`` and leg 1 away from it, so that every ``fb`` end lies in the middle of the
+  group and the ``fb`` column is short. ``x`` runs the full height of the group instead, on a column
+  with an empty column on either side (13.5 fF on the main side).
+- Leg 2 has three segments, so one end lies on the left. That end is its ``x`` end, which comes back
+  over the group on Metal4.
+- A switch slot holds the four transmission-gate devices of one leg end, main beside dummy. Each has
+  its NMOS (2 um fingers) below and its PMOS (0.5 um fingers) above with the strips joined, so the
+  two lie in parallel. The NMOS gates share a strap below the slot and the PMOS gates one above it,
+  on ``tk`` and ``tkn``. Main S and D leave on Metal3, dummy S and D on Metal4, both to the node
+  columns on the left. Each slot's n-well has an ntap on its left, tied to a vddi riser on Metal4.
+- The trim inverters lie in one row on the lower rail. Each bit has two: the first makes ``tkn``
+  from ``trimk``, the second ``tk`` from ``tkn``. Their outputs rise on Metal2 gate columns to the
+  slots. vddi comes down on a Metal3 riser from the vddi rail at x = 74.5.
+- ``fb`` leaves the group on Metal5 to its pin at the right edge. ``td`` runs up its column to the
+  ``td`` wire above the group, where the inverters' ``td`` spine lands.
 
 Matching
 --------
@@ -72,9 +105,10 @@ Matching
   has one strap by a vddi rail and one between rows, and the stack turned upside down with main and
   dummy swapped is the same stack. Over each row the source track runs between the ``tm`` track (at
   the top) and the ``td`` track, so ``in`` lies by ``td`` wherever ``ind`` lies by ``tm``.
-- The main and dummy Rf lie side by side at 0.8 um pitch between two dummy strips whose ends are
-  tied to vss. The RD loads lie likewise between two dummy strips whose ends are tied to vdd. LVS
-  drops the shorted dummies.
+- The main and dummy feedback networks alternate row by row in one group between two dummy strips
+  whose ends are tied to vss, and the switches of main and dummy sit side by side in each slot (see
+  Feedback network). The RD loads lie at 0.8 um pitch between two dummy strips whose ends are tied
+  to vdd. LVS drops the shorted dummies.
 - The CS pair holds ABBA seven times in one row, with every source on ``cs``. Its ``tm`` strap lies
   above the row by the ``pd`` track and its ``td`` strap below it by the ``pm`` track, with ``cs``
   between ``pm`` and ``pd``.
@@ -85,25 +119,29 @@ Ports
 
 Positions are label centres in um from the lower left corner of the outline.
 
-======== ====== ============================ ======
-Port     Edge   Position (x, y)              Metal
-======== ====== ============================ ======
-``in``   left   0.95, 23.98                  Metal3
-``ctlm`` left   0.15, 14.74                  Metal2
-``vdd``  both   0.30, 46.05 and 75.88, 46.05 Metal2
-``vddi`` both   0.30, 44.42 and 75.88, 44.42 Metal2
-``vss``  both   0.30, 30.48 and 75.88, 30.48 Metal2
-``nbs``  bottom 15.46, 0.15                  Metal3
-``ctlt`` bottom 45.06, 0.15                  Metal3
-``fb``   right  75.95, 23.98                 Metal1
-``tm``   right  75.95, 27.98                 Metal2
-``pm``   right  75.95, 37.10                 Metal2
-``pd``   right  75.95, 38.40                 Metal2
-======== ====== ============================ ======
+========= ====== ============================ ======
+Port      Edge   Position (x, y)              Metal
+========= ====== ============================ ======
+``in``    left   0.95, 52.48                  Metal3
+``ctlm``  left   0.15, 14.74                  Metal2
+``vdd``   both   0.30, 86.35 and 77.52, 86.35 Metal2
+``vddi``  both   0.30, 84.72 and 77.52, 84.72 Metal2
+``vss``   both   0.30, 70.78 and 77.52, 70.78 Metal2
+``nbs``   bottom 15.46, 0.15                  Metal3
+``ctlt``  bottom 45.06, 0.15                  Metal3
+``trim0`` bottom 60.29, 0.15                  Metal3
+``trim1`` bottom 64.69, 0.15                  Metal3
+``trim2`` bottom 69.09, 0.15                  Metal3
+``fb``    right  77.60, 46.98                 Metal5
+``tm``    right  77.60, 68.28                 Metal2
+``pm``    right  77.60, 77.40                 Metal2
+``pd``    right  77.60, 78.70                 Metal2
+========= ====== ============================ ======
 
 The supply pins are 1 um tall, on the ends of 1 um Metal2 rails that cross the core. Each supply's
 pins are joined inside the core, so one connection is enough; both sides are there for the level
-above. vddi is a net of its own: the inverters' sources and n-wells only.
+above. vddi is a net of its own: the TIA inverters' sources and n-wells, the switches' n-wells and
+the trim inverters.
 
 Capacitance
 -----------
@@ -112,71 +150,84 @@ Capacitance
 layout.net_caps build/extracted/sumrix_core.spice``. The extracted figure is the sum of every
 capacitor on the net in the extracted netlist, to the supplies and to the other signals, and
 includes the fringe between gate fingers and the strips beside them. Magic gives each resistor
-body a node of its own, so the capacitance of the Rf and RD bodies is on none of these nets. Main
-against dummy side:
+body a node of its own, so the capacitance of the rsil and RD bodies is on none of these nets. In
+the core ``td`` is both the dummy TIA's output and the far end of its network, so it is held
+against ``fb`` and against ``tm``. Main against dummy side:
 
 ===== ======= ========== =========== ============ =========== ====================== =====================
 Side  Net     Total (fF) To vdd (fF) To vddi (fF) To vss (fF) To the other side (fF) To other signals (fF)
 ===== ======= ========== =========== ============ =========== ====================== =====================
-main  ``in``  22.79      0.00        8.35         5.57        2.53                   6.35
-dummy ``ind`` 28.10      0.00        8.21         10.09       2.53                   7.28
-main  ``tm``  45.07      0.22        15.99        14.45       5.21                   9.20
-dummy ``td``  44.29      0.04        14.86        15.01       5.21                   9.17
-main  ``pm``  15.27      0.10        0.01         1.54        0.95                   12.67
-dummy ``pd``  15.01      0.11        0.31         1.09        0.95                   12.55
+main  ``in``  26.01      0.00        8.35         7.29        3.86                   6.50
+dummy ``ind`` 31.45      0.00        8.21         11.25       3.86                   8.12
+main  ``fb``  10.10      0.00        0.55         2.73        1.35                   5.47
+dummy ``td``  54.26      0.04        18.11        15.13       1.35                   19.63
+main  ``tm``  45.29      0.22        16.12        15.11       4.55                   9.29
+dummy ``td``  54.26      0.04        18.11        15.13       4.55                   16.43
+main  ``pm``  15.72      0.10        0.06         1.60        0.88                   13.09
+dummy ``pd``  15.46      0.11        0.41         1.06        0.88                   13.00
 ===== ======= ========== =========== ============ =========== ====================== =====================
 
-The two sides see the same neighbours: ``in`` couples 2.82 fF to ``tm`` and 1.60 fF to ``td``,
-``ind`` 2.83 fF to ``td`` and 1.57 fF to ``tm``; ``tm`` couples 1.23 fF to ``pm`` and ``td`` 1.14 fF to
-``pd``. 4.3 fF of ``ind``'s 10.09 fF to vss comes with the cmim: Magic extracts capacitance around its
-plates beside the cap_cmim device, whose model already counts 3 fF of edge (an extraction of the
-drawing without the cmim reads 23.9 fF on ``ind``). The 1.1 fF left between the sides is ``ind``'s longer spine, which
-reaches down to the lower sink and up to the topmost strap. ``in`` couples 2.5 fF to ``ind`` (4.6 fF
-before), which loads ``in`` like a capacitor to ground because ``ind`` carries the 550 fF cmim.
+The inputs see the same neighbours: ``in`` couples 2.82 fF to ``tm`` and 1.60 fF to ``td``, ``ind``
+2.82 fF to ``td`` and 1.57 fF to ``tm``. 4.3 fF of ``ind``'s 11.25 fF to vss comes with the cmim:
+Magic extracts capacitance around its plates beside the cap_cmim device, whose model already counts
+3 fF of edge. The rest of the difference between the inputs is ``ind``'s longer spine, which
+reaches down to the lower sink and up to the topmost strap. Both inputs gained about 3.5 fF over the
+single-Rf drawing (22.8 and 28.1 fF), from the longer spines and 1.3 fF more coupling between them.
+
+``fb`` and ``td`` cannot match in the core, because ``td`` also carries the dummy inverters' drains
+and the pair's gate. ``fb`` is the short column in the middle of the group and its Metal5 exit;
+``td`` adds its column up to the wire above the group. ``fb`` is tied to ``tm`` at the top level, so
+its 10.1 fF adds to the main TIA's output.
 
 Against the loads that the schematic carried before the core was drawn, and the figures of the
-drawing before this one:
+single-Rf drawing:
 
 ======= ======================= ============== ===================== =====================
-Net     Schematic estimate (fF) Extracted (fF) Previous drawing (fF) Estimate from
+Net     Schematic estimate (fF) Extracted (fF) Single-Rf drawing (fF) Estimate from
 ======= ======================= ============== ===================== =====================
-``in``  15                      22.8           26.2                  XCWI
-``ind`` 15                      28.1           32.1                  XCWID
-``tm``  20                      45.1           45.4                  XCWTM and XCWO of XTM
-``td``  20                      44.3           46.3                  XCWTD and XCWO of XTD
-``pm``  8                       15.3           15.7                  XCWM
-``pd``  8                       15.0           15.4                  XCWD
-``cs``  10                      55.5           54.6                  XCWS
+``in``  15                      26.0           22.8                  XCWI
+``ind`` 15                      31.4           28.1                  XCWID
+``tm``  20                      45.3           45.1                  XCWTM and XCWO of XTM
+``td``  20                      54.3           44.3                  XCWTD and XCWO of XTD
+``pm``  8                       15.7           15.3                  XCWM
+``pd``  8                       15.5           15.0                  XCWD
+``cs``  10                      62.7           55.5                  XCWS
 ======= ======================= ============== ===================== =====================
 
 Most of ``tm`` and ``td`` sits in the device rows, where drain strips and their tracks run beside
 the source strips and tracks, and in the wires to the right edge. ``cs`` carries the 80 fingers of
-Mt. Magic also lumps the whole junction perimeter of ``cs``, ``sm`` and ``sd`` onto one tied-off dummy
-finger on each (for example ps = 368 um on a pair dummy), counting it twice in the simulated
-netlist; an extraction edited to remove it moves ac at ss_hot by 0.4 MHz, noise at ss_bcs_cold by
-0.03 nA and psr by 0.02 dB.
+Mt, and its spine now crosses the network band. Magic also lumps the whole junction perimeter of
+``cs``, ``sm`` and ``sd`` onto one tied-off dummy finger on each (for example ps = 368 um on a pair
+dummy), counting it twice in the simulated netlist.
 
 Checks
 ------
 
 ``signoff run signoff/core.toml`` finds no DRC error and an LVS match, and judges the ``core_ac``
 bench on the extracted netlist. That bench drives the core from the photodiode fixture with ``fb``
-tied to ``tm``, vddi tied to vdd, and fixed levels on the control gates. The main TIA's bandwidth
-from ``in`` to ``tm`` is:
+tied to ``tm``, vddi tied to vdd, fixed levels on the control gates and the trim code that
+``benches/trim.inc`` takes from the corner's rsil. The main TIA's bandwidth and peaking from ``in``
+to ``tm`` are:
 
-======= =============== ==============================
-Corner  Extracted (GHz) Schematic, no wire loads (GHz)
-======= =============== ==============================
-tt      1.61            1.65
-ss_hot  1.08            1.13
-ff_cold 2.11            2.13
-======= =============== ==============================
+======= =============== ============== ========================= ========================
+Corner  Extracted (GHz) Extracted (dB) Schematic, no wires (GHz) Schematic, no wires (dB)
+======= =============== ============== ========================= ========================
+tt      1.459           0.99           1.545                     0.57
+ss_hot  1.013           0.86           1.097                     0.49
+ff_cold 1.795           0.00           1.792                     0.00
+======= =============== ============== ========================= ========================
 
-The extracted column is from ``signoff run signoff/core.toml``, the schematic column from
-``signoff sim signoff/core.toml core_ac --corner CORNER --schematic``. The row asks for at least
-1.0 GHz; peaking is 0.01 dB at most. The planted fault ``tests/faults/crossed_pmos_gates.patch``
-lands the main strap under the lower PMOS row on the ``ind`` spine and the dummy strap over the
-upper PMOS row on the ``in`` spine; the drawing still passes DRC and LVS catches it. The kit's
+The extracted columns are from ``signoff run signoff/core.toml``, the schematic columns from
+``signoff sim signoff/core.toml core_ac --corner CORNER --schematic``. The rows ask for at least
+1.0 GHz and at most 1.0 dB, so both pass with little margin: bandwidth at ss_hot and peaking at tt.
+Removing every capacitor of one net from the extracted netlist shows where they come from. At
+ss_hot, ``tm`` is worth 0.045 GHz, ``in`` 0.03 GHz and ``fb`` 0.02 GHz. At tt the capacitance on
+``x`` raises the peaking by 0.11 dB, and that on ``in`` lowers it. With no capacitors at all the
+extracted netlist reads 1.093 GHz at ss_hot, close to the schematic.
+
+The planted fault ``tests/faults/crossed_pmos_gates.patch`` lands the main strap under the lower
+PMOS row on the ``ind`` spine and the dummy strap over the upper PMOS row on the ``in`` spine. The
+drawing still passes DRC and LVS catches it. The kit's
 antenna deck finds nothing on the core::
 
     klayout -b -r $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/antenna.drc \
@@ -184,10 +235,11 @@ antenna deck finds nothing on the core::
 
 Every row of ``signoff/sumrix.toml`` simulates this extraction (capacitance only, ``parasitics =
 "c"``), at every corner and in the mismatch samples. The cells around the core stay schematic with
-their own wire loads. On this drawing, with ``--samples 0``: ac at ss_hot 0.920 GHz (0.914 on the
-drawing before), noise at ss_bcs_cold 373.4 nA (374.7), balance at tt 0.049 percent (the balance
+their own wire loads. The figures of this paragraph were taken on the single-Rf drawing and have
+not been repeated on the drawing with the trimmed networks. With ``--samples 0``: ac at ss_hot
+0.920 GHz (0.914 on the drawing before), noise at ss_bcs_cold 373.4 nA (374.7), balance at tt 0.049 percent (the balance
 bench holds no core). Before the supply filter, psr read -33.3 dB at tt and
--13.5 dB worst (ff_hot) on this drawing, against -14.6 dB on the drawing before. With ``in`` and
+-13.5 dB worst (ff_hot) on that drawing, against -14.6 dB on the drawing before. With ``in`` and
 ``ind`` now coupled alike to the supply (before, ``in`` had 2.3 fF more to vdd than ``ind``), what
 is left near 1 GHz is the difference between the two input nodes' totals at tt: 582.8 fF on the
 main side (photodiode and pad 550 fF, the top level's 10 fF wire, 22.8 fF in the core) against

@@ -1,4 +1,5 @@
 import os
+from collections import defaultdict
 
 import pya
 
@@ -6,7 +7,20 @@ import pya
 # Sizes as the schematic gives them (sumrix_tia, sumrix_core and sumrix_pair subcircuits)
 INVERTER_N = {"w": "50u", "l": "0.2u", "ng": 20}    # XMN
 INVERTER_P = {"w": "100u", "l": "0.2u", "ng": 40}   # XMP
-FEEDBACK = {"w": "0.5u", "l": "70u"}                # XRF, rsil
+TAP_RESISTOR = {"w": "0.5u", "l": "25.52u"}        # XRA, rsil
+SPLIT_RESISTOR = {"w": "0.5u", "l": "31.55u"}      # XRB1, XRB2, rsil
+LEG_SEGMENTS = [{"w": "0.5u", "l": "34.38u"},      # XL0S1 to XL0S16, rsil
+                {"w": "0.5u", "l": "34.97u"},      # XL1S1 to XL1S8
+                {"w": "0.5u", "l": "36.77u"}]      # XL2S1 to XL2S3
+LEG_COUNTS = [16, 8, 3]
+SWITCH_N = [{"w": "2u", "l": "0.25u", "ng": 1},    # XN0A, XN0B
+            {"w": "4u", "l": "0.25u", "ng": 2},    # XN1A, XN1B
+            {"w": "8u", "l": "0.25u", "ng": 4}]    # XN2A, XN2B
+SWITCH_P = [{"w": "0.5u", "l": "0.25u", "ng": 1},  # XP0A, XP0B
+            {"w": "1u", "l": "0.25u", "ng": 2},    # XP1A, XP1B
+            {"w": "2u", "l": "0.25u", "ng": 4}]    # XP2A, XP2B
+TRIM_N = {"w": "0.5u", "l": "0.13u", "ng": 1}      # XI0N to XB2N
+TRIM_P = {"w": "1u", "l": "0.13u", "ng": 1}        # XI0P to XB2P
 SINK = {"w": "20u", "l": "2u", "ng": 4}             # XMSM, XMSD
 DEGENERATION = {"w": "0.5u", "l": "3u"}             # XRSM, XRSD, rppd
 DUMMY_CAP = {"w": "19.1u", "l": "19.1u"}            # XCD, cmim
@@ -44,7 +58,7 @@ X_GUARD = 0.3        # ptap column along the left edge, beside the in spine
 X_IN = 1.9           # Metal3 spine of in
 X_IND = 3.4          # Metal3 spine of ind, 1.2 um clear of in
 X_INVERTER = 4.4     # left end of the inverter rows (their dummy fingers)
-X_RESISTOR = 4.2     # left end of the Rf bodies
+X_NETWORK = 4.2      # left end of the longest feedback segments
 X_SINK = 4.6         # left end of the sink rows
 
 # Floorplan spacings (um)
@@ -52,7 +66,7 @@ GAP = 0.6            # between neighbouring devices, and from a hung row to its 
 STRAP_CLEARANCE = 0.8  # from a gate strap to the rail beside it
 WELL_GAP = 0.5       # NWell to the ptap ring (NW.f asks 0.24)
 WELL_MARGIN = 1.2    # NWell beyond the Activ of the PMOS dummy fingers (NW.c asks 0.31)
-TD_CHANNEL = 1.2     # td wire above the top dummy Rf
+TD_CHANNEL = 1.2     # td wire above the top dummy strip
 CHANNEL_PITCH = 2.0  # tm wire above the td wire, far enough to keep their coupling low
 CHANNEL_RAIL = 2.0   # tm wire below the upper vss rail
 LOAD_HEIGHT = 3.6    # first RD strip above the pair's Activ
@@ -65,6 +79,21 @@ PAIR_TRACKS = {"A": 0.35, "S": 1.0, "B": 1.65}        # cs between pm and pd
 TAIL_TRACKS = {"D": 0.85, "S": 1.65}
 SINK_DRAIN = 3.5
 SINK_SLOT = 5.0      # least height of a sink row, the finger of the 20 um, four-finger sink
+
+# Feedback network (um)
+NETWORK_PITCH = 0.7  # strip rows: 0.2 um of poly between bodies, and the EXTBlock still merges (EXTB.b)
+JUMPER_STEP = 0.6    # serpentine jumper columns beside the strip heads, main nearer than dummy
+COLUMN_PITCH = 0.6   # Metal2 node columns between the group and the switches
+SWITCH_GAP = 0.64    # NMOS to PMOS Activ in a switch slot, NW.d plus NW.c
+SWITCH_FINGER = 2.0  # NMOS finger of every switch, so that each PMOS finger lines up above one
+SWITCH_SPAN = 3.82   # main switch to dummy switch: the widest NMOS and a 1 um gap
+SLOT_PITCH = 4.4     # switch slots, each the four devices of main and dummy at one leg end
+MAIN_TRACKS = (0.3, 1.6)      # S and D over the main NMOS, on Metal3
+DUMMY_TRACKS = (0.95, 2.25)   # on Metal4, 0.65 off the main ones so that their Metal3 landings clear
+SLOT_TAP = 0.6       # ntap1 height in a slot; with its nBuLay margin it stays 1 um (NBL.a)
+INVERTER_GAP = 1.4   # NMOS to PMOS of a trim inverter, room for the gate contact and the output
+INVERTER_PITCH = 2.0
+INVERTER_PAIR = 4.4  # one trim bit, with room for the next bit's input stack
 
 # LAYERS
 layout = pya.Layout()
@@ -356,15 +385,219 @@ tail_finger = um(TAIL["w"]) / TAIL["ng"]
 tail_high = Row("nmos", TAIL, "A" * 20, X_TAIL, Y_LOW - GAP - tail_finger, rows=2)
 tail_low = Row("nmos", TAIL, "A" * 20, X_TAIL, tail_high.y0 - SHARED_GAP - tail_high.finger, rows=2)
 
-# RESISTOR BAND
-# Feedback resistors: main and dummy between two dummies tied to vss
-y_dummy_low = Y_LOW + TAP + 1.0             # lowest Rf centre, clear of the rail's Activ and Metal1
-rf_ends = {}
-for index, name in enumerate(["dummy_low", "rf_dummy", "rf_main", "dummy_high"]):
-    rf_ends[name] = resistor("rsil", FEEDBACK, X_RESISTOR, y_dummy_low + index * RESISTOR_PITCH)
-y_td_channel = y_dummy_low + 3 * RESISTOR_PITCH + TD_CHANNEL
+# FEEDBACK NETWORK
+# Main and dummy segments alternate row by row, one straight rsil each, between two strips tied to
+# vss. Each string is a serpentine that starts on the right, where the switches are; XRA alone runs
+# from in on the left. Leg 2 has an odd count, so its x end comes back from the left on Metal4, where
+# the wire loads x rather than fb. Leg 0 runs up to fb and leg 1 away from it, so that every fb end
+# lies in the middle of the group.
+leg_nodes = [[f"l{k}_{i}" for i in range(LEG_COUNTS[k] + 1)] for k in range(3)]
+STRINGS = [("leg0", LEG_SEGMENTS[0], leg_nodes[0]), ("rb", SPLIT_RESISTOR, ["x", "xb", "fb"]),
+           ("leg2", LEG_SEGMENTS[2], leg_nodes[2][::-1]), ("ra", TAP_RESISTOR, ["in", "x"]),
+           ("leg1", LEG_SEGMENTS[1], leg_nodes[1][::-1])]
+COLUMN_NETS = ["x", "fb"] + [f"l{k}_{i}" for k in range(3) for i in (0, LEG_COUNTS[k])]
+SIDES = ("main", "dummy")
+NETWORK_END = X_NETWORK + max(um(size["l"]) for size in LEG_SEGMENTS)
+y_row0 = Y_LOW + TAP + 1.0                    # lowest strip centre, clear of the rail's Activ and Metal1
+row_count = 2 + 2 * sum(len(nodes) - 1 for _, _, nodes in STRINGS)
+row_y = [y_row0 + index * NETWORK_PITCH for index in range(row_count)]
+end_strips = [resistor("rsil", LEG_SEGMENTS[2], X_NETWORK, y) for y in (row_y[0], row_y[-1])]
+
+heads = {side: defaultdict(list) for side in SIDES}    # net: [(x, y, direction)]
+row = 1
+for name, size, nodes in STRINGS:
+    x_left = X_NETWORK if name == "ra" else NETWORK_END - um(size["l"])
+    for index in range(len(nodes) - 1):
+        near, far = nodes[index], nodes[index + 1]
+        left_net, right_net = (near, far) if name == "ra" or index % 2 else (far, near)
+        for side in SIDES:
+            left, right = resistor("rsil", size, x_left, row_y[row])
+            heads[side][left_net].append((left.center().x, row_y[row], -1))
+            heads[side][right_net].append((right.center().x, row_y[row], 1))
+            row += 1
+
+# Serpentine jumpers, Metal1 from each head to a Metal2 column beside the heads
+for side, step in zip(SIDES, (JUMPER_STEP, 2 * JUMPER_STEP)):
+    for net, ends in heads[side].items():
+        if net in COLUMN_NETS or net == "in":
+            continue
+        (x, y_first, direction), (_, y_second, other) = ends
+        assert direction == other, f"{net} ends on both sides"
+        x_jumper = x + direction * step
+        for y in (y_first, y_second):
+            horizontal(1, y, x, x_jumper, width=0.26)
+            via(1, x_jumper, y)
+        vertical(2, x_jumper, y_first, y_second)
+
+# TRIM INVERTERS
+# One row on the lower rail, right of the switches: for each bit the first inverter makes tkn from
+# trimk and the second tk from tkn
+trim_n, trim_p = device("nmos", **TRIM_N), device("pmos", **TRIM_P)
+trim_source, trim_drain = [item.center().x for item in shapes(trim_n, (METAL[1], 0))]
+trim_gate = shapes(trim_n, GATPOLY)[0].center().x
+trim_length, trim_n_height, trim_p_height = um(TRIM_N["l"]), um(TRIM_N["w"]), um(TRIM_P["w"])
+INPUT_OFFSET = -0.4                           # gate contact left of the Activ, in the NMOS to PMOS gap
+y_trim_n = Y_LOW + TAP + GAP
+y_trim_p = y_trim_n + trim_n_height + INVERTER_GAP
+y_trim_gate = y_trim_n + trim_n_height + INVERTER_GAP / 2
+y_trim_vddi = y_trim_p + trim_p_height + 0.5
+
+# SWITCH SLOTS
+# Each slot holds the switches of one leg end, main left of dummy, NMOS below and PMOS above with
+# their strips joined. A slot sits by the strip head that it serves; the one for the start of leg 2
+# sits 3 um above the return, so that its tracks clear the Metal4 there.
+slots = []
+for k in range(3):
+    first, last = f"l{k}_0", f"l{k}_{LEG_COUNTS[k]}"
+    slots.append({"leg": k, "source": "x", "drain": first,
+                  "target": heads["main"][first][0][1] + (3.0 if k == 2 else 0.0)})
+    slots.append({"leg": k, "source": last, "drain": "fb", "target": heads["main"][last][0][1]})
+slots.sort(key=lambda slot: slot["target"])
+floor = y_trim_vddi + 0.9
+for slot in slots:
+    slot["y"] = max(slot["target"] - 1.0, floor)     # bottom of the NMOS Activ
+    floor = slot["y"] + SLOT_PITCH
+
+# Channels above the group, then the upper vss rail
+y_td_channel = row_y[-1] + TD_CHANNEL
 y_tm_channel = y_td_channel + CHANNEL_PITCH
-Y_UP = y_tm_channel + CHANNEL_RAIL            # upper vss rail
+Y_UP = y_tm_channel + CHANNEL_RAIL
+assert floor - SLOT_PITCH + 4.0 < y_tm_channel, "switch slots run into the tm channel"
+
+# fb leaves on Metal5 to the right edge, over the gap above the slot nearest the middle of its ends
+fb_middle = sum(y for _, y, _ in heads["main"]["fb"]) / len(heads["main"]["fb"])
+y_fb_exit = min((slot["y"] + SLOT_PITCH - 0.5 for slot in slots), key=lambda y: abs(y - fb_middle))
+
+# Node columns. The two returns of leg 2 take the leftmost, so that no track crosses their Metal4.
+# x runs the whole height of the group, and its capacitance peaks the response at tt, so each x column
+# has an empty column on either side.
+spans = defaultdict(list)                     # (side, net): heights that the column must reach
+for side in SIDES:
+    for net in COLUMN_NETS:
+        spans[(side, net)] += [y for _, y, _ in heads[side][net]]
+for slot in slots:
+    for side, heights in zip(SIDES, (MAIN_TRACKS, DUMMY_TRACKS)):
+        spans[(side, slot["source"])].append(slot["y"] + heights[0])
+        spans[(side, slot["drain"])].append(slot["y"] + heights[1])
+spans[("dummy", "fb")].append(y_td_channel)
+spans[("main", "fb")].append(y_fb_exit)
+fixed = [("main", "l2_0"), ("dummy", "l2_0"), None, ("main", "x"), None, ("dummy", "x"), None]
+column_of = {key: index for index, key in enumerate(fixed) if key}
+used = [[(min(spans[key]), max(spans[key]))] if key else [] for key in fixed]
+for key in sorted(set(spans) - set(fixed), key=lambda key: min(spans[key])):
+    low, high = min(spans[key]), max(spans[key])
+    free = [index for index in range(len(fixed), len(used))
+            if all(high + 1.0 < other_low or low - 1.0 > other_high for other_low, other_high in used[index])]
+    index = free[0] if free else len(used)
+    if not free:
+        used.append([])
+    used[index].append((low, high))
+    column_of[key] = index
+X_COLUMNS = NETWORK_END + 0.2 + 2 * JUMPER_STEP + 0.8
+column_x = {key: X_COLUMNS + index * COLUMN_PITCH for key, index in column_of.items()}
+
+for key, x_column in column_x.items():
+    side, net = key
+    for x, y, direction in heads[side][net]:
+        if direction > 0:
+            horizontal(1, y, x, x_column, width=0.26)
+            via(1, x_column, y)
+        else:
+            stack(x, y, 1, 4)
+            horizontal(4, y, x, x_column)
+            stack(x_column, y, 2, 4)
+    vertical(2, x_column, min(spans[key]), max(spans[key]))
+
+# Slot columns, from the left: a ptap column for the switches' latch-up ties (LU.b), the ntaps, main
+# and dummy switches, then the trim row with its gate columns. The ntap's nBuLay keeps 1 um from the
+# NMOS (NBL.e).
+X_SLOT_GUARD = X_COLUMNS + len(used) * COLUMN_PITCH - 0.05
+X_SLOT = X_SLOT_GUARD + TAP + 2 * NWELL_TAP
+x_switch = {"main": X_SLOT + TAP + NWELL_TAP + 1.05}
+x_switch["dummy"] = x_switch["main"] + SWITCH_SPAN
+X_TRIM = x_switch["dummy"] + SWITCH_SPAN - 1.0 + 0.6 - INPUT_OFFSET
+gate_columns = {}
+for k in range(3):
+    x_first = X_TRIM + k * INVERTER_PAIR
+    gate_columns[f"t{k}n"] = (x_first + trim_drain + x_first + INVERTER_PITCH + INPUT_OFFSET) / 2
+    gate_columns[f"t{k}"] = x_first + INVERTER_PITCH + trim_drain + 0.5
+x_trim_tap = X_TRIM + 2 * INVERTER_PAIR + INVERTER_PITCH + 1.4
+gate_spans = defaultdict(list)
+vddi_taps = []
+
+for slot in slots:
+    k = slot["leg"]
+    n_cell, p_cell = device("nmos", **SWITCH_N[k]), device("pmos", **SWITCH_P[k])
+    finger_p = um(SWITCH_P[k]["w"]) / SWITCH_P[k]["ng"]
+    y_n = slot["y"]
+    y_p = y_n + SWITCH_FINGER + SWITCH_GAP
+    strips = [item.center().x for item in shapes(n_cell, (METAL[1], 0))]
+    gates = []
+    for side, heights, level in zip(SIDES, (MAIN_TRACKS, DUMMY_TRACKS), (3, 4)):
+        x0 = x_switch[side]
+        place(n_cell, x0, y_n)
+        place(p_cell, x0, y_p)
+        xs = [x0 + x for x in strips]
+        for x in xs:
+            metal(1, x - CONT / 2, y_n + SWITCH_FINGER, x + CONT / 2, y_p)
+        for net, group, height in ((slot["source"], xs[0::2], heights[0]), (slot["drain"], xs[1::2], heights[1])):
+            y = y_n + height
+            for x in group:
+                stack(x, y, 1, level)
+            horizontal(level, y, column_x[(side, net)], max(group))
+            stack(column_x[(side, net)], y, 2, level)
+        gates += [x0 + item.center().x for item in shapes(n_cell, GATPOLY)]
+    length = um(SWITCH_N[k]["l"])
+    y_n_strap = y_n - STRAP
+    y_p_strap = y_p + finger_p + STRAP
+    for x in gates:
+        box(GATPOLY, x - length / 2, y_n_strap, x + length / 2, y_n)
+        poly_contact(x, y_n_strap)
+        box(GATPOLY, x - length / 2, y_p + finger_p, x + length / 2, y_p_strap)
+        poly_contact(x, y_p_strap)
+    for net, y in ((f"t{k}", y_n_strap), (f"t{k}n", y_p_strap)):
+        metal(1, gates[0] - CONT / 2 - CONT_METAL, y - CONT / 2, gate_columns[net], y + CONT / 2)
+        via(1, gate_columns[net], y)
+        gate_spans[net].append(y)
+    # ntap on the left of the PMOS, to the vddi riser on Metal4 over the switches
+    y_tap = y_p + finger_p / 2
+    tap("ntap1", X_SLOT, X_SLOT + TAP, y_tap - SLOT_TAP / 2, y_tap + SLOT_TAP / 2)
+    p_right = x_switch["dummy"] + max(item.right for item in shapes(p_cell, ACTIV))
+    box(NWELL, X_SLOT - NWELL_TAP, y_p - 0.31, p_right + 0.31, y_p + finger_p + 0.31)
+    stack(X_SLOT + TAP / 2, y_tap, 1, 4)
+    vddi_taps.append(y_tap)
+
+
+def trim_inverter(x0):
+    """NMOS on the rail, PMOS above, gates joined through the gap; returns the drain's x."""
+    place(trim_n, x0, y_trim_n)
+    place(trim_p, x0, y_trim_p)
+    gate = x0 + trim_gate
+    box(GATPOLY, gate - trim_length / 2, y_trim_n + trim_n_height, gate + trim_length / 2, y_trim_p)
+    box(GATPOLY, x0 + INPUT_OFFSET, y_trim_gate - 0.1, gate, y_trim_gate + 0.1)
+    poly_contact(x0 + INPUT_OFFSET, y_trim_gate)
+    drain, source = x0 + trim_drain, x0 + trim_source
+    metal(1, drain - CONT / 2, y_trim_n + trim_n_height, drain + CONT / 2, y_trim_p)
+    metal(1, source - CONT / 2, Y_LOW + TAP / 2, source + CONT / 2, y_trim_n + trim_n_height / 2)
+    metal(1, source - CONT / 2, y_trim_p + trim_p_height / 2, source + CONT / 2, y_trim_vddi)
+    return drain
+
+
+trim_inputs = []
+for k in range(3):
+    x_first = X_TRIM + k * INVERTER_PAIR
+    x_second = x_first + INVERTER_PITCH
+    horizontal(1, y_trim_gate, trim_inverter(x_first), x_second + INPUT_OFFSET)
+    horizontal(1, y_trim_gate, trim_inverter(x_second), gate_columns[f"t{k}"])
+    for net in (f"t{k}n", f"t{k}"):
+        via(1, gate_columns[net], y_trim_gate)
+        vertical(2, gate_columns[net], y_trim_gate, max(gate_spans[net]))
+    stack(x_first + INPUT_OFFSET, y_trim_gate, 1, 3)
+    metal(1, x_first + INPUT_OFFSET - 0.16, y_trim_gate - 0.16, x_first + INPUT_OFFSET + 0.16, y_trim_gate + 0.16)  # M1.d
+    trim_inputs.append(x_first + INPUT_OFFSET)
+tap("ntap1", x_trim_tap, x_trim_tap + TAP, y_trim_p, y_trim_p + trim_p_height)
+metal(1, x_trim_tap + 0.14, y_trim_p + trim_p_height / 2, x_trim_tap + TAP - 0.14, y_trim_vddi)
+box(NWELL, X_TRIM - 0.31, y_trim_p - 0.31, x_trim_tap + TAP + NWELL_TAP, y_trim_p + trim_p_height + 0.31)
 
 # TOP BAND
 # Inverters in a ptap ring: the NMOS row between the two PMOS rows, each PMOS row in an n-well with a
@@ -410,10 +643,11 @@ for index, name in enumerate(["load_dummy_low", "load_main_side", "load_dummy_si
     load_ends[name] = resistor("rsil", LOAD, X_LOAD, pair.y0 + LOAD_HEIGHT + index * RESISTOR_PITCH)
 X_PM = load_ends["load_main_side"][1].right + 1.0
 X_PD = X_PM + 1.0
-X_CS = X_PD + 1.2
+X_VDDI_NETWORK = max(X_PD + 0.9, x_trim_tap + TAP + 0.8)   # Metal3 riser from the vddi rail
+X_CS = X_VDDI_NETWORK + 1.0
 X_VSS = X_CS + 1.0                            # Metal3 spine joining the vss rails at the right
-X_EDGE = max(X_VSS + 1.2, rf_ends["rf_main"][1].right + 1.5)   # centre of the last track; the
-EDGE = X_EDGE + TRACK / 2                                        # outline ends half a track beyond
+X_EDGE = X_VSS + 1.2                          # centre of the last track; the outline ends half a
+EDGE = X_EDGE + TRACK / 2                     # track beyond
 
 # Supply rails and the left guard column
 tap("ptap1", X_GUARD, GUARD_RIGHT, y_sink_floor, Y_TOP)
@@ -509,28 +743,40 @@ via(1, high_right.center().x, centre_y(high_right))
 vertical(2, low_right.center().x, centre_y(low_right), centre_y(high_right))
 vertical(1, high_right.center().x, centre_y(high_right), rail_vdd)
 
-# tm and td down to the channel above the feedback resistors
+# tm, fb and td in the channels above the network
 vertical(3, X_TM, y_tm_channel, max(tm_taps))
 vertical(3, X_TD, y_td_channel, max(td_taps))
 via(2, X_TM, y_tm_channel)
 via(2, X_TD, y_td_channel)
 horizontal(2, y_tm_channel, X_TM, X_EDGE)
-rf_dummy_left, rf_dummy_right = rf_ends["rf_dummy"]
-horizontal(2, y_td_channel, X_TD, rf_dummy_right.center().x)
+horizontal(2, y_td_channel, X_TD, column_x[("dummy", "fb")])
+stack(column_x[("main", "fb")], y_fb_exit, 2, 5)
+horizontal(5, y_fb_exit, column_x[("main", "fb")], X_EDGE)
 
-# Feedback resistor ends
-rf_main_left, rf_main_right = rf_ends["rf_main"]
-horizontal(1, centre_y(rf_main_left), X_IN, rf_main_left.center().x)
-stack(X_IN, centre_y(rf_main_left), 1, 3)
-horizontal(1, centre_y(rf_dummy_left), X_IND, rf_dummy_left.center().x)
-stack(X_IND, centre_y(rf_dummy_left), 1, 3)
-horizontal(1, centre_y(rf_main_right), rf_main_right.center().x, X_EDGE)
-via(1, rf_dummy_right.center().x, centre_y(rf_dummy_right))
-vertical(2, rf_dummy_right.center().x, centre_y(rf_dummy_right), y_td_channel)
-for end in rf_ends["dummy_high"]:
-    vertical(1, end.center().x, centre_y(end), rail_up)
-for end in rf_ends["dummy_low"]:
-    vertical(1, end.center().x, rail_low, centre_y(end))
+# Network ends: in and ind to their spines, the end strips to the rails beside them
+y_in = heads["main"]["in"][0][1]
+for side, spine in zip(SIDES, (X_IN, X_IND)):
+    (x, y, _), = heads[side]["in"]
+    horizontal(1, y, spine, x)
+    stack(spine, y, 1, 3)
+for strip, rail in zip(end_strips, (rail_low, rail_up)):
+    for end in strip:
+        vertical(1, end.center().x, centre_y(end), rail)
+
+column(X_SLOT_GUARD, Y_LOW + TAP, Y_UP)
+
+# vddi riser to the slots' ntaps on Metal4 and the trim row on Metal1
+stack(X_VDDI_NETWORK, rail_vddi, 2, 3)
+vertical(3, X_VDDI_NETWORK, y_trim_vddi, rail_vddi)
+for y in vddi_taps:
+    horizontal(4, y, X_SLOT + TAP / 2, X_VDDI_NETWORK)
+    stack(X_VDDI_NETWORK, y, 3, 4)
+horizontal(1, y_trim_vddi, X_TRIM, X_VDDI_NETWORK)
+stack(X_VDDI_NETWORK, y_trim_vddi, 1, 3)
+
+# Trim inputs down to the bottom edge
+for x in trim_inputs:
+    vertical(3, x, 0.15, y_trim_gate)
 
 # Sinks: drains on in and ind; ind goes on to the cmim top plate
 in_sink = sink_main.track(SINK_DRAIN, sink_main.strips(), [X_IN])
@@ -578,14 +824,16 @@ stack(X_VSS, rail_up, 1, 3)
 vertical(3, X_VSS, rail_low, rail_up)
 
 # PINS
-pin("in", 3, 0.0, centre_y(rf_main_left) - 0.15, X_IN, centre_y(rf_main_left) + 0.15)
+pin("in", 3, 0.0, y_in - 0.15, X_IN, y_in + 0.15)
 pin("ctlm", 2, 0.0, ctlm_strap - 0.15, 0.3, ctlm_strap + 0.15)
 pin("nbs", 3, nbs_x - 0.15, 0.0, nbs_x + 0.15, 0.3)
 pin("ctlt", 3, X_CTLT - 0.15, 0.0, X_CTLT + 0.15, 0.3)
 pin("pm", 2, X_EDGE - 0.3, pm_track - 0.15, X_EDGE + 0.15, pm_track + 0.15)
 pin("pd", 2, X_EDGE - 0.3, pd_track - 0.15, X_EDGE + 0.15, pd_track + 0.15)
 pin("tm", 2, X_EDGE - 0.3, y_tm_channel - 0.15, X_EDGE + 0.15, y_tm_channel + 0.15)
-pin("fb", 1, X_EDGE - 0.3, centre_y(rf_main_right) - 0.15, X_EDGE + 0.15, centre_y(rf_main_right) + 0.15)
+pin("fb", 5, X_EDGE - 0.3, y_fb_exit - 0.15, X_EDGE + 0.15, y_fb_exit + 0.15)
+for k, x in enumerate(trim_inputs):
+    pin(f"trim{k}", 3, x - 0.15, 0.0, x + 0.15, 0.3)
 for name, y in (("vdd", rail_vdd), ("vddi", rail_vddi), ("vss", rail_up)):
     pin(name, 2, 0.0, y - RAIL / 2, 0.6, y + RAIL / 2)
     pin(name, 2, EDGE - 0.6, y - RAIL / 2, EDGE, y + RAIL / 2)

@@ -16,8 +16,10 @@ ESTIMATES = {
 }
 
 # MAIN AGAINST DUMMY
-# Each main net beside the dummy net that should match it, and the supplies that the table splits out
-SIDES = [("in", "ind"), ("tm", "td"), ("pm", "pd")]
+# Each main net beside the dummy net that should match it, and the supplies that the table splits out.
+# In the core the dummy TIA's output td is also the far end of its feedback network, so it is held
+# against both fb and tm.
+SIDES = [("in", "ind"), ("fb", "td"), ("tm", "td"), ("pm", "pd")]
 SUPPLIES = ["vdd", "vddi", "vss"]
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -89,8 +91,8 @@ def rst_table(rows):
 
 
 def sides(couplings):
-    """{net: {"total", each supply, "partner", "signals": farads}} for the nets of SIDES. The partner is
-    the net's counterpart on the other side; signals is the rest."""
+    """{(net, partner): {"total", each supply, "partner", "signals": farads}} for both nets of each pair
+    of SIDES. The partner is the net's counterpart on the other side; signals is the rest."""
     split = {}
     for pair in SIDES:
         for net, partner in (pair, pair[::-1]):
@@ -101,7 +103,7 @@ def sides(couplings):
                 row["total"] += value
                 key = other if other in SUPPLIES else "partner" if other == partner else "signals"
                 row[key] += value
-            split[net] = {key: row.get(key, 0.0) for key in ["total", *SUPPLIES, "partner", "signals"]}
+            split[(net, partner)] = {key: row.get(key, 0.0) for key in ["total", *SUPPLIES, "partner", "signals"]}
     return split
 
 
@@ -109,9 +111,9 @@ def sides_table(couplings):
     rows = [("Side", "Net", "Total (fF)", *(f"To {name} (fF)" for name in SUPPLIES), "To the other side (fF)",
              "To other signals (fF)")]
     split = sides(couplings)
-    for pair in SIDES:
-        for side, net in zip(("main", "dummy"), pair):
-            values = split[net]
+    for main, dummy in SIDES:
+        for side, net, partner in (("main", main, dummy), ("dummy", dummy, main)):
+            values = split[(net, partner)]
             rows.append((side, f"``{net}``", *(f"{values[key] * 1e15:.2f}" for key in ["total", *SUPPLIES, "partner", "signals"])))
     return rst_table(rows)
 

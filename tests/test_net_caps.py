@@ -42,7 +42,7 @@ def test_bad_netlist_fails(name):
 
 # MAIN AGAINST DUMMY
 SIDES_NETLIST = """* sumrix_core, extracted by Magic: main and dummy nets against the supplies and each other
-.subckt sumrix_core in ctlm ctlt nbs pm pd tm fb vddi vdd vss
+.subckt sumrix_core in ctlm ctlt nbs pm pd tm fb trim0 trim1 trim2 vddi vdd vss
 C0 in vss 1.5e-15
 C1 in vddi 2f
 C2 ind vss 1.5f
@@ -53,6 +53,8 @@ C6 ind
 + td 1f
 C7 pm vdd 0.25f
 C8 pd xpair_cs 3f
+C9 fb td 0.75f
+C10 fb x 2f
 .ends sumrix_core
 """
 
@@ -66,20 +68,31 @@ def sides_netlist(tmp_path):
 
 def test_sides_split_supplies_partner_and_signals(sides_netlist):
     split = sides(net_couplings(sides_netlist))
-    assert split["in"]["total"] == pytest.approx(5e-15)
-    assert split["in"]["vss"] == pytest.approx(1.5e-15)
-    assert split["in"]["vddi"] == pytest.approx(2e-15)
-    assert split["in"]["partner"] == pytest.approx(0.5e-15)
-    assert split["in"]["signals"] == pytest.approx(1e-15)
-    assert split["ind"] == pytest.approx(split["in"])
-    assert split["pm"]["vdd"] == pytest.approx(0.25e-15)
-    assert split["pd"]["signals"] == pytest.approx(3e-15)
-    assert split["tm"]["total"] == split["tm"]["signals"] == pytest.approx(1e-15)
+    assert split[("in", "ind")]["total"] == pytest.approx(5e-15)
+    assert split[("in", "ind")]["vss"] == pytest.approx(1.5e-15)
+    assert split[("in", "ind")]["vddi"] == pytest.approx(2e-15)
+    assert split[("in", "ind")]["partner"] == pytest.approx(0.5e-15)
+    assert split[("in", "ind")]["signals"] == pytest.approx(1e-15)
+    assert split[("ind", "in")] == pytest.approx(split[("in", "ind")])
+    assert split[("pm", "pd")]["vdd"] == pytest.approx(0.25e-15)
+    assert split[("pd", "pm")]["signals"] == pytest.approx(3e-15)
+    assert split[("tm", "td")]["total"] == split[("tm", "td")]["signals"] == pytest.approx(1e-15)
+
+
+def test_td_is_split_against_fb_and_tm_apart(sides_netlist):
+    split = sides(net_couplings(sides_netlist))
+    assert split[("fb", "td")]["partner"] == pytest.approx(0.75e-15)
+    assert split[("fb", "td")]["signals"] == pytest.approx(2e-15)
+    assert split[("td", "fb")]["partner"] == pytest.approx(0.75e-15)
+    assert split[("td", "fb")]["signals"] == pytest.approx(1e-15)
+    assert split[("td", "tm")]["partner"] == 0.0
+    assert split[("td", "tm")]["signals"] == pytest.approx(1.75e-15)
+    assert split[("td", "fb")]["total"] == split[("td", "tm")]["total"]
 
 
 def test_sides_table_puts_main_beside_dummy(sides_netlist, capsys):
     assert main([str(sides_netlist)]) == 0
     rows = [line.split() for line in capsys.readouterr().out.splitlines() if line.startswith(("main ", "dummy "))]
-    assert [row[1] for row in rows] == ["``in``", "``ind``", "``tm``", "``td``", "``pm``", "``pd``"]
+    assert [row[1] for row in rows] == ["``in``", "``ind``", "``fb``", "``td``", "``tm``", "``td``", "``pm``", "``pd``"]
     assert rows[0][2:] == ["5.00", "0.00", "2.00", "1.50", "0.50", "1.00"]
     assert rows[0][2:] == rows[1][2:]
