@@ -1,7 +1,7 @@
 * Trim code from the corner's rsil sheet resistance, as the production test maps its reading at
 * 27 C. The thresholds lie halfway between the codes' centres, taken on slow MOS, where the
 * bandwidth is scarce. The code is held over temperature, as a fused code would be.
-.param trim_code = {rsh_rsil < 6.156 ? 0 : rsh_rsil < 6.449 ? 1 : rsh_rsil < 6.742 ? 2 : rsh_rsil < 7.146 ? 3 : rsh_rsil < 7.563 ? 4 : rsh_rsil < 7.837 ? 5 : rsh_rsil < 8.106 ? 6 : 7}
+.param trim_code = {rsh_rsil < 6.155 ? 0 : rsh_rsil < 6.439 ? 1 : rsh_rsil < 6.722 ? 2 : rsh_rsil < 7.133 ? 3 : rsh_rsil < 7.566 ? 4 : rsh_rsil < 7.840 ? 5 : rsh_rsil < 8.109 ? 6 : 7}
 
 * Static CMOS levels that follow vdd, as a register's output does, behind a driver's resistance
 ETRIM0 trim0_drv 0 vdd 0 {trim_code - 2 * floor(trim_code / 2)}

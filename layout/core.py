@@ -7,11 +7,11 @@ import pya
 # Sizes as the schematic gives them (sumrix_tia, sumrix_core and sumrix_pair subcircuits)
 INVERTER_N = {"w": "50u", "l": "0.2u", "ng": 20}    # XMN
 INVERTER_P = {"w": "100u", "l": "0.2u", "ng": 40}   # XMP
-TAP_RESISTOR = {"w": "0.5u", "l": "25.52u"}        # XRA, rsil
-SPLIT_RESISTOR = {"w": "0.5u", "l": "31.55u"}      # XRB1, XRB2, rsil
-LEG_SEGMENTS = [{"w": "0.5u", "l": "34.38u"},      # XL0S1 to XL0S16, rsil
-                {"w": "0.5u", "l": "34.97u"},      # XL1S1 to XL1S8
-                {"w": "0.5u", "l": "36.77u"}]      # XL2S1 to XL2S3
+TAP_RESISTOR = {"w": "0.5u", "l": "24.24u"}        # XRA, rsil
+SPLIT_RESISTOR = {"w": "0.5u", "l": "29.97u"}      # XRB1, XRB2, rsil
+LEG_SEGMENTS = [{"w": "0.5u", "l": "31.85u"},      # XL0S1 to XL0S16, rsil
+                {"w": "0.5u", "l": "31.11u"},      # XL1S1 to XL1S8
+                {"w": "0.5u", "l": "26.465u"}]     # XL2S1 to XL2S3
 LEG_COUNTS = [16, 8, 3]
 SWITCH_N = [{"w": "2u", "l": "0.25u", "ng": 1},    # XN0A, XN0B
             {"w": "4u", "l": "0.25u", "ng": 2},    # XN1A, XN1B

@@ -14,9 +14,9 @@ TRIM_INCLUDE = ROOT / "benches/trim.inc"
 
 # TARGET
 # |v(tm)| / |i_in| at 10 MHz of code 0 at 27 C and 1.2 V on tt MOS with rsh_rsil = 6.02, from this
-# bench's search deck on the schematic (1002.2 ohm), rounded to the ohm. The inverter's finite
-# gain puts it below the Rf of about 1,080 ohm.
-TARGET_OHM = 1002.0
+# bench's search deck on the schematic (959.5 ohm), rounded to the ohm. The inverter's finite
+# gain puts it below the Rf of about 1,029 ohm.
+TARGET_OHM = 959.0
 
 # CONDITIONS
 CODES = range(8)

@@ -14,54 +14,55 @@ XMP out in vdd vdd sg13_lv_pmos w=100u l=0.2u ng=40   ; 2:1 puts VM near 0.52 V 
 * load x and fb, where they cost no noise. The tap's capacitance puts a zero in the feedback near
 * 3 GHz that gives back what the legs cost at ss_hot. Segments of about 32 um repeat through the
 * network so that main and dummy are drawn as one matched group.
-XRA in x vss rsil w=0.5u l=25.52u
-XRB1 x xb vss rsil w=0.5u l=31.55u
-XRB2 xb fb vss rsil w=0.5u l=31.55u
+XRA in x vss rsil w=0.5u l=24.24u
+XRB1 x xb vss rsil w=0.5u l=29.97u
+XRB2 xb fb vss rsil w=0.5u l=29.97u
 
 * LEGS
 * A transmission gate at each end, so that an off leg floats rather than hanging on x or fb. At
 * VM the NMOS carries most of the current, so the PMOS is a quarter of its width. L = 0.25 um gives
 * the lowest on-resistance per gate area at ss; wider switches load x and peak the response.
-XN0A x t0 l0_0 vss sg13_lv_nmos w=2u l=0.25u
-XP0A x t0n l0_0 vdd sg13_lv_pmos w=0.5u l=0.25u
-XL0S1 l0_0 l0_1 vss rsil w=0.5u l=34.38u
-XL0S2 l0_1 l0_2 vss rsil w=0.5u l=34.38u
-XL0S3 l0_2 l0_3 vss rsil w=0.5u l=34.38u
-XL0S4 l0_3 l0_4 vss rsil w=0.5u l=34.38u
-XL0S5 l0_4 l0_5 vss rsil w=0.5u l=34.38u
-XL0S6 l0_5 l0_6 vss rsil w=0.5u l=34.38u
-XL0S7 l0_6 l0_7 vss rsil w=0.5u l=34.38u
-XL0S8 l0_7 l0_8 vss rsil w=0.5u l=34.38u
-XL0S9 l0_8 l0_9 vss rsil w=0.5u l=34.38u
-XL0S10 l0_9 l0_10 vss rsil w=0.5u l=34.38u
-XL0S11 l0_10 l0_11 vss rsil w=0.5u l=34.38u
-XL0S12 l0_11 l0_12 vss rsil w=0.5u l=34.38u
-XL0S13 l0_12 l0_13 vss rsil w=0.5u l=34.38u
-XL0S14 l0_13 l0_14 vss rsil w=0.5u l=34.38u
-XL0S15 l0_14 l0_15 vss rsil w=0.5u l=34.38u
-XL0S16 l0_15 l0_16 vss rsil w=0.5u l=34.38u
-XN0B l0_16 t0 fb vss sg13_lv_nmos w=2u l=0.25u
-XP0B l0_16 t0n fb vdd sg13_lv_pmos w=0.5u l=0.25u
+* Fingers of 2 um (NMOS) and 0.5 um (PMOS), as drawn, since the threshold follows the finger.
+XN0A x t0 l0_0 vss sg13_lv_nmos w=2u l=0.25u ng=1
+XP0A x t0n l0_0 vdd sg13_lv_pmos w=0.5u l=0.25u ng=1
+XL0S1 l0_0 l0_1 vss rsil w=0.5u l=31.85u
+XL0S2 l0_1 l0_2 vss rsil w=0.5u l=31.85u
+XL0S3 l0_2 l0_3 vss rsil w=0.5u l=31.85u
+XL0S4 l0_3 l0_4 vss rsil w=0.5u l=31.85u
+XL0S5 l0_4 l0_5 vss rsil w=0.5u l=31.85u
+XL0S6 l0_5 l0_6 vss rsil w=0.5u l=31.85u
+XL0S7 l0_6 l0_7 vss rsil w=0.5u l=31.85u
+XL0S8 l0_7 l0_8 vss rsil w=0.5u l=31.85u
+XL0S9 l0_8 l0_9 vss rsil w=0.5u l=31.85u
+XL0S10 l0_9 l0_10 vss rsil w=0.5u l=31.85u
+XL0S11 l0_10 l0_11 vss rsil w=0.5u l=31.85u
+XL0S12 l0_11 l0_12 vss rsil w=0.5u l=31.85u
+XL0S13 l0_12 l0_13 vss rsil w=0.5u l=31.85u
+XL0S14 l0_13 l0_14 vss rsil w=0.5u l=31.85u
+XL0S15 l0_14 l0_15 vss rsil w=0.5u l=31.85u
+XL0S16 l0_15 l0_16 vss rsil w=0.5u l=31.85u
+XN0B l0_16 t0 fb vss sg13_lv_nmos w=2u l=0.25u ng=1
+XP0B l0_16 t0n fb vdd sg13_lv_pmos w=0.5u l=0.25u ng=1
 
-XN1A x t1 l1_0 vss sg13_lv_nmos w=4u l=0.25u
-XP1A x t1n l1_0 vdd sg13_lv_pmos w=1.0u l=0.25u
-XL1S1 l1_0 l1_1 vss rsil w=0.5u l=34.97u
-XL1S2 l1_1 l1_2 vss rsil w=0.5u l=34.97u
-XL1S3 l1_2 l1_3 vss rsil w=0.5u l=34.97u
-XL1S4 l1_3 l1_4 vss rsil w=0.5u l=34.97u
-XL1S5 l1_4 l1_5 vss rsil w=0.5u l=34.97u
-XL1S6 l1_5 l1_6 vss rsil w=0.5u l=34.97u
-XL1S7 l1_6 l1_7 vss rsil w=0.5u l=34.97u
-XL1S8 l1_7 l1_8 vss rsil w=0.5u l=34.97u
-XN1B l1_8 t1 fb vss sg13_lv_nmos w=4u l=0.25u
-XP1B l1_8 t1n fb vdd sg13_lv_pmos w=1.0u l=0.25u
+XN1A x t1 l1_0 vss sg13_lv_nmos w=4u l=0.25u ng=2
+XP1A x t1n l1_0 vdd sg13_lv_pmos w=1.0u l=0.25u ng=2
+XL1S1 l1_0 l1_1 vss rsil w=0.5u l=31.11u
+XL1S2 l1_1 l1_2 vss rsil w=0.5u l=31.11u
+XL1S3 l1_2 l1_3 vss rsil w=0.5u l=31.11u
+XL1S4 l1_3 l1_4 vss rsil w=0.5u l=31.11u
+XL1S5 l1_4 l1_5 vss rsil w=0.5u l=31.11u
+XL1S6 l1_5 l1_6 vss rsil w=0.5u l=31.11u
+XL1S7 l1_6 l1_7 vss rsil w=0.5u l=31.11u
+XL1S8 l1_7 l1_8 vss rsil w=0.5u l=31.11u
+XN1B l1_8 t1 fb vss sg13_lv_nmos w=4u l=0.25u ng=2
+XP1B l1_8 t1n fb vdd sg13_lv_pmos w=1.0u l=0.25u ng=2
 
-XN2A x t2 l2_0 vss sg13_lv_nmos w=8u l=0.25u
-XP2A x t2n l2_0 vdd sg13_lv_pmos w=2.0u l=0.25u
-XL2S1 l2_0 l2_1 vss rsil w=0.5u l=36.77u
-XL2S2 l2_1 l2_2 vss rsil w=0.5u l=36.77u
-XL2S3 l2_2 l2_3 vss rsil w=0.5u l=36.77u
-XN2B l2_3 t2 fb vss sg13_lv_nmos w=8u l=0.25u
-XP2B l2_3 t2n fb vdd sg13_lv_pmos w=2.0u l=0.25u
+XN2A x t2 l2_0 vss sg13_lv_nmos w=8u l=0.25u ng=4
+XP2A x t2n l2_0 vdd sg13_lv_pmos w=2.0u l=0.25u ng=4
+XL2S1 l2_0 l2_1 vss rsil w=0.5u l=26.465u
+XL2S2 l2_1 l2_2 vss rsil w=0.5u l=26.465u
+XL2S3 l2_2 l2_3 vss rsil w=0.5u l=26.465u
+XN2B l2_3 t2 fb vss sg13_lv_nmos w=8u l=0.25u ng=4
+XP2B l2_3 t2n fb vdd sg13_lv_pmos w=2.0u l=0.25u ng=4
 
 .ends sumrix_tia

@@ -146,7 +146,7 @@ signoff sim signoff/sumrix.toml model --corner ss_hot --samples 0
 
 The bench `trim` checks the feedback trim at one corner in one ngspice deck. It runs every code at
 27 C and 1.2 V on the corner's process and rsil and picks the code whose main-TIA transimpedance at
-10 MHz lies nearest the target of 1002 ohm (code 0 on tt MOS at the lowest rsil). That code must be
+10 MHz lies nearest the target of 959 ohm (code 0 on tt MOS at the lowest rsil). That code must be
 the one `benches/trim.inc` gives. Each code whose rsil band lies within the kit's range is then run
 at the top of its band at 85 C and 1.08 V, where its Rf is highest, for the channel's bandwidth.
 
