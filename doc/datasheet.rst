@@ -3,10 +3,13 @@ SUMRIX datasheet
 
 SUMRIX is the receiver front end of one optical-link lane in IHP SG13G2. It turns the current of a
 500 fF photodiode into a differential voltage for a limiting amplifier, with 61.8 dBOhm or more of
-transimpedance and 0.91 GHz or more of bandwidth over the process, supply (1.08 to 1.32 V) and
-temperature (0 to 85 C) corners, for NRZ data at 1.25 Gb/s.
+transimpedance and 0.93 GHz or more of bandwidth over the process, supply (1.08 to 1.32 V) and
+temperature (0 to 85 C) corners, for NRZ data at 1.25 Gb/s. A three-bit code, set per part at
+test, trims the feedback resistor against rsil's process spread.
 
-A self-biased CMOS inverter with an rsil feedback resistor is the TIA. A matched dummy TIA, whose
+A self-biased CMOS inverter with an rsil feedback network is the TIA. The network is tapped, and
+three switched rsil legs across its lower part take out rsil's process spread (Feedback trim,
+below). A matched dummy TIA, whose
 input carries a 550 fF cmim in place of the photodiode and its pad, gives the reference level, so
 that supply and temperature move both sides alike. Both inverters run from a supply filtered on
 chip (84 um of rppd and about 70 pF of MOS and cmim decoupling), so that a supply move near the
@@ -16,7 +19,7 @@ two TIA outputs, and NMOS source followers drive the outputs. Three slow loops h
 point. The offset loop senses the pair outputs and drives an NMOS sink at the TIA input, which
 takes the average photocurrent. The drop loop holds the pair's load drop at 0.17 VDD through the
 pair's tail device. The output loop senses the outputs and moves current between the followers'
-trim sinks, which takes out the followers' offset. No trim is needed.
+trim sinks, which takes out the followers' offset.
 
 Ports and levels
 ----------------
@@ -44,6 +47,11 @@ The levels are the operating point of the model bench at each corner, with 10 uA
        ``outn``, by zt times the photocurrent about its average.
      - Source followers biased at about 0.33 mA (tt). Each output drives a 100 fF limiting-amplifier
        input. No DC current may be drawn.
+   * - ``trim0``, ``trim1``, ``trim2``
+     - static CMOS input
+     - 0 or ``vdd``, held for the life of the part. ``trim0`` is the lowest bit. The code is chosen
+       at test from the rsil sheet resistance (Feedback trim).
+     - Gates only, no dc current
    * - ``vdd``
      - supply
      - 1.08 to 1.32 V
@@ -95,19 +103,122 @@ The drawn core alone is signed off by ``signoff run signoff/core.toml`` (DRC, LV
 bandwidth from ``in`` to ``tm`` on the extraction). ``doc/crossings.rst`` gives every bench at
 three further crossings of the ranges (``make crossings``).
 
-Two rows are not met, both open in ``signoff/pending`` with three recorded attempts each
-(``doc/failures.rst``, ``doc/attempts/``):
-
-- eye, with the noise at 7 sigma and sigma the whole output noise from 1 MHz to 10 GHz, which the
-  limiting amplifier sees. It is under 60 percent at the two low-rsil corners (ss_bcs_cold and
-  ff_cold), where Rf is lowest and the bandwidth highest. With the noise of the noise row's band
-  alone, 1 MHz to 1 GHz, the eye reads 70 percent or more at every corner (figure eye_1ghz_pct in
-  the model table below).
-- eye_mismatch, the same eye in each of the 40 mismatch samples at ss_cold, is under 60 percent in
-  a few samples, where the output loop's own offset adds to the noise.
+One row is not met, eye_mismatch, open in ``signoff/pending`` with three recorded attempts
+(``doc/failures.rst``, ``doc/attempts/``). It is the eye, with the noise at 7 sigma of the whole
+output noise from 1 MHz to 10 GHz, in each of the 40 mismatch samples at ss_cold and at ff_cold,
+the corner of the lowest nominal eye. It reads 56.8 percent worst at ss_cold (3 of 40 under
+60 percent) and 52.8 percent at ff_cold (10 of 40 under), where the output loop's own offset adds
+to the noise. The nominal eye is met at every corner, 63.4 percent or more.
 
 The stretch row bw_stretch (1.4 GHz) is met at ff_cold alone. The design space below shows that
 this architecture cannot reach it within the noise limit.
+
+Feedback trim
+-------------
+
+rsil's sheet resistance spreads from 6.02 to 7.98 ohm/sq over the process at 27 C, and by
+3100 ppm/K more over temperature. Rf in both TIAs is therefore a network with three switched legs,
+and the code is set per part from the sheet resistance that the test reads at 27 C, then held over
+temperature. At the centre of its band every code gives Rf near 1,029 Ohm at 27 C, so a slow-passive
+part at 85 C keeps the bandwidth and a fast-passive part at 0 C keeps the noise low. The bands are
+taken on slow MOS, where the bandwidth is scarce; on typical MOS a part at the top of a band may get
+one leg more than it needs, which lowers its Rf by about 4 percent. ``benches/trim.inc`` holds the
+same table for every testbench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - ``trim2 trim1 trim0``
+     - rsil sheet resistance at 27 C (ohm/sq)
+     - Main TIA transimpedance at 10 MHz, tt MOS at 7.00 ohm/sq (Ohm)
+     - Locked corners that run it
+   * - 0
+     - 0 0 0
+     - below 6.155
+     - 1112
+     - ff_cold, ff_hot, ss_bcs_cold
+   * - 1
+     - 0 0 1
+     - 6.155 to 6.439
+     - 1058
+     - 
+   * - 2
+     - 0 1 0
+     - 6.439 to 6.722
+     - 1009
+     - 
+   * - 3
+     - 0 1 1
+     - 6.722 to 7.133
+     - 966
+     - tt
+   * - 4
+     - 1 0 0
+     - 7.133 to 7.566
+     - 891
+     - 
+   * - 5
+     - 1 0 1
+     - 7.566 to 7.840
+     - 860
+     - 
+   * - 6
+     - 1 1 0
+     - 7.840 to 8.109
+     - 832
+     - ss_cold, ss_hot
+   * - 7
+     - 1 1 1
+     - 8.109 and above
+     - 806
+     - 
+
+The transimpedance column is the trim bench at tt (``signoff sim signoff/sumrix.toml trim --corner
+tt --samples 0``, figures zt_ohm_0 to zt_ohm_7). At each corner that bench also searches the code
+at 27 C and 1.2 V on the corner's process and passives and finds the code of the table (row
+trim_code), and it runs every code at the top of its band at 85 C and 1.08 V on the corner's
+transistors: the lowest bandwidth of those parts is 0.911 GHz (code 5 on slow MOS; row
+trim_band_top_bw). Main and dummy stay within 0.11 percent of each other at every code (row
+trim_match).
+
+The eye of the model at each corner, with its code (``signoff run signoff/sumrix.toml``, extracted
+core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Eye, whole noise at 7 sigma (%)
+     - Bandwidth (GHz)
+   * - tt
+     - 3
+     - 66.4
+     - 1.304
+   * - ss_cold
+     - 6
+     - 67.2
+     - 0.953
+   * - ss_hot
+     - 6
+     - 69.4
+     - 0.931
+   * - ff_cold
+     - 0
+     - 63.4
+     - 1.550
+   * - ff_hot
+     - 0
+     - 67.3
+     - 1.203
+   * - ss_bcs_cold
+     - 0
+     - 63.7
+     - 1.066
+
+Before the trim the eye read 56.5 percent at ss_bcs_cold and 57.8 percent at ff_cold, with Rf near
+760 Ohm there; the code-0 network puts about 940 Ohm there.
 
 Supply rejection
 ----------------
@@ -125,17 +236,17 @@ inputs must follow the inverters' trip point through Rf. At tt, on the extracted
      - At 1 MHz
      - At 1 GHz
    * - 450 fF
-     - -24.4 dB
-     - -33.1 dB
-     - -25.1 dB
-   * - 500 fF
-     - -33.0 dB
-     - -33.0 dB
-     - -44.1 dB
-   * - 550 fF
      - -22.6 dB
-     - -32.9 dB
-     - -23.6 dB
+     - -32.6 dB
+     - -24.1 dB
+   * - 500 fF
+     - -32.5 dB
+     - -32.5 dB
+     - -37.9 dB
+   * - 550 fF
+     - -20.2 dB
+     - -32.4 dB
+     - -21.5 dB
 
 A photodiode within 10 percent of 500 fF therefore keeps -20 dB at tt. The cap corners move the
 dummy's cmim by about the same amount, which the supply filter covers (the psr row at every
@@ -154,7 +265,7 @@ The input-referred noise current density, from .noise of the whole channel in th
 
 .. image:: datasheet_noise.png
 
-The eye at the corner of the lowest model eye (ss_bcs_cold). On the left is the model's output for
+The eye at the corner of the lowest model eye after the trim (ff_cold, code 0). On the left is the model's output for
 a long PRBS7 (100 repeats of 127 bits, 20 uA peak to peak with 50 ps edges), with the offset at
 that corner and the band of 7 sigma of the whole output noise (1 MHz to 10 GHz) about the 0 V
 decision level. On the right is the transistor channel's own PRBS7 run (bench prbs, extracted

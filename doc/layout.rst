@@ -60,8 +60,8 @@ devices. The group holds 62 rows at 0.7 um pitch: a strip tied to vss at each en
 them, the 30 segments of each TIA with main and dummy alternating row by row. Every segment of a
 string has the same length, so main and dummy rows match pair by pair.
 
-- From the bottom the strings are leg 0 (16 x 34.38 um), XRB1 and XRB2 (31.55 um), leg 2
-  (3 x 36.77 um), XRA (25.52 um) and leg 1 (8 x 34.97 um). The strings are aligned on the right,
+- From the bottom the strings are leg 0 (16 x 31.85 um), XRB1 and XRB2 (29.97 um), leg 2
+  (3 x 26.465 um), XRA (24.24 um) and leg 1 (8 x 31.11 um). The strings are aligned on the right,
   where their ends meet the switches. XRA alone is aligned on the left, so that ``in`` reaches it
   with a 2.1 um stub from its spine.
 - Each string is a serpentine. Consecutive segments are joined at alternate ends by a Metal1 stub
@@ -157,18 +157,18 @@ against ``fb`` and against ``tm``. Main against dummy side:
 ===== ======= ========== =========== ============ =========== ====================== =====================
 Side  Net     Total (fF) To vdd (fF) To vddi (fF) To vss (fF) To the other side (fF) To other signals (fF)
 ===== ======= ========== =========== ============ =========== ====================== =====================
-main  ``in``  26.01      0.00        8.35         7.29        3.86                   6.50
-dummy ``ind`` 31.45      0.00        8.21         11.25       3.86                   8.12
-main  ``fb``  10.10      0.00        0.55         2.73        1.35                   5.47
-dummy ``td``  54.26      0.04        18.11        15.13       1.35                   19.63
-main  ``tm``  45.29      0.22        16.12        15.11       4.55                   9.29
-dummy ``td``  54.26      0.04        18.11        15.13       4.55                   16.43
-main  ``pm``  15.72      0.10        0.06         1.60        0.88                   13.09
-dummy ``pd``  15.46      0.11        0.41         1.06        0.88                   13.00
+main  ``in``  26.11      0.00        8.35         7.30        3.87                   6.59
+dummy ``ind`` 31.97      0.00        8.21         11.04       3.87                   8.86
+main  ``fb``  10.25      0.00        0.57         2.85        1.35                   5.47
+dummy ``td``  53.83      0.04        18.11        14.93       1.35                   19.41
+main  ``tm``  45.04      0.22        16.13        14.98       4.43                   9.29
+dummy ``td``  53.83      0.04        18.11        14.93       4.43                   16.33
+main  ``pm``  15.26      0.10        0.08         1.48        0.88                   12.73
+dummy ``pd``  15.16      0.11        0.60         0.94        0.88                   12.64
 ===== ======= ========== =========== ============ =========== ====================== =====================
 
-The inputs see the same neighbours: ``in`` couples 2.82 fF to ``tm`` and 1.60 fF to ``td``, ``ind``
-2.82 fF to ``td`` and 1.57 fF to ``tm``. 4.3 fF of ``ind``'s 11.25 fF to vss comes with the cmim:
+The inputs see the same neighbours: each couples about 2.8 fF to its own TIA's output and 1.6 fF
+to the other's. 4.3 fF of ``ind``'s 11.04 fF to vss comes with the cmim:
 Magic extracts capacitance around its plates beside the cap_cmim device, whose model already counts
 3 fF of edge. The rest of the difference between the inputs is ``ind``'s longer spine, which
 reaches down to the lower sink and up to the topmost strap. Both inputs gained about 3.5 fF over the
@@ -177,7 +177,7 @@ single-Rf drawing (22.8 and 28.1 fF), from the longer spines and 1.3 fF more cou
 ``fb`` and ``td`` cannot match in the core, because ``td`` also carries the dummy inverters' drains
 and the pair's gate. ``fb`` is the short column in the middle of the group and its Metal5 exit;
 ``td`` adds its column up to the wire above the group. ``fb`` is tied to ``tm`` at the top level, so
-its 10.1 fF adds to the main TIA's output.
+its 10.3 fF adds to the main TIA's output.
 
 Against the loads that the schematic carried before the core was drawn, and the figures of the
 single-Rf drawing:
@@ -185,13 +185,13 @@ single-Rf drawing:
 ======= ======================= ============== ===================== =====================
 Net     Schematic estimate (fF) Extracted (fF) Single-Rf drawing (fF) Estimate from
 ======= ======================= ============== ===================== =====================
-``in``  15                      26.0           22.8                  XCWI
-``ind`` 15                      31.4           28.1                  XCWID
-``tm``  20                      45.3           45.1                  XCWTM and XCWO of XTM
-``td``  20                      54.3           44.3                  XCWTD and XCWO of XTD
-``pm``  8                       15.7           15.3                  XCWM
-``pd``  8                       15.5           15.0                  XCWD
-``cs``  10                      62.7           55.5                  XCWS
+``in``  15                      26.1           22.8                  XCWI
+``ind`` 15                      32.0           28.1                  XCWID
+``tm``  20                      45.0           45.1                  XCWTM and XCWO of XTM
+``td``  20                      53.8           44.3                  XCWTD and XCWO of XTD
+``pm``  8                       15.3           15.3                  XCWM
+``pd``  8                       15.2           15.0                  XCWD
+``cs``  10                      61.7           55.5                  XCWS
 ======= ======================= ============== ===================== =====================
 
 Most of ``tm`` and ``td`` sits in the device rows, where drain strips and their tracks run beside

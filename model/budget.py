@@ -1,12 +1,12 @@
 import argparse
 import math
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
-from model import devices
+from model import devices, trim_cost
 from model.measure import bandwidth_3db, peaking_db, worst_corner
 
 # The second-order TIA and its Butterworth sizing follow "Predictive design space exploration of
@@ -555,6 +555,15 @@ class Sizing:
 
 
 BUILT = Sizing(wn=50e-6, l=0.2e-6, rf_length=70e-6, rd_length=36e-6, pair_width=56e-6)
+# The trimmed network gives about this Rf at 27 C at each corner's code (trim bench); the budget
+# models it as one rsil of that resistance at the corner's sheet resistance
+TRIMMED_RF = 1028.5
+SHEET_27C = {"bcs": 6.02, "typ": 7.00, "wcs": 7.98}
+
+
+def built_at(corner):
+    sheet = SHEET_27C[devices.CORNERS[corner]["passives"]]
+    return replace(BUILT, rf_length=round(TRIMMED_RF / sheet * (RF_WIDTH + 0.01e-6), 8))
 BUILT_WIRE = 10e-15               # pad to the core's in pin
 TM_WIRE = 1e-15
 PM_WIRE = 6e-15
@@ -569,14 +578,14 @@ BUILT_FOLLOWER = {"width": 100e-6, "length": 0.3e-6, "current": 320e-6, "load": 
 
 # signoff run on the extracted channel (README results)
 MEASURED = {
-    "tt": {"bw": 1.317e9, "noise": 293.5e-9, "zt": 65.38},
-    "ss_cold": {"bw": 1.003e9, "noise": 339.8e-9, "zt": 65.31},
-    "ss_hot": {"bw": 0.914e9, "noise": 340.7e-9, "zt": 66.77},
-    "ff_cold": {"bw": 1.682e9, "noise": 287.6e-9, "zt": 64.12},
-    "ff_hot": {"bw": 1.307e9, "noise": 304.4e-9, "zt": 65.21},
-    "ss_bcs_cold": {"bw": 1.166e9, "noise": 378.8e-9, "zt": 61.88},
+    "tt": {"bw": 1.304e9, "noise": 285.4e-9, "zt": 66.14},
+    "ss_cold": {"bw": 0.9534e9, "noise": 344.4e-9, "zt": 65.81},
+    "ss_hot": {"bw": 0.9307e9, "noise": 351.3e-9, "zt": 66.71},
+    "ff_cold": {"bw": 1.55e9, "noise": 261.4e-9, "zt": 66.13},
+    "ff_hot": {"bw": 1.203e9, "noise": 279.3e-9, "zt": 67.19},
+    "ss_bcs_cold": {"bw": 1.066e9, "noise": 343.4e-9, "zt": 64.08},
 }
-MEASURED_POWER_TT = 4.965e-3
+MEASURED_POWER_TT = 4.966e-3
 
 
 def rising(x, y):
@@ -690,8 +699,8 @@ def against_built(folder=None, corners=None):
     corners = list(devices.CORNERS) if corners is None else corners
     rows = {}
     for corner in corners:
-        built = channel(corner, BUILT, folder)
-        flat = flat_on_built_loads(corner, built, BUILT, folder)
+        built = channel(corner, built_at(corner), folder)
+        flat = flat_on_built_loads(corner, built, built_at(corner), folder)
         try:
             report = budget(corner, folder)
             proposal = {"tia": report["design"], "check": report["corners"][corner],
@@ -882,7 +891,10 @@ def render_built(rows):
            "Error budget against the circuit as built", "=" * 41, "",
            "We evaluate the budget's equations on simulated devices of the channel as built, at every corner. "
            f"The inverter is {BUILT.wn * 1e6:.0f}/{BUILT.wp * 1e6:.0f} um at L {BUILT.l * 1e6:.1f} um (20 and 40 "
-           f"fingers). Rf is rsil {RF_WIDTH * 1e6:.1f} x {BUILT.rf_length * 1e6:.0f} um. Each pair side is "
+           f"fingers). Rf is the trimmed network at the corner's code, about {TRIMMED_RF:.0f} Ohm at 27 C, taken as one "
+           f"rsil {RF_WIDTH * 1e6:.1f} um wide: " + ", ".join(f"{built_at(name).rf_length * 1e6:.1f} um at {name}"
+                                                          for name in ("ff_cold", "tt", "ss_cold")) +
+           " (bcs, typical and wcs sheet resistance). Each pair side is "
            f"{BUILT.pair_width * 1e6:.0f} um at L {BUILT.pair_length * 1e6:.1f} um with RD rsil "
            f"{RD_WIDTH * 1e6:.1f} x {BUILT.rd_length * 1e6:.0f} um at a {DROP_FRACTION:.2f} VDD drop, and the "
            f"followers are {BUILT_FOLLOWER['width'] * 1e6:.0f}/{BUILT_FOLLOWER['length'] * 1e6:.2f} um at "
@@ -959,7 +971,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.built:
-            text = render_built(against_built(args.run_dir))
+            folder = devices.run_folder(args.run_dir)
+            text = render_built(against_built(folder)) + trim_cost.section(folder)
         else:
             text = render(budget(args.corner, args.run_dir, args.f3db * 1e9))
     except (devices.SimulationError, ValueError) as error:

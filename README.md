@@ -63,45 +63,51 @@ run at ss_cold. Rows with a light level or ramp (`at`) give their worst value at
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_bcs_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| zt, differential transimpedance at 10 MHz (dBOhm) | >= 60 | 65.38 | 65.31 | 66.77 | 64.12 | 65.21 | 61.88 | extraction | met |
-| bw, -3 dB bandwidth (GHz) | >= 0.9 | 1.317 | 1.003 | 0.914 | 1.682 | 1.307 | 1.166 | extraction | met |
-| bw_stretch (GHz) | >= 1.4 | 1.317 | 1.003 | 0.914 | 1.682 | 1.307 | 1.166 | extraction | missed at tt, ss_cold, ss_hot, ff_hot, ss_bcs_cold (stretch) |
-| peaking, whole sweep from 1 kHz (dB) | <= 1.5 | 0.24 | 0.28 | 0.35 | 0.11 | 0.22 | 0.23 | extraction | met |
-| noise, input-referred, 1 MHz to 1 GHz, .noise estimate (nA) | <= 400 | 293.5 | 339.8 | 340.7 | 287.6 | 304.4 | 378.8 | extraction | met |
+| zt, differential transimpedance at 10 MHz (dBOhm) | >= 60 | 66.14 | 65.81 | 66.71 | 66.13 | 67.19 | 64.08 | extraction | met |
+| bw, -3 dB bandwidth (GHz) | >= 0.9 | 1.304 | 0.953 | 0.931 | 1.550 | 1.203 | 1.066 | extraction | met |
+| bw_stretch (GHz) | >= 1.4 | 1.304 | 0.953 | 0.931 | 1.550 | 1.203 | 1.066 | extraction | missed at tt, ss_cold, ss_hot, ff_hot, ss_bcs_cold (stretch) |
+| peaking, whole sweep from 1 kHz (dB) | <= 1.5 | 0.81 | 0.80 | 0.83 | 0.03 | 0.09 | 0.14 | extraction | met |
+| noise, input-referred, 1 MHz to 1 GHz, .noise estimate (nA) | <= 400 | 285.4 | 344.4 | 351.3 | 261.4 | 279.3 | 343.4 | extraction | met |
 | mc_flat, samples meeting bw and peaking | >= 38 of 40 |  | 40 of 40 |  |  |  |  | extraction | met |
-| mc_offset, offset at the pair outputs after the loop (mV) | <= 6 |  | 1.93 (worst of 40) |  |  |  |  | extraction | met |
+| mc_offset, offset at the pair outputs after the loop (mV) | <= 6 |  | 2.26 (worst of 40) |  |  |  |  | extraction | met |
 | power, dark (mW) | <= 10 | 4.97 |  |  |  |  |  | extraction | met |
 | pair_drop (V) | <= 0.25 | 0.204 | 0.183 | 0.183 | 0.224 | 0.224 | 0.183 | extraction | met |
-| main and main_tt, PRBS7 eye about 0 V (mV) | >= 12 | 34.5 | 34.4 | 34.1 | 29.7 | 31.7 | 23.5 | extraction | met |
-| loop_pm, offset loop (deg) | >= 60 | 87.5 | 87.9 | 87.7 | 87.3 | 87.2 | 87.8 | extraction | met |
-| drop_pm, drop loop (deg) | >= 60 | 86.0 | 89.1 | 86.3 | 85.2 | 84.1 | 89.9 | extraction | met |
-| tia_pm, main TIA shunt loop (deg) | >= 50 | 68.8 | 64.5 | 67.6 | 71.0 | 74.3 | 64.2 | extraction | met |
-| startup, from a 1 us supply ramp (us) | <= 20 | 4.34 | 5.68 | 7.62 | 2.91 | 4.23 | 4.61 | extraction | met |
-| eye, 7 sigma of the whole output noise, 1 MHz to 10 GHz (%) | >= 60 | 64.7 | 67.1 | 70.8 | 57.8 | 61.7 | 56.5 | model | missed at ff_cold and ss_bcs_cold (pending) |
-| model_bw, model against the channel (%) | <= 10 | 0.41 | 1.78 | 2.38 | 6.59 | 1.29 | 3.02 | model and extraction | met |
-| model_noise, output noise to 10 GHz against the channel (%) | <= 10 | 1.41 | 1.03 | 1.36 | 0.01 | 1.65 | 1.02 | model and extraction | met |
-| eye_mismatch, model eye of each of the 40 samples (%) | >= 60 |  | 52.01 (worst of 40) |  |  |  |  | model | missed in 6 of 40 (pending) |
-| psr, worst (outp - outn) / vdd, 1 MHz to 1 GHz (dB) | <= -20 | -33.0 | -25.1 | -23.9 | -23.7 | -23.0 | -24.7 | extraction | met |
+| main and main_tt, PRBS7 eye about 0 V (mV) | >= 12 | 35.3 | 34.4 | 29.6 | 37.2 | 42.5 | 26.3 | extraction | met |
+| loop_pm, offset loop (deg) | >= 60 | 88.8 | 89.0 | 88.8 | 88.7 | 88.3 | 88.5 | extraction | met |
+| drop_pm, drop loop (deg) | >= 60 | 86.0 | 89.0 | 86.3 | 85.2 | 84.1 | 89.6 | extraction | met |
+| tia_pm, main TIA shunt loop (deg) | >= 50 | 60.4 | 59.2 | 59.9 | 69.0 | 72.4 | 61.6 | extraction | met |
+| startup, from a 1 us supply ramp (us) | <= 20 | 4.87 | 6.60 | 9.07 | 3.09 | 4.32 | 4.94 | extraction | met |
+| eye, 7 sigma of the whole output noise, 1 MHz to 10 GHz (%) | >= 60 | 66.4 | 67.2 | 69.4 | 63.4 | 67.3 | 63.7 | model | met |
+| model_bw, model against the channel (%) | <= 10 | 8.55 | 4.11 | 1.76 | 5.87 | 1.13 | 2.76 | model and extraction | met |
+| model_noise, output noise to 10 GHz against the channel (%) | <= 10 | 2.41 | 1.87 | 2.69 | 0.80 | 2.09 | 1.14 | model and extraction | met |
+| eye_mismatch, model eye of each of the 40 samples (%) | >= 60 |  | 56.80 (worst of 40) |  | 52.82 (worst of 40) |  |  | model | missed in 3 of 40 at ss_cold and 10 of 40 at ff_cold (pending) |
+| psr, worst (outp - outn) / vdd, 1 MHz to 1 GHz (dB) | <= -20 | -32.5 | -23.7 | -22.6 | -21.7 | -21.1 | -22.2 | extraction | met |
 | balance, pm against pd load, 1 MHz to 1 GHz (%) | <= 1 | 0.039 | 0.039 | 0.040 | 0.036 | 0.034 | 0.039 | extraction | met |
-| startup_slow, from a 100 us supply ramp (us) | <= 120 | 83.1 | 105.7 | 92.6 | 71.6 | 63.0 | 108.5 | extraction | met |
-| startup_dark, 1 us ramp, no light (us) | <= 20 | 4.76 | 6.21 | 8.66 | 3.11 | 4.70 | 4.93 | extraction | met |
+| startup_slow, from a 100 us supply ramp (us) | <= 120 | 82.7 | 105.5 | 92.6 | 71.0 | 64.0 | 109.7 | extraction | met |
+| startup_dark, 1 us ramp, no light (us) | <= 20 | 4.78 | 6.44 | 8.99 | 3.01 | 4.29 | 4.79 | extraction | met |
 | out_cm, follower output level (V) | >= 0.2 | 0.569 | 0.436 | 0.480 | 0.675 | 0.716 | 0.428 | extraction | met |
-| loop_flat, offset loop sensitivity peak (dB) | <= 0.5 | 0.34 | 0.29 | 0.30 | 0.40 | 0.35 | 0.28 | extraction | met |
+| loop_flat, offset loop sensitivity peak (dB) | <= 0.5 | 0.28 | 0.23 | 0.18 | 0.41 | 0.30 | 0.22 | extraction | met |
 | out_loop_pm, output loop (deg) | >= 60 | 89.7 | 89.7 | 89.7 | 89.6 | 89.8 | 89.6 | extraction | met |
 | out_offset, outp - outn without mismatch (mV) | <= 2 | 0.04 | 0.18 | 0.08 | 0.01 | 0.60 | 0.19 | model | met |
 | offset_light, pair offset at 50 uA (mV) | <= 6 | 0.02 | 0.14 | 0.03 | 0.03 | 0.69 | 0.15 | extraction | met |
 | ctlm_headroom, vdd - ctlm at 50 uA (V) | >= 0.15 | 0.620 | 0.467 | 0.468 | 0.769 | 0.769 | 0.478 | extraction | met |
+| trim_code, search's code equals the include's | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | extraction | met |
+| trim_residual, chosen code against the target (%) | -3 to 3 | 0.75 | 0.38 | 0.38 | 1.32 | 1.32 | -1.79 | extraction | met |
+| trim_match, dummy against main TIA over the codes (%) | <= 1 | 0.021 | 0.093 | 0.093 | 0.038 | 0.038 | 0.111 | extraction | met |
+| trim_band_top_bw, worst part at 85 C and 1.08 V (GHz) | >= 0.9 | 1.045 | 0.911 | 0.911 | 1.138 | 1.138 | 0.920 | extraction | met |
 
-The rows from psr down are the project's own. Two rows are open, each with three recorded
-attempts (`doc/failures.rst`, `doc/attempts/`), and stand in `signoff/pending`: eye, whose sigma is
-the whole output noise from 1 MHz to 10 GHz, misses at the two low-rsil corners, where Rf is lowest
-and the bandwidth highest (with the noise to 1 GHz alone it reads 71.3 percent or more at every
-corner), and eye_mismatch misses in 6 of the 40 samples, where the output loop's own offset adds to
-the noise. The stretch bandwidth of 1.4 GHz is out of reach for this architecture within the noise
+The rows from psr down are the project's own. The trim rows are figures of the bench `trim`, which
+searches the code at 27 C and 1.2 V on each corner's process and passives, and runs each code's
+band top at 85 C and 1.08 V on the corner's transistors. With the trimmed Rf the eye, whose sigma is
+the whole output noise from 1 MHz to 10 GHz, is met at every corner (63.4 percent or more; before
+the trim 56.5 percent at ss_bcs_cold). One row is open, with three recorded attempts
+(`doc/failures.rst`, `doc/attempts/`), and stands in `signoff/pending`: eye_mismatch, which runs at
+ss_cold and at ff_cold, the corner of the lowest nominal eye, misses in 3 and 10 of the 40 samples,
+where the output loop's own offset adds to the noise. The stretch bandwidth of 1.4 GHz is out of reach for this architecture within the noise
 limit (`doc/design_space.rst`). The other project rows (polarity, sink headroom at 0 and 50 uA,
-bandwidth spread over the samples at 0.31 percent, operating-point convergence of the ac, noise,
+bandwidth spread over the samples, operating-point convergence of the ac, noise,
 psr and balance benches) are met at every corner and are listed in `signoff/sumrix.toml`. The
-four circuit faults and the layout fault in `tests/faults/` are each caught.
+five circuit faults and the layout fault in `tests/faults/` are each caught.
 
 The same CI run signs off the drawn core alone: `signoff run signoff/core.toml` ends SIGNOFF PASS with
 no DRC error, an LVS match, the main TIA's bandwidth from `in` to `tm` on the extraction (at least
