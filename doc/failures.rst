@@ -350,8 +350,8 @@ unchanged by this (KLayout's layout comparison finds no difference).
 The feedback trim
 -----------------
 
-Rf is now a network trimmed per part against rsil's process spread: ra (25.5 um) from ``in`` to a
-tap x, rb (2 x 31.55 um) from x to fb, and three switched legs across rb, chosen by the pins
+Rf is now a network trimmed per part against rsil's process spread: ra (24.24 um) from ``in`` to a
+tap x, rb (2 x 29.97 um) from x to fb, and three switched legs across rb, chosen by the pins
 trim0 to trim2 from the sheet resistance that a test at 27 C reads (``benches/trim.inc``). Code 0,
 all legs off, serves the lowest rsil. Figures below are from ``signoff sim signoff/sumrix.toml ac
 --corner ss_hot --schematic --samples 0`` on scratch copies of ``sumrix_tia``, with the leg
@@ -385,16 +385,30 @@ signoff/sumrix.toml loop --corner ff_cold --schematic --samples 0``). The offset
 capacitor went from 52 to 60 um a side (4.1 to 5.4 pF), which reads 0.43 dB there and 0.32 dB or
 less elsewhere. The drop and output OTAs keep 52 um.
 
+The first extraction of the drawn networks (``signoff run signoff/sumrix.toml``) failed two trim
+rows at ss_cold and ss_hot. The search picked code 7 where the include gives 6, because Rf with
+legs on read 2.5 percent above the schematic's (1,031 against 1,005 Ohm at 10 MHz for code 6): the
+switches were drawn as 2 um NMOS and 0.5 um PMOS fingers but simulated as one finger, and at VM
+the threshold, and so the on-resistance, follows the finger width. The band tops at 85 C read
+0.887 GHz against 0.9. The schematic now gives the drawn fingers. Rf's target at 27 C went down
+by 5 percent (1,080 to 1,029 Ohm), since the extracted core loses 80 to 90 MHz at ss_hot against
+the schematic (tm 45 MHz, in 30 MHz, fb 20 MHz, from removing each net's extracted capacitance in
+turn), and the legs were recalibrated. The extraction then reads 0.931 GHz at ss_hot, 0.911 GHz at
+the worst band top and an eye of 63.4 percent or more.
+
 The same gain moves supply rejection, which follows the transimpedance at 1 GHz: ``psr`` on the
 schematic read -20.2 dB at ff_hot and -20.8 dB at ff_cold against -22.2 and -23.0 dB before the
 trim. A larger dummy cmim helps the low-rsil corners and costs the slow ones (19.3 um: -21.9 dB
 at ff_hot, -21.3 dB at ss_hot), as case 28 found on the extraction.
+The dummy cmim stays 19.1 um. The extracted core reads -21.1 dB at ff_hot, the worst corner, and
+-22.2 dB or better elsewhere (``signoff run signoff/sumrix.toml``).
 
 Open limits
 -----------
 
-The rows eye and eye_mismatch are missed at the low-rsil corners and in some mismatch samples
-with the whole output noise (above). Every other binding limit is met by ``signoff run
+The row eye_mismatch is missed in some mismatch samples with the whole output noise (above): 3 of
+40 at ss_cold (56.8 percent worst) and 10 of 40 at ff_cold (52.8 percent worst), the corner of the
+lowest nominal eye after the trim. The row eye is met at every corner since the trim. Every other binding limit is met by ``signoff run
 signoff/sumrix.toml`` on the extracted core at the six corners of signoff/sumrix.toml.
 
 The stretch bandwidth of 1.4 GHz is missed at every corner but ff_cold. It gates nothing.

@@ -63,10 +63,13 @@ def channel_lines():
     return lines
 
 
-def deck(header, netlist):
+SEED = "seed_op.txt"
+
+
+def deck(header, netlist, nodesets=(), seed=False):
     fixture = (ROOT / "benches/fixture.sp").read_text()
     trim = (ROOT / "benches/trim.inc").read_text()
-    return "\n".join([
+    text = "\n".join([
         "SUMRIX channel model from block runs",
         f".include {header}",
         f".include {netlist}",
@@ -103,6 +106,7 @@ def deck(header, netlist):
         "XPDX pdx photodiode_pad",
         "VPDX pdx 0 dc 0 ac 1",
         "",
+        *nodesets,
         ".control",
         "op",
         "let offset_pair = v(pm) - v(pd)",
@@ -183,6 +187,10 @@ def deck(header, netlist):
         ".endc",
         ".end",
     ]) + "\n"
+    if seed:
+        head, _ = text.split(".control\n", 1)
+        text = head + f".control\nop\nprint all > {SEED}\n.endc\n.end\n"
+    return text
 
 
 OUTPUTS = ["channel_ac.txt", "channel_noise.txt", "tia_noise.txt", "pair_noise.txt", "follower_noise.txt",
@@ -384,7 +392,9 @@ def main():
         # The first Newton step of an operating point can meet a singular matrix at the loop
         # network's high-impedance midpoint; gmin stepping then converges, and a failure of that
         # still stops the run (gmin or source stepping failed, transient op)
-        devices.run_ngspice(deck(header, netlist), "model", folder, OUTPUTS, allowed=("singular matrix",))
+        devices.run_ngspice(deck(header, netlist, seed=True), "seed", folder, [SEED], allowed=("singular matrix",))
+        nodesets = devices.nodesets_from(folder / SEED)
+        devices.run_ngspice(deck(header, netlist, nodesets), "model", folder, OUTPUTS, allowed=("singular matrix",))
         figures = evaluate(folder)
     except (devices.SimulationError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import shutil
 import subprocess
 import tempfile
@@ -82,6 +83,28 @@ def run_folder(folder=None):
 
 
 # NGSPICE RUNNER
+def nodesets_from(path):
+    """.nodeset lines from an operating point printed by 'print all'. Each analysis of the channel
+    solves its operating point anew, and from no guess that takes seconds of gmin stepping; from a
+    seed's it converges at once. A nodeset only guides the first iterations, so the solution is the
+    same."""
+    lines = []
+    for line in Path(path).read_text(errors="replace").splitlines():
+        match = re.match(r"^(\S+) = (\S+)$", line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        if "#" in name or "(" in name or name.startswith("@"):
+            continue
+        value = float(value)
+        if not math.isfinite(value):
+            raise ValueError(f"{path}: {name} is not finite")
+        lines.append(f".nodeset v({name})={value:.9g}")
+    if not lines:
+        raise ValueError(f"{path}: no node voltages")
+    return lines
+
+
 def log_problems(log, allowed=()):
     """Lines of an ngspice log that void its run.
 

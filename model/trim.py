@@ -94,16 +94,18 @@ def residual_pct(value, target):
 
 # DECK
 def run_lines(name, code, rsh=None, temp=None, vdd=None):
-    """Control lines that set up one run and print what it ran at. Temperature is set after the
-    reset, because a reset brings back the deck's .temp."""
-    lines = [f"alterparam code = {code}"]
+    """Control lines that set up one run and print what it ran at. Only a new sheet resistance
+    needs a reset, which brings back the deck's .temp and sources, so the supply, the trim pins and
+    the temperature are set after it. Without a reset each operating point starts from the last."""
+    supply = SEARCH["vdd"] if vdd is None else vdd
+    lines = []
     if rsh is not None:
-        lines.append(f"alterparam rsh_rsil = {rsh:.6g}")
-    if vdd is not None:
-        lines.append(f"alterparam vdd = {vdd:.6g}")
-    lines.append("reset")
+        lines += [f"alterparam rsh_rsil = {rsh:.6g}", "reset"]
     if temp is not None:
         lines.append(f"option temp = {temp:g}")
+    lines.append(f"alter vdd dc = {supply:.6g}")
+    for bit in range(3):
+        lines.append(f"alter vtrim{bit} dc = {supply * (code >> bit & 1):.6g}")
     lines += [
         "op",
         "let sensed_temp = v(sense_temp)",
@@ -115,10 +117,13 @@ def run_lines(name, code, rsh=None, temp=None, vdd=None):
     return lines
 
 
-def deck(header, netlist, tops, match=False):
+def deck(header, netlist, tops, match=False, seed=False, nodesets=()):
     fixture = (ROOT / "benches/fixture.sp").read_text()
     control = []
-    if match:
+    if seed:
+        control = ["op", f"print all > {SEED}"]
+        tops = {}
+    elif match:
         # Main against dummy in the dark, with both loops held by CHOLD: the same voltage step on
         # each sink's gate gives each TIA the same current step
         for code in CODES:
@@ -130,14 +135,14 @@ def deck(header, netlist, tops, match=False):
         tops = {}
 
     # search at 27 C and 1.2 V on the corner's rsh_rsil
-    for code in CODES if not match else ():
+    for code in CODES if not (match or seed) else ():
         control += run_lines(f"search_{code}", code)
         control += [f"ac lin 1 {REFERENCE:g} {REFERENCE:g}", f"wrdata search_{code}.txt v(tm)"]
 
     # band tops at 85 C and 1.08 V
     for code, top in tops.items():
         control += run_lines(f"top_{code}", code, rsh=top, **BAND_TOP)
-        control += ["ac dec 40 1e6 1e10", f"wrdata top_{code}.txt v(outp) v(outn)"]
+        control += [f"ac dec 40 {REFERENCE:g} 1e10", f"wrdata top_{code}.txt v(outp) v(outn)"]
 
     return "\n".join([
         "SUMRIX feedback trim search and band tops",
@@ -145,7 +150,6 @@ def deck(header, netlist, tops, match=False):
         f".include {netlist}",
         f".temp {SEARCH['temp']:g}",
         f".param vdd={SEARCH['vdd']:g}",
-        ".param code=0",
         fixture,
         "VDD vdd 0 {vdd}",
         f"IPH 0 in dc {0 if match else LIGHT:g} ac {0 if match else 1}",
@@ -162,14 +166,15 @@ def deck(header, netlist, tops, match=False):
         "VLINKF ctlf ctlf_drv 0",
         "",
         "* TRIM PINS",
-        "VTRIM0 trim0 0 {vdd * (code - 2 * floor(code / 2))}",
-        "VTRIM1 trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}",
-        "VTRIM2 trim2 0 {vdd * floor(code / 4)}",
+        "VTRIM0 trim0 0 0",
+        "VTRIM1 trim1 0 0",
+        "VTRIM2 trim2 0 0",
         "",
         "* SENSES",
         "BTEMP sense_temp 0 v=temper",
         "VRSH sense_rsh 0 {rsh_rsil}",
         "",
+        *nodesets,
         ".control",
         *control,
         ".endc",
@@ -196,6 +201,9 @@ def dummy_gate_opened(lines):
 
 def outputs(tops):
     return [f"search_{code}.txt" for code in CODES] + [f"top_{code}.txt" for code in tops]
+
+
+SEED = "seed_op.txt"
 
 
 MATCH_LINES = [
@@ -314,9 +322,13 @@ def main():
         tops = band_tops(thresholds)
         # A first Newton step can meet a singular matrix at vref, as in the model bench; gmin
         # stepping then converges, and a failure of that still stops the run
-        devices.run_ngspice(deck(header, netlist, tops), "trim", folder, outputs(tops),
+        devices.run_ngspice(deck(header, netlist, tops, seed=True), "seed", folder, [SEED],
                             allowed=("singular matrix",))
-        devices.run_ngspice(deck(header, netlist, tops, match=True), "match", folder, MATCH_OUTPUTS,
+        nodesets = devices.nodesets_from(folder / SEED)
+        devices.run_ngspice(deck(header, netlist, tops, nodesets=nodesets), "trim", folder, outputs(tops),
+                            allowed=("singular matrix",))
+        devices.run_ngspice(deck(header, netlist, tops, match=True, nodesets=nodesets), "match", folder,
+                            MATCH_OUTPUTS,
                             allowed=("singular matrix",))
         figures = evaluate(folder, tops, thresholds)
     except (devices.SimulationError, ValueError, OSError) as error:
