@@ -333,7 +333,8 @@ Design space
 The error budget (``model/budget.py``) sizes the TIA by the Butterworth mapping of the same paper
 (Section 3). ``doc/budget.rst`` (``make budget``) sets its proposal against the circuit as built
 at every corner. ``doc/design_space.rst`` (``make design-space``) sweeps the sizes of this
-architecture as in the paper's Section 4 (Figure 5), calibrated to the extracted channel. With
+architecture as in the paper's Section 4 (Figure 5) with one rsil Rf, calibrated to the extracted
+channel as it was before the trim. With
 the noise at most 400 nA at the worst corner and 10 mW at tt, the chain reaches at most about
 0.99 GHz at ss_hot, so the stretch row of 1.4 GHz is out of reach. Noise and zt bind.
 
@@ -342,8 +343,9 @@ the noise at most 400 nA at the worst corner and 10 mW at tt, the chain reaches 
 Layout
 ------
 
-The core is 76.2 by 46.6 um (``doc/layout.rst``). The main and dummy inverters are common-centroid
-on every row, with a dummy finger at both ends of every matched row and guard rings round the
+The core is about 6,500 um2 (``doc/layout.rst``; 6,516 um2 by ``signoff run signoff/core.toml``),
+of which the two feedback networks and their switches take the middle band. The main and dummy feedback networks alternate row by
+row in one group, and the main and dummy inverters are common-centroid on every row, with a dummy finger at both ends of every matched row and guard rings round the
 inverters and the sinks, and the pair is common-centroid about its source node. The supply
 filter, the followers, the OTAs, the bias and the loop network are not drawn yet; the supply
 filter's decoupling (5,000 um2 of gate, with cmim over it) is the largest of them.

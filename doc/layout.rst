@@ -7,7 +7,7 @@ dummy cmim, the two input sinks and the pair) is drawn by
 block at the top of the script, which copies the schematic's, and the routing is drawn by hand in
 the script. ``make layout`` writes ``build/layout/sumrix_core.gds``.
 
-The outline is 77.8 x 86.9 um (6759 um2, the area figure of ``signoff run signoff/core.toml``;
+The outline is 75.0 x 86.9 um (6516 um2, the area figure of ``signoff run signoff/core.toml``;
 the drawing with a single 70 um Rf in each TIA was 76.2 x 46.6 um, 3546 um2). The 62 rows of the
 feedback networks set the height of the middle band. The 19.1 um cmim sets the height of the lower
 band, and the stack of three inverter rows with their rails that of the upper band.
@@ -30,7 +30,7 @@ edge joins every vss rail on the left and guards the ``in`` and ``ind`` spines f
   tail device Mt (two rows of 20 units), which reaches ``cs`` through one Metal3 spine that crosses
   the network band on the right.
 - Network band (y = 20.6 to 70.3). On the left the two feedback networks as one group of rsil
-  strips (x = 4.2 to 41.0). Right of the group come the Metal2 node columns, six switch slots, and
+  strips, from x = 4.2 to the end of the longest segment (leg 0, 31.85 um). Right of the group come the Metal2 node columns, six switch slots, and
   the trim inverters in one row on the lower rail. A ptap column between the node columns and the
   slots ties the switches' substrate (LU.b asks a tie within 20 um). Above the group run the ``td``
   and ``tm`` wires from the inverters, 2 um apart, and 2 um under the upper vss rail.
@@ -79,7 +79,7 @@ string has the same length, so main and dummy rows match pair by pair.
   columns on the left. Each slot's n-well has an ntap on its left, tied to a vddi riser on Metal4.
 - The trim inverters lie in one row on the lower rail. Each bit has two: the first makes ``tkn``
   from ``trimk``, the second ``tk`` from ``tkn``. Their outputs rise on Metal2 gate columns to the
-  slots. vddi comes down on a Metal3 riser from the vddi rail at x = 74.5.
+  slots. vddi comes down on a Metal3 riser from the vddi rail near the right edge.
 - ``fb`` leaves the group on Metal5 to its pin at the right edge. ``td`` runs up its column to the
   ``td`` wire above the group, where the inverters' ``td`` spine lands.
 

@@ -92,6 +92,20 @@ def apply_calibration(figures, factors):
             for corner, values in figures.items()}
 
 
+# CALIBRATION
+# The sweep is of the channel with one rsil Rf, so it is calibrated against the extracted channel
+# as it was before the feedback trim (signoff run of 2026-12-22 with a 140 square Rf)
+UNTRIMMED = {
+    "tt": {"bw": 1.317e9, "noise": 293.5e-9, "zt": 65.38},
+    "ss_cold": {"bw": 1.003e9, "noise": 339.8e-9, "zt": 65.31},
+    "ss_hot": {"bw": 0.914e9, "noise": 340.7e-9, "zt": 66.77},
+    "ff_cold": {"bw": 1.682e9, "noise": 287.6e-9, "zt": 64.12},
+    "ff_hot": {"bw": 1.307e9, "noise": 304.4e-9, "zt": 65.21},
+    "ss_bcs_cold": {"bw": 1.166e9, "noise": 378.8e-9, "zt": 61.88},
+}
+UNTRIMMED_POWER_TT = 4.965e-3
+
+
 # EVALUATION
 def corner_figures(sizing, folder=None):
     figures = {}
@@ -387,8 +401,8 @@ def plot(points, built, path):
 def explore(folder=None):
     folder = devices.run_folder(folder)
     built_figures = corner_figures(budget.BUILT, folder)
-    factors = calibration(built_figures, budget.MEASURED)
-    power_offset = budget.MEASURED_POWER_TT - built_figures["tt"]["power"]
+    factors = calibration(built_figures, UNTRIMMED)
+    power_offset = UNTRIMMED_POWER_TT - built_figures["tt"]["power"]
     built = summarise(budget.BUILT, built_figures, factors, power_offset)
     points = [summarise(sizing, corner_figures(sizing, folder), factors, power_offset) for sizing in grid()]
     return points, built, factors, power_offset
