@@ -7,7 +7,7 @@ import tomllib
 from pathlib import Path
 
 CONFIG = Path("crossings/crossings.toml")
-BENCHES = ["ac", "noise", "dc", "tia_loop", "loop", "drop_loop", "out_loop", "startup", "prbs", "psr", "balance", "model"]
+BENCHES = ["ac", "noise", "dc", "tia_loop", "loop", "drop_loop", "out_loop", "startup", "prbs", "psr", "balance", "model", "trim"]
 CROSSINGS = ["ss_bcs_cold", "ff_wcs_hot", "ff_hot_low", "ss_cold_high"]
 OUT = Path("build/crossings")
 DOC = Path("doc/crossings.rst")
