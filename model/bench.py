@@ -1,6 +1,5 @@
 import json
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -380,31 +379,18 @@ def write_table(path, heading, columns):
 
 
 # RUN
+def run(header, netlist, folder):
+    # The first Newton step of an operating point can meet a singular matrix at the loop
+    # network's high-impedance midpoint; gmin stepping then converges, and a failure of that
+    # still stops the run (gmin or source stepping failed, transient op)
+    devices.run_ngspice(deck(header, netlist, seed=True), "seed", folder, [SEED], allowed=("singular matrix",))
+    nodesets = devices.nodesets_from(folder / SEED)
+    devices.run_ngspice(deck(header, netlist, nodesets), "model", folder, OUTPUTS, allowed=("singular matrix",))
+    return evaluate(folder)
+
+
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"model: {missing} is not set; run as a signoff command bench", file=sys.stderr)
-        return 2
-    try:
-        # The first Newton step of an operating point can meet a singular matrix at the loop
-        # network's high-impedance midpoint; gmin stepping then converges, and a failure of that
-        # still stops the run (gmin or source stepping failed, transient op)
-        devices.run_ngspice(deck(header, netlist, seed=True), "seed", folder, [SEED], allowed=("singular matrix",))
-        nodesets = devices.nodesets_from(folder / SEED)
-        devices.run_ngspice(deck(header, netlist, nodesets), "model", folder, OUTPUTS, allowed=("singular matrix",))
-        figures = evaluate(folder)
-    except (devices.SimulationError, ValueError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"model: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return devices.command_bench("model", run)
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
@@ -80,6 +81,31 @@ def run_folder(folder=None):
     if not init.exists() or init.read_text() != spiceinit_text():
         init.write_text(spiceinit_text())
     return folder
+
+
+# COMMAND BENCHES
+def command_bench(name, run):
+    """Runs a signoff command bench: run(header, netlist, folder) returns its figures, which are
+    printed as 'name = value'. A missing variable, a failed simulation or a figure that is not
+    finite gives a non-zero exit."""
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        print(f"{name}: {missing} is not set; run as a signoff command bench", file=sys.stderr)
+        return 2
+    try:
+        figures = run(header, netlist, folder)
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{name}: {figure} is not finite", file=sys.stderr)
+            return 1
+        print(f"{figure} = {value:.6g}")
+    return 0
 
 
 # NGSPICE RUNNER

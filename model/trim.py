@@ -1,6 +1,5 @@
 import bisect
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -309,37 +308,22 @@ def evaluate(folder, tops, thresholds):
 
 
 # RUN
+def run(header, netlist, folder):
+    thresholds = read_thresholds()
+    tops = band_tops(thresholds)
+    # A first Newton step can meet a singular matrix at vref, as in the model bench; gmin
+    # stepping then converges, and a failure of that still stops the run
+    devices.run_ngspice(deck(header, netlist, tops, seed=True), "seed", folder, [SEED], allowed=("singular matrix",))
+    nodesets = devices.nodesets_from(folder / SEED)
+    devices.run_ngspice(deck(header, netlist, tops, nodesets=nodesets), "trim", folder, outputs(tops),
+                        allowed=("singular matrix",))
+    devices.run_ngspice(deck(header, netlist, tops, match=True, nodesets=nodesets), "match", folder,
+                        MATCH_OUTPUTS, allowed=("singular matrix",))
+    return evaluate(folder, tops, thresholds)
+
+
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"trim: {missing} is not set; run as a signoff command bench", file=sys.stderr)
-        return 2
-    try:
-        thresholds = read_thresholds()
-        tops = band_tops(thresholds)
-        # A first Newton step can meet a singular matrix at vref, as in the model bench; gmin
-        # stepping then converges, and a failure of that still stops the run
-        devices.run_ngspice(deck(header, netlist, tops, seed=True), "seed", folder, [SEED],
-                            allowed=("singular matrix",))
-        nodesets = devices.nodesets_from(folder / SEED)
-        devices.run_ngspice(deck(header, netlist, tops, nodesets=nodesets), "trim", folder, outputs(tops),
-                            allowed=("singular matrix",))
-        devices.run_ngspice(deck(header, netlist, tops, match=True, nodesets=nodesets), "match", folder,
-                            MATCH_OUTPUTS,
-                            allowed=("singular matrix",))
-        figures = evaluate(folder, tops, thresholds)
-    except (devices.SimulationError, ValueError, OSError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"trim: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return devices.command_bench("trim", run)
 
 
 if __name__ == "__main__":
