@@ -396,6 +396,15 @@ the schematic (tm 45 MHz, in 30 MHz, fb 20 MHz, from removing each net's extract
 turn), and the legs were recalibrated. The extraction then reads 0.931 GHz at ss_hot, 0.911 GHz at
 the worst band top and an eye of 63.4 percent or more.
 
+The crossings (``make crossings``, ``doc/crossings.rst``) miss one row. At ff_wcs_hot (fast MOS
+with the highest rsil) the search on fast MOS at 27 C picks code 5 where the include gives 6:
+there the switches conduct better, so code 6 reads 4.6 percent under the target and code 5
+1.1 percent under it. The include maps the sheet resistance alone, with thresholds taken on slow
+MOS, so such a part runs 4.6 percent low in Rf. That costs it no bandwidth (1.33 GHz) and little
+eye (66.8 percent at that crossing), and every other row holds there. It is listed here rather
+than mended, because a sheet-resistance table cannot follow the MOS corner; a test that reads
+the TIA's own transimpedance, as the search does, would choose code 5.
+
 The same gain moves supply rejection, which follows the transimpedance at 1 GHz: ``psr`` on the
 schematic read -20.2 dB at ff_hot and -20.8 dB at ff_cold against -22.2 and -23.0 dB before the
 trim. A larger dummy cmim helps the low-rsil corners and costs the slow ones (19.3 um: -21.9 dB

@@ -169,7 +169,7 @@ at the top of its band at 85 C and 1.08 V, where its Rf is highest, for the chan
 signoff sim signoff/sumrix.toml trim --corner ss_hot --samples 0
 ```
 
-The error budget against the circuit as built (`doc/budget.rst`), the design space at ss_hot
+The error budget against the circuit as built, with the cost of the feedback trim (`doc/budget.rst`), the design space at ss_hot
 (`doc/design_space.rst` and its plot), and the datasheet's curves and tables from the spec folder
 of a signoff run (`doc/datasheet_*.png`, `doc/datasheet_results.rst`, `doc/datasheet_model.rst`).
 `make datasheet` reads `build/signoff/sumrix/spec` and runs `signoff run signoff/sumrix.toml`
