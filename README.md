@@ -113,7 +113,9 @@ The same CI run signs off the drawn core alone: `signoff run signoff/core.toml` 
 no DRC error, an LVS match, the main TIA's bandwidth from `in` to `tm` on the extraction (at least
 1.0 GHz at tt, ss_hot and ff_cold) and the planted layout fault caught by LVS. The crossings of the
 corner ranges, run once outside CI with `make crossings` on the extracted core, are in
-`doc/crossings.rst`.
+`doc/crossings.rst`. They miss one row: at fast MOS with the highest rsil the trim search picks
+code 5 where the include gives 6, since the switches conduct better there; that part runs with Rf
+4.6 percent under its target and keeps every other row (`doc/failures.rst`).
 
 The datasheet, with the ports and levels, the supply rejection against the photodiode capacitance,
 the model's parameters at every corner and the main curves, is `doc/datasheet.rst`.
