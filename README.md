@@ -93,7 +93,7 @@ run at ss_cold. Rows with a light level or ramp (`at`) give their worst value at
 | ctlm_headroom, vdd - ctlm at 50 uA (V) | >= 0.15 | 0.620 | 0.467 | 0.468 | 0.769 | 0.769 | 0.478 | extraction | met |
 | trim_code, search's code equals the include's | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | extraction | met |
 | trim_residual, chosen code against the target (%) | -3 to 3 | 0.75 | 0.38 | 0.38 | 1.32 | 1.32 | -1.79 | extraction | met |
-| trim_match, dummy against main TIA over the codes (%) | <= 1 | 0.021 | 0.093 | 0.093 | 0.038 | 0.038 | 0.111 | extraction | met |
+| trim_match, dummy against main TIA over the codes (%) | <= 1 | 0.022 | 0.093 | 0.093 | 0.038 | 0.038 | 0.111 | extraction | met |
 | trim_band_top_bw, worst part at 85 C and 1.08 V (GHz) | >= 0.9 | 1.045 | 0.911 | 0.911 | 1.138 | 1.138 | 0.920 | extraction | met |
 
 The rows from psr down are the project's own. The trim rows are figures of the bench `trim`, which
