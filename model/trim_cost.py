@@ -17,6 +17,10 @@ CASES = {"ss_bcs_cold": 6.02, "ss_hot": 7.98}
 RSIL_WIDTH = 0.5e-6
 RSIL_DRAWN = 0.01e-6               # rsil is drawn this much wider than w
 NOISE_BAND = (1e6, 1e9)
+
+# From the drawn core, with the single 70 um Rf of each TIA before the trim and with the networks
+# (make layout-caps; area from signoff run signoff/core.toml)
+DRAWN = {"in_ff": (22.8, 26.1), "fb_ff": (None, 10.3), "area_um2": (3546, 6516)}
 REFERENCE = 10e6
 
 
@@ -152,8 +156,7 @@ def section(folder):
     out = ["", "Cost of the feedback trim", "-------------------------", "",
            "Each TIA's Rf is the trimmed network of ``sumrix_tia``. We set the channel against a copy whose "
            "network is one plain rsil of the same Rf at 27 C, on the schematic, at the code that each "
-           "corner runs (all legs off at ss_bcs_cold, legs 1 and 2 on at ss_hot). The capacitance that the "
-           "network adds at ``in`` and at fb is the extracted core's, from ``doc/layout.rst``.", ""]
+           "corner runs (all legs off at ss_bcs_cold, legs 1 and 2 on at ss_hot).", ""]
     rule = "=========== ========== ========== ========= =========== ============ ==============="
     out += [rule,
             "Corner      Rf network Rf plain   bw plain  bw network  noise plain  noise network",
@@ -163,5 +166,11 @@ def section(folder):
                    f"{row['network']['bw_ghz']:<11.3f} {row['plain']['noise_na']:<12.1f} "
                    f"{row['network']['noise_na']:<15.1f}")
     out += [rule, "",
-            "Rf is in Ohm at 27 C, bandwidth in GHz and noise in nA, input-referred from 1 MHz to 1 GHz."]
+            "Rf is in Ohm at 27 C, bandwidth in GHz and noise in nA, input-referred from 1 MHz to 1 GHz. "
+            "The tap's capacitance puts a zero in the feedback, so the network is faster than the plain "
+            "resistor at ss_hot.", "",
+            f"On the drawn core (``doc/layout.rst``) ``in`` carries {DRAWN['in_ff'][1]:.1f} fF against "
+            f"{DRAWN['in_ff'][0]:.1f} fF with one plain Rf, since its spine now crosses the network band, and "
+            f"fb {DRAWN['fb_ff'][1]:.1f} fF. The networks and their switches take the core from "
+            f"{DRAWN['area_um2'][0]:,} to {DRAWN['area_um2'][1]:,} um2."]
     return "\n".join(out) + "\n"
