@@ -282,7 +282,7 @@ other cells on the schematic.
      - blocks eye
      - Rf is trimmed per part: a tapped rsil network with three switched legs in both TIAs, code 0
        for the lowest rsil (``doc/failures.rst``, section The feedback trim). Rf at 27 C is near
-       1,080 Ohm at every code centre, so ss_bcs_cold runs near 990 Ohm.
+       1,029 Ohm at every code centre, so ss_bcs_cold runs near 940 Ohm.
      - row eye at every corner; trim bench
    * - 36
      - A code searched at the corner's own temperature would also take out rsil's 3100 ppm/K,
@@ -305,7 +305,7 @@ other cells on the schematic.
        tt's 7.00 ohm/sq sat 0.23 percent from a code boundary.
      - false fail of the trim row at tt
      - Lengths are calibrated by simulation in the kit's ohms. Eight codes with unequal steps put
-       6.02, 7.00 and 7.98 ohm/sq 2.2, 2.0 and 1.6 percent from the nearest threshold.
+       6.02, 7.00 and 7.98 ohm/sq 2.2, 1.9 and 1.6 percent from the nearest threshold.
      - trim bench figure boundary_margin_pct; row trim_code
    * - 42
      - ``signoff sim ... model --corner ff_cold`` called out_offset "not measured", since 0.0075 mV
