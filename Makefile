@@ -2,6 +2,8 @@ PYTHON ?= python3
 KLAYOUT ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MODEL_RUN_DIR ?= build/model
+# The spec folder of a whole signoff run of the channel, read by the budget and the datasheet
+DATASHEET_SPEC ?= build/signoff/sumrix/spec
 BENCHES := ac noise dc prbs loop drop_loop out_loop tia_loop startup psr balance model trim
 
 .PHONY: test unit signoff typical budget design-space prbs crossings datasheet layout layout-png layout-caps clean
@@ -24,15 +26,15 @@ crossings: layout
 	$(PYTHON) crossings/report.py
 
 # Model runs keep their ngspice decks and logs in one folder of their own
-budget:
-	$(PYTHON) -m model.budget --built doc/budget.rst --run-dir $(MODEL_RUN_DIR)
+# The output offset's budget reads the mismatch samples of a whole signoff run of the channel
+budget: $(DATASHEET_SPEC)/values.csv
+	$(PYTHON) -m model.budget --built doc/budget.rst --run-dir $(MODEL_RUN_DIR) --spec $(DATASHEET_SPEC)
 
 design-space:
 	$(PYTHON) -m model.design_space --run-dir $(MODEL_RUN_DIR)
 
 # Datasheet curves and tables, from the spec folder of signoff run unless DATASHEET_SPEC names others,
 # with the design-space plot and the layout picture made anew
-DATASHEET_SPEC ?= build/signoff/sumrix/spec
 
 datasheet: design-space layout-png $(DATASHEET_SPEC)/values.csv
 	$(PYTHON) -m model.datasheet $(DATASHEET_SPEC)

@@ -2,6 +2,7 @@ SUMRIX drop loop phase margin
 .include spice/sumrix_core.sp
 .include spice/sumrix_follower.sp
 .include spice/sumrix_ota.sp
+.include spice/sumrix_ota_out.sp
 .include spice/sumrix_bias.sp
 .include spice/sumrix_loopnet.sp
 .include spice/sumrix_supply.sp

@@ -2,6 +2,7 @@ SUMRIX output loop phase margin
 .include spice/sumrix_core.sp
 .include spice/sumrix_follower.sp
 .include spice/sumrix_ota.sp
+.include spice/sumrix_ota_out.sp
 .include spice/sumrix_bias.sp
 .include spice/sumrix_loopnet.sp
 .include spice/sumrix_supply.sp
@@ -19,6 +20,10 @@ XLN outn la_load
 
 .control
 op
+* ctlf against ctlr, the OTA's diode level, which outn's trim sink takes: the two trim gates balance
+* at one level, so this reads a few mV, the stage's input offset times its gain
+let level_mv = (v(brk_drv) - v(xdut.ctlr)) * 1e3
+echo "level_mv = $&level_mv"
 ac dec 40 1 100e6
 let v1 = v(brk_ld)
 let i1 = i(vinj)

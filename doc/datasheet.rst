@@ -19,7 +19,11 @@ two TIA outputs, and NMOS source followers drive the outputs. Three slow loops h
 point. The offset loop senses the pair outputs and drives an NMOS sink at the TIA input, which
 takes the average photocurrent. The drop loop holds the pair's load drop at 0.17 VDD through the
 pair's tail device. The output loop senses the outputs and moves current between the followers'
-trim sinks, which takes out the followers' offset.
+trim sinks, which takes out the followers' offset. The offset and drop loops share a two-stage
+Miller OTA; the output loop has a single-stage OTA of its own, sized for offset: a weakly inverted
+PMOS pair (144 by 6 um) over an NMOS mirror of 60 stacked 6 by 1 um units a side, whose diode
+level drives outn's trim sink, so that both trim gates balance at one level. A timer in that OTA
+ties ctlf to the diode level while the supply ramps and the other loops settle.
 
 Ports and levels
 ----------------
@@ -85,7 +89,9 @@ Operating conditions
      - tt; ss and ff MOS with the passives at their matching extreme (wcs with ss, bcs with ff) at
        0 and 85 C; ss MOS with bcs passives at 0 C and 1.08 V (ss_bcs_cold)
    * - Supply ramp
-     - 1 to 100 us from 0 V; no start-up circuit is needed
+     - 1 to 100 us from 0 V, with the output OTA's timer capacitor discharged. After a 1 us ramp
+       the timer holds ctlf at its balance level until 5.2 us (ff_cold) to 11.4 us (ss_cold) from
+       the start of the ramp; the bias and the offset and drop loops need no start-up circuit
 
 Results
 -------
@@ -103,12 +109,11 @@ The drawn core alone is signed off by ``signoff run signoff/core.toml`` (DRC, LV
 bandwidth from ``in`` to ``tm`` on the extraction). ``doc/crossings.rst`` gives every bench at
 three further crossings of the ranges (``make crossings``).
 
-One row is not met, eye_mismatch, open in ``signoff/pending`` with three recorded attempts
-(``doc/failures.rst``, ``doc/attempts/``). It is the eye, with the noise at 7 sigma of the whole
-output noise from 1 MHz to 10 GHz, in each of the 40 mismatch samples at ss_cold and at ff_cold,
-the corner of the lowest nominal eye. It reads 56.8 percent worst at ss_cold (3 of 40 under
-60 percent) and 52.8 percent at ff_cold (10 of 40 under), where the output loop's own offset adds
-to the noise. The nominal eye is met at every corner, 63.4 percent or more.
+Every binding row is met. eye_mismatch, the eye with the noise at 7 sigma of the whole output
+noise from 1 MHz to 10 GHz in each of the 40 mismatch samples at ss_cold and at ff_cold (the corner
+of the lowest nominal eye), was open until the output loop had an OTA of its own sized for offset
+(``doc/failures.rst``, section The output loop's own OTA; ``doc/budget.rst``, section Output
+offset).
 
 The stretch row bw_stretch (1.4 GHz) is met at ff_cold alone. The design space below shows that
 this architecture cannot reach it within the noise limit.
@@ -275,14 +280,17 @@ core, no noise), folded about the middle of its opening.
 
 Bandwidth and offset over the 40 mismatch samples at ss_cold (1.08 V, slow, 0 C). The offset at
 the pair outputs is the dc bench's figure of the mc_offset row. The offset at ``outp - outn``,
-which the limiting amplifier sees, is the model bench's operating point: what the output loop
-leaves of the followers' mismatch, mostly the output OTA's own offset. Without mismatch it is
-0.6 mV or less at every corner (row out_offset).
+which the limiting amplifier sees, is the model bench's operating point: the output OTA's own
+offset, its weakly inverted pair and its mirror in about equal parts, and what the loop leaves of
+the followers' mismatch. Without mismatch it is 0.07 mV or less at every corner (row out_offset).
 
 .. image:: datasheet_mismatch.png
 
-Start-up from a 1 us supply ramp with 10 uA of light (bench startup, extracted core): the pair
-outputs and the drop loop's reference.
+Start-up from a 1 us supply ramp with 10 uA of light and 10 uA drawn from outp alone (bench
+startup, extracted core): the pair outputs, the drop loop's reference and outp - outn, which the
+row counts as settled within 0.3 mV of its final value. The step in outp - outn is the timer's
+release of ctlf, after which the output loop takes out the 1.5 mV that the extra current puts on
+outp.
 
 .. image:: datasheet_startup.png
 

@@ -10,7 +10,8 @@ a review of the signed-off channel, which read the netlists and benches, swept s
 the benches wider and drew further mismatch samples; cases 30 to 34 from a reading of the plan
 for the modes and the drawn slice, of which 31 and 32 bear on the margin and are kept here. Cases
 35 to 38 and 42 to 44 come from the measurements of the margin landing and a reading of the plan
-for the feedback trim. The
+for the feedback trim, and cases 45 to 48 from a reading of the plan for the output loop's own
+OTA. The
 table keeps each failing case, its severity, the fix and the run that now covers it. Runs are ``signoff run signoff/sumrix.toml``, whose rows simulate the extracted core with the
 other cells on the schematic.
 
@@ -326,3 +327,41 @@ other cells on the schematic.
      - eye_mismatch also runs at the corner whose nominal eye is lowest after the trim, and its
        pending entry gives both.
      - row eye_mismatch at two corners
+   * - 45
+     - The two-stage OTA's output loop crossed at 21 to 86 kHz because its gm/6 worked into 4.1 pF.
+       A single stage at the same tail current puts its whole gm on ctlf, 22 times faster, where
+       the loop's high-pass costs eye and the input RC and mirror doublet cost margin.
+     - blocks eye and out_loop_pm if built at that current
+     - The single-stage OTA's tail (1.4 to 2.5 uA) and ctlf's 4.2 pF gate capacitor are sized
+       together from f_c = k gm / (2 pi C), k near 0.10: 60 kHz at ss_hot to 122 kHz at ff_cold,
+       with the mirror pole at 172 to 273 kHz, 2.2 to 2.9 times above. The crossing sits above the
+       plan's 30 to 90 kHz because the start-up row at ss_hot needs it (``doc/failures.rst``,
+       section The output loop's own OTA).
+     - row out_loop_pm at every corner (75 deg or more on the schematic)
+   * - 46
+     - A single stage balances where ctlf equals its mirror's diode level, while outn's trim sink
+       took nb through a filter: the level difference over a gain of 34 to 60 lands on
+       outp - outn in every sample.
+     - blocks eye_mismatch
+     - outn's trim sink takes its gate from the OTA's diode node ctlr, so both trim gates balance at
+       one level, referred to vss through the same mirror. The out_loop bench prints ctlf - ctlr.
+     - out_loop figure level_mv and row out_offset at every corner; row eye_mismatch
+   * - 47
+     - After the trim the swing at the lowest corner is near 33 mV, so 1 mV of output offset costs
+       6 points there, and the worst of 40 samples needs near 0.5 mV.
+     - blocks eye_mismatch at the lowest corner
+     - The output OTA is sized for 0.14 mV sigma at its input: a PMOS pair of 864 um2 a device in
+       weak inversion over a mirror of 360 um2 a side at gm_m / gm_p near 0.3. ``doc/budget.rst``,
+       section Output offset, gives the budget term by term against the 40 samples.
+     - row eye_mismatch at ss_cold and ff_cold
+   * - 48
+     - ctlf starts at 0 V after a supply ramp, and a weakly inverted stage slews for tens of us;
+       the start-up bench counted outp - outn settled within 6 mV, which a slow or dead output loop
+       never leaves.
+     - false pass on the start-up rows
+     - A timer in the output OTA ties ctlf to its diode level until 5 to 11 us after the ramp, past
+       the offset loop's own transient. The start-up bench counts outp - outn settled within
+       0.3 mV of its final value, which must itself lie within 0.3 mV of zero, and draws 10 uA from
+       outp alone, so that a dead output loop ends 1.6 to 2.3 mV away. tests/faults/dead_output_tail.patch
+       cuts the OTA's tail.
+     - rows startup, startup_dark and startup_slow at every corner; the fault fails startup

@@ -412,13 +412,60 @@ at ff_hot, -21.3 dB at ss_hot), as case 28 found on the extraction.
 The dummy cmim stays 19.1 um. The extracted core reads -21.1 dB at ff_hot, the worst corner, and
 -22.2 dB or better elsewhere (``signoff run signoff/sumrix.toml``).
 
+The output loop's own OTA
+-------------------------
+
+The output loop reused the offset loop's two-stage OTA, whose own offset (about 1.1 mV rms, mostly
+its NMOS mirror) set outp - outn, and eye_mismatch missed in 3 of 40 samples at ss_cold and 10 of
+40 at ff_cold. The loop now has a single-stage OTA, ``sumrix_ota_out``: a PMOS pair in weak
+inversion over a long NMOS mirror, whose diode node ctlr drives outn's trim sink. Each step below
+is a scratch deck of the OTA alone at the corners' output levels with its balance forced (40
+samples at ss_cold for the spread), or the bench named.
+
+- Tail 1 uA, pair 72 by 6 um, mirror 60 stacked 3 by 1 um units a side, 5 pF cmim on ctlf: the
+  input offset read 0.195 mV sigma and 0.46 mV worst of 40 at ss_cold, and -0.33 mV without
+  mismatch at ff_hot. The second is gate leakage: the stacks' thin gates on ctlr draw up to 2.5 nA
+  at ff_hot, which ctlr's diode never carries, so the copy sinks less than the pair gives out.
+  A gate capacitor of the same area as the stacks on ctlf leaks more than they do, since its
+  whole channel sits at vss (+0.29 mV); about 0.4 of their area balances them.
+- Tail 2 uA, pair 144 by 6 um, mirror units 6 by 1 um, gate capacitor 400 um2 on ctlf: 0.135 mV
+  sigma at ff_cold, 0.139 mV at ss_cold, and 0.02 mV or less without mismatch (-0.29 mV at ff_hot
+  with a cmim in its place). The loop crossed
+  at 44 to 89 kHz with 79 deg or more.
+- A stack of 1 um units keeps ctlr at the Vgs of the trim sinks' own 1 um units: at a fixed
+  0.5 uA a single 3 by 60 um device sat 0.07 to 0.12 V lower and would have given 25 to 57 uA of
+  trim current where the stack gives 84 to 92 uA.
+- The start-up bench now counts outp - outn settled within 0.3 mV of its final value. A hold that
+  tied ctlf to nb through an RC power-on pulse released at the end of the 1 us ramp, since the
+  gate capacitor of the RC hardly charges below its threshold. ctlf then wound up to 0.77 V while
+  the offset loop's own start-up put up to 60 mV on pm - pd, and startup read 20.4 us at ss_hot.
+- A timer of a sixteenth of pb's current into a 2 pF cmim holds the loop past the offset loop's
+  transient. Tied to nb, ctlf and ctlr sat 7 to 12 mV above their balance at release, since nb's
+  unit and the stacks differ a little, and ctlr jumped while ctlf did not: outp - outn undershot
+  by 0.34 mV and startup_dark read 17.0 us at ss_hot. ctlf is now tied to ctlr, so nothing steps
+  at release.
+- With 10 uA drawn from outp alone in the start-up bench, so that a dead output loop cannot pass
+  (a dead loop, tests/faults/dead_output_tail.patch, ends 1.6 to 2.3 mV away), the 400 um2
+  capacitor's loop needed 19.6 us at ss_hot without light, 0.4 us from the limit. The gate
+  capacitor is now 280 um2 (4.2 pF): the loop crosses at 60 kHz at ss_hot and 122 kHz at
+  ff_cold, above the 30 to 90 kHz that the plan had set for the eye, with 75 deg or more, and
+  startup_dark reads 17.4 us at ss_hot. The systematic offset rose to 0.06 mV at ff_hot.
+
+``signoff sim signoff/sumrix.toml model`` at ss_cold and ff_cold (40 samples, extracted core) then
+read eye_mismatch 65.8 and 60.8 percent worst, with outp - outn 0.138 and 0.127 mV sigma and
+0.385 and 0.382 mV worst. The worst sample is the same at both corners (sample 10). Run once with
+a seed the design never used (``--seed 2718``), the same bench read 61.6 percent worst at ff_cold
+and 66.9 percent at ss_cold, with outp - outn 0.142 and 0.145 mV sigma; the row's own seed is 1.
+The margin at ff_cold is under two points on either draw. The output OTA's pair and mirror share
+its spread about equally (``doc/budget.rst``, section Output
+offset).
+
 Open limits
 -----------
 
-The row eye_mismatch is missed in some mismatch samples with the whole output noise (above): 3 of
-40 at ss_cold (56.8 percent worst) and 10 of 40 at ff_cold (52.8 percent worst), the corner of the
-lowest nominal eye after the trim. The row eye is met at every corner since the trim. Every other binding limit is met by ``signoff run
-signoff/sumrix.toml`` on the extracted core at the six corners of signoff/sumrix.toml.
+Every binding limit is met by ``signoff run signoff/sumrix.toml`` on the extracted core at the six
+corners of signoff/sumrix.toml. eye_mismatch, which missed in some mismatch samples until the
+output loop had its own OTA (above), keeps its three earlier attempts in ``doc/attempts/``.
 
 The stretch bandwidth of 1.4 GHz is missed at every corner but ff_cold. It gates nothing.
 The design space of this architecture (``make design-space``, ``doc/design_space.rst``) reaches at

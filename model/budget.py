@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import devices, trim_cost
+from model import devices, offset_budget, trim_cost
 from model.measure import bandwidth_3db, peaking_db, worst_corner
 
 # The second-order TIA and its Butterworth sizing follow "Predictive design space exploration of
@@ -968,11 +968,14 @@ def main(argv=None):
     parser.add_argument("--f3db", type=float, default=F_TARGET / 1e9, help="TIA bandwidth target in GHz")
     parser.add_argument("--built", metavar="RST", default=None,
                         help="compare the circuit as built with the budget at every corner and write RST")
+    parser.add_argument("--spec", default="build/signoff/sumrix/spec",
+                        help="spec folder of a signoff run, whose mismatch samples the output offset is set against")
     args = parser.parse_args(argv)
     try:
         if args.built:
             folder = devices.run_folder(args.run_dir)
-            text = render_built(against_built(folder)) + trim_cost.section(folder)
+            text = (render_built(against_built(folder)) + trim_cost.section(folder)
+                    + offset_budget.section(folder, args.spec))
         else:
             text = render(budget(args.corner, args.run_dir, args.f3db * 1e9))
     except (devices.SimulationError, ValueError) as error:

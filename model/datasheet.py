@@ -542,30 +542,41 @@ def plot_mismatch(data, config):
 def plot_startup(data, corners):
     plt = pyplot()
     colours = corner_colours(corners)
-    records = {corner: read_transient(data.file("startup", corner, "startup_out.txt"), 8) for corner in corners}
+    records = {corner: read_transient(data.file("startup", corner, "startup_out.txt"), 12) for corner in corners}
 
     # the axis ends at one and a half times the last move of more than 5 mV from the final level
     moving = 0.0
     end = min(time[-1] for time, _ in records.values())
     for time, signals in records.values():
-        for signal in signals[1:]:
+        for signal in signals[1:4]:
             away = np.nonzero(np.abs(signal - signal[-1]) > 5e-3)[0]
             if away.size:
                 moving = max(moving, time[away[-1]])
+        # and the output loop's last move of more than 0.3 mV, the start-up row's band
+        difference = signals[4] - signals[5]
+        away = np.nonzero(np.abs(difference - difference[-1]) > 0.3e-3)[0]
+        if away.size:
+            moving = max(moving, time[away[-1]])
     span = min(end, max(5e-6, math.ceil(1.5 * moving * 1e6) * 1e-6))
 
-    figure, panels = plt.subplots(1, 3, figsize=FIGURE_SIZE, sharey=True)
+    figure, panels = plt.subplots(1, 4, figsize=FIGURE_SIZE)
+    for axes in panels[1:3]:
+        axes.sharey(panels[0])
     for corner in corners:
-        time, (vdd, pm, pd, vref) = records[corner]
+        time, (vdd, pm, pd, vref, outp, outn) = records[corner]
         for axes, signal in zip(panels, (pm, pd, vref)):
             axes.plot(time * 1e6, vdd, color=colours[corner], lw=0.8, ls=":")
             axes.plot(time * 1e6, signal, color=colours[corner], lw=1.0, label=corner)
-    for axes, name in zip(panels, ("pm", "pd", "vref")):
+        panels[3].plot(time * 1e6, (outp - outn) * 1e3, color=colours[corner], lw=1.0, label=corner)
+    for axes, name in zip(panels, ("pm", "pd", "vref", "outp - outn")):
         axes.set_title(name, fontsize=9)
         axes.set_xlabel("Time (us)")
         axes.set_xlim(0, span * 1e6)
         axes.grid(True, lw=0.3)
     panels[0].set_ylabel("Voltage (V), vdd dotted")
+    panels[3].set_ylim(-3, 3)
+    panels[3].set_ylabel("mV, 10 uA drawn from outp")
+    panels[3].yaxis.set_label_position("right")
     panels[2].legend(fontsize=7, loc="lower right")
     figure.suptitle(f"Start-up from a 1 us supply ramp, extracted core (first {span * 1e6:.0f} us "
                     f"of {end * 1e6:.0f} us)", fontsize=10)

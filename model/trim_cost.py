@@ -8,7 +8,7 @@ from model import devices
 from model.measure import bandwidth_3db, read_ngspice_table
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["sumrix", "sumrix_core", "sumrix_tia", "sumrix_pair", "sumrix_follower", "sumrix_ota", "sumrix_bias",
+CELLS = ["sumrix", "sumrix_core", "sumrix_tia", "sumrix_pair", "sumrix_follower", "sumrix_ota", "sumrix_ota_out", "sumrix_bias",
          "sumrix_loopnet", "sumrix_supply"]
 
 # What the legs cost is read against a plain rsil of the same Rf at 27 C, at the code that each

@@ -2,6 +2,7 @@
 .include sumrix_core.sp
 .include sumrix_follower.sp
 .include sumrix_ota.sp
+.include sumrix_ota_out.sp
 .include sumrix_bias.sp
 .include sumrix_loopnet.sp
 .include sumrix_supply.sp
@@ -9,19 +10,21 @@
 .subckt sumrix in outp outn trim0 trim1 trim2 vdd vss
 XCORE in ctlm ctlt nbs pm pd tm tm trim0 trim1 trim2 vddi vdd vss sumrix_core
 XSUP vdd vddi vss sumrix_supply
-XFOL pm pd outp outn ctlf nb vdd vss sumrix_follower
+XFOL pm pd outp outn ctlf ctlr nb vdd vss sumrix_follower
 
 * LOOPS
 * Offset loop: pm against pd drives the main sink's gate ctlm. Drop loop: the mean of pm and pd,
 * taken in the loop network, against vref drives the gate of Mt. Output loop: outp against outn
-* drives ctlf, which moves current between the two follower sinks and takes out the followers'
-* offset. Every OTA output is referred to vss, as the dummy sink's gate nbs is. The offset OTA's
+* drives ctlf, which moves current between the two follower trim sinks and takes out the
+* followers' offset; its single-stage OTA, sized for offset, gives outn's trim sink its diode level
+* ctlr, at which ctlf balances. Every OTA output is referred to vss, as the dummy sink's gate nbs
+* is. The offset and drop loops keep the two-stage OTA for its speed and range. The offset OTA's
 * Miller capacitor is 5.4 pF (60 um side), because the trimmed Rf raises its loop gain by a third
 * at the low-rsil corners and the loop must stay flat above its crossing there.
 XOFS pm pd ctlm nb vdd vss sumrix_ota wpair=240u npair=24 wload=180u nload=18 ccside=60u
 XNET pm pd pcm ctlm vss sumrix_loopnet
 XDROP pcm vref ctlt nb vdd vss sumrix_ota
-XOUT outp outn ctlf nb vdd vss sumrix_ota wpair=240u npair=24 wload=180u nload=18
+XOUT outp outn ctlf ctlr nb vdd vss sumrix_ota_out
 
 XBIAS nb nbs vref vdd vss sumrix_bias
 

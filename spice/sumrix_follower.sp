@@ -1,5 +1,5 @@
 * Output source followers
-.subckt sumrix_follower pm pd outp outn ctlf nb vdd vss
+.subckt sumrix_follower pm pd outp outn ctlf ctlr nb vdd vss
 
 * FOLLOWERS
 * Their Vt mismatch lies outside the offset loop, which senses pm and pd. The output loop takes it
@@ -13,15 +13,13 @@ xsinkp outp nb vss vss sg13_lv_nmos w=33u l=1u ng=33   ; 33 unit devices, 0.32 m
 xsinkn outn nb vss vss sg13_lv_nmos w=33u l=1u ng=33
 
 * TRIM SINKS
-* Nine unit devices a side: outp's from ctlf, which the output loop drives, so about 90 uA can be
-* moved between the two followers. outn's gate takes nb through a 1.6 MHz low-pass, because nb
-* moves with vdd and ctlf, held to vss, does not. The filter takes that difference from -33 to
-* -36 dB of supply at the outputs from 3 to 10 MHz at ff_hot; near 1 MHz it still reads -28 dB.
+* Nine unit devices a side, about 90 uA, so the output loop can move up to that much between the
+* two followers. outp's gate is ctlf, which the output OTA drives; outn's is ctlr, the diode node
+* of that OTA's mirror, the level at which ctlf balances. Both gates are then referred to vss
+* through the same mirror, so the loop's balance needs no match between two references, and the
+* supply moves both alike.
 xtrimp outp ctlf vss vss sg13_lv_nmos w=9u l=1u ng=9
-xtrimn outn nbf vss vss sg13_lv_nmos w=9u l=1u ng=9
-xcf ctlf vss cap_cmim w=26u l=26u
-xrnf nb nbf vss rhigh w=0.5u l=37u
-xcnf nbf vss cap_cmim w=26u l=26u
+xtrimn outn ctlr vss vss sg13_lv_nmos w=9u l=1u ng=9
 
 * WIRE LOADS
 xcwp outp vss cparasitic c=5f

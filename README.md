@@ -5,12 +5,15 @@ shunt-feedback CMOS inverter TIA with rsil feedback. A matched dummy TIA, whose 
 cmim for the photodiode and its pad, gives the reference side. A pseudo-differential pair of rsil-loaded NMOS common-source stages
 takes the difference of the two TIA outputs, and NMOS source followers drive the limiting amplifier
 (100 fF per side). Both inverters run from `vddi`, a supply filtered by a series rppd and MOS
-decoupling, so that a supply move near 1 GHz reaches them attenuated. Three slow loops built from one
-Miller two-stage OTA, whose NMOS output stage is referred to vss, hold the operating point: the offset
-loop drives an NMOS sink at the TIA input and removes the average photocurrent, the drop loop holds
-the pair's load drop at 0.17 VDD through the tail device Mt, and the output loop moves current between
-the followers' trim sinks and takes out their offset. The drop loop senses the mean of the two pair
-outputs through two equal resistors, so both outputs carry the same load.
+decoupling, so that a supply move near 1 GHz reaches them attenuated. Three slow loops hold the
+operating point. The offset loop drives an NMOS sink at the TIA input and removes the average
+photocurrent, and the drop loop holds the pair's load drop at 0.17 VDD through the tail device Mt;
+both use one Miller two-stage OTA whose NMOS output stage is referred to vss. The drop loop senses
+the mean of the two pair outputs through two equal resistors, so both outputs carry the same load.
+The output loop moves current between the followers' trim sinks and takes out their offset. Its
+single-stage OTA is sized for offset (a weakly inverted PMOS pair over a long NMOS mirror) and gives
+outn's trim sink its mirror's diode level, at which ctlf balances; a timer holds ctlf at that level
+while the supply ramps and the other loops settle.
 
 Rf in both TIAs is an rsil network trimmed per part against rsil's process spread: a tap splits
 it, and three legs switched by the static pins `trim0` to `trim2` lie across its lower part. The
@@ -27,11 +30,11 @@ MOS, rsil, rppd, rhigh or cap_cmim from the kit.
                   sink (ctlm)     vddi <- [filter] <- vdd                 |
                                   |                   cs --- Mt (ctlt)    |
  cmim 550f ---------- ind ---[ dummy TIA ]--- td ---> Mcs ---> pd ---> [follower] ---> outn
-                       |                                                  trim (nb, filtered)
+                       |                                                  trim (ctlr)
                   sink (nbs)
 
  offset OTA: + pm, - pd  --> ctlm       drop OTA: + (pm + pd) / 2, - vref (0.83 VDD) --> ctlt
- output OTA: + outp, - outn --> ctlf
+ output OTA (single stage): + outp, - outn --> ctlf, its diode level --> ctlr
  loop network: the two averaging resistors, 2.4 pF from ctlm to vss (as nbs carries)
  bias: nb (unit mirror), nbs (I0 = 30 uA replica of the sink), vref
 ```
