@@ -9,7 +9,7 @@ BIT_TIME = 800e-12       # 1.25 Gb/s
 EDGE = 50e-12
 LOW = 0.0
 HIGH = 20e-6             # 20 uA peak to peak on a 10 uA mean
-LEAD = 8e-6              # held at the mean while the supply ramps and both loops settle
+LEAD = 0.2e-6            # held at the mean from the bench's settled operating point
 REPEATS = 3
 
 

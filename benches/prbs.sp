@@ -4,7 +4,10 @@ SUMRIX PRBS7 eye at 1.25 Gb/s
 .include benches/trim.inc
 .include benches/prbs7_current.inc
 
-VDD vdd 0 PWL(0 0 1u {vdd})
+* The run starts from the operating point at full supply with the photocurrent at its mean, where
+* every loop is at its balance, and the pattern starts 0.2 us later; start-up from a supply ramp is
+* the start-up bench's. The first of three repeats is left out of the eye.
+VDD vdd 0 {vdd}
 XPD in photodiode_pad
 XDUT in outp outn trim0 trim1 trim2 vdd 0 sumrix
 XLP outp la_load
@@ -12,7 +15,7 @@ XLN outn la_load
 
 .control
 option trtol=1
-tran 1n 8.307u 7.99u uic
+tran 1n 0.507u 0.19u
 let vdiff = v(outp) - v(outn)
 wrdata prbs_out.txt vdiff
 .endc

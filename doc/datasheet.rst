@@ -21,7 +21,7 @@ takes the average photocurrent. The drop loop holds the pair's load drop at 0.17
 pair's tail device. The output loop senses the outputs and moves current between the followers'
 trim sinks, which takes out the followers' offset. The offset and drop loops share a two-stage
 Miller OTA; the output loop has a single-stage OTA of its own, sized for offset: a weakly inverted
-PMOS pair (144 by 6 um) over an NMOS mirror of 60 stacked 6 by 1 um units a side, whose diode
+PMOS pair (192 by 6 um) over an NMOS mirror of 20 stacked 4.5 by 3 um units a side, whose diode
 level drives outn's trim sink, so that both trim gates balance at one level. A timer in that OTA
 ties ctlf to the diode level while the supply ramps and the other loops settle.
 
@@ -282,7 +282,7 @@ Bandwidth and offset over the 40 mismatch samples at ss_cold (1.08 V, slow, 0 C)
 the pair outputs is the dc bench's figure of the mc_offset row. The offset at ``outp - outn``,
 which the limiting amplifier sees, is the model bench's operating point: the output OTA's own
 offset, its weakly inverted pair and its mirror in about equal parts, and what the loop leaves of
-the followers' mismatch. Without mismatch it is 0.07 mV or less at every corner (row out_offset).
+the followers' mismatch. Without mismatch it is 0.03 mV or less at every corner (row out_offset).
 
 .. image:: datasheet_mismatch.png
 

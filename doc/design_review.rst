@@ -11,7 +11,7 @@ the benches wider and drew further mismatch samples; cases 30 to 34 from a readi
 for the modes and the drawn slice, of which 31 and 32 bear on the margin and are kept here. Cases
 35 to 38 and 42 to 44 come from the measurements of the margin landing and a reading of the plan
 for the feedback trim, and cases 45 to 48 from a reading of the plan for the output loop's own
-OTA. The
+OTA; case 49 came from the runs of that OTA. The
 table keeps each failing case, its severity, the fix and the run that now covers it. Runs are ``signoff run signoff/sumrix.toml``, whose rows simulate the extracted core with the
 other cells on the schematic.
 
@@ -332,9 +332,9 @@ other cells on the schematic.
        A single stage at the same tail current puts its whole gm on ctlf, 22 times faster, where
        the loop's high-pass costs eye and the input RC and mirror doublet cost margin.
      - blocks eye and out_loop_pm if built at that current
-     - The single-stage OTA's tail (1.4 to 2.5 uA) and ctlf's 4.2 pF gate capacitor are sized
-       together from f_c = k gm / (2 pi C), k near 0.10: 60 kHz at ss_hot to 122 kHz at ff_cold,
-       with the mirror pole at 172 to 273 kHz, 2.2 to 2.9 times above. The crossing sits above the
+     - The single-stage OTA's tail (1.3 to 2.5 uA) and ctlf's 3.3 pF gate capacitor are sized
+       together from f_c = k gm / (2 pi C), k near 0.10: 76 kHz at ss_hot to 159 kHz at ff_cold,
+       with the mirror pole at 204 to 336 kHz, 2.1 to 2.7 times above. The crossing sits above the
        plan's 30 to 90 kHz because the start-up row at ss_hot needs it (``doc/failures.rst``,
        section The output loop's own OTA).
      - row out_loop_pm at every corner (75 deg or more on the schematic)
@@ -350,8 +350,8 @@ other cells on the schematic.
      - After the trim the swing at the lowest corner is near 33 mV, so 1 mV of output offset costs
        6 points there, and the worst of 40 samples needs near 0.5 mV.
      - blocks eye_mismatch at the lowest corner
-     - The output OTA is sized for 0.14 mV sigma at its input: a PMOS pair of 864 um2 a device in
-       weak inversion over a mirror of 360 um2 a side at gm_m / gm_p near 0.3. ``doc/budget.rst``,
+     - The output OTA is sized for 0.13 mV sigma at its input: a PMOS pair of 1152 um2 a device in
+       weak inversion over a mirror of 270 um2 a side at gm_m / gm_p near 0.25. ``doc/budget.rst``,
        section Output offset, gives the budget term by term against the 40 samples.
      - row eye_mismatch at ss_cold and ff_cold
    * - 48
@@ -365,3 +365,12 @@ other cells on the schematic.
        outp alone, so that a dead output loop ends 1.6 to 2.3 mV away. tests/faults/dead_output_tail.patch
        cuts the OTA's tail.
      - rows startup, startup_dark and startup_slow at every corner; the fault fails startup
+   * - 49
+     - The prbs bench ramped the supply and read the eye from 8 us on, while at ss_hot the offset
+       loop settles in 9 us and the output loop's hold lasts 10.8 us: the eye read 25.8 mV there
+       against 41.3 mV with the loops at balance.
+     - understated the eye at the slow corners
+     - The prbs bench starts from the operating point at the mean photocurrent, and the row
+       prbs_op fails it if that point falls back to a transient one; start-up stays with the
+       start-up bench.
+     - rows main, main_tt and prbs_op at every corner

@@ -450,15 +450,36 @@ samples at ss_cold for the spread), or the bench named.
   capacitor is now 280 um2 (4.2 pF): the loop crosses at 60 kHz at ss_hot and 122 kHz at
   ff_cold, above the 30 to 90 kHz that the plan had set for the eye, with 75 deg or more, and
   startup_dark reads 17.4 us at ss_hot. The systematic offset rose to 0.06 mV at ff_hot.
+- ``bash .ci/run`` on that design passed, but took 82.6 CPU minutes against about 60 (15 min on
+  8 cores). The 120 stacked units of the mirror more than doubled the time of every bench of the
+  whole slice: the dc bench at tt took 20.7 s of CPU against 9.8 s with the two-stage OTA. Each
+  mirror side is now 20 units of 4.5 by 3 um (270 um2, W/L 0.075), with a 220 um2 gate capacitor
+  on ctlf; the pair grew to 192 by 6 um and its input resistors fell to 25 kOhm, since outp and
+  outn are low-impedance nodes. The OTA alone reads 0.126 and 0.136 mV sigma at ff_cold and
+  ss_cold and 0.03 mV or less without mismatch; the loop crosses at 76 to 159 kHz with 76 deg or
+  more, the mirror pole 2.1 times above at ff_cold; the trim current spreads a little more, 49 to
+  141 uA over the corners against 54 to 124 uA with 1 um units; startup_dark reads 16.2 us at
+  ss_hot on the schematic, and the dc bench 11.9 s.
 
 ``signoff sim signoff/sumrix.toml model`` at ss_cold and ff_cold (40 samples, extracted core) then
-read eye_mismatch 65.8 and 60.8 percent worst, with outp - outn 0.138 and 0.127 mV sigma and
-0.385 and 0.382 mV worst. The worst sample is the same at both corners (sample 10). Run once with
-a seed the design never used (``--seed 2718``), the same bench read 61.6 percent worst at ff_cold
-and 66.9 percent at ss_cold, with outp - outn 0.142 and 0.145 mV sigma; the row's own seed is 1.
-The margin at ff_cold is under two points on either draw. The output OTA's pair and mirror share
-its spread about equally (``doc/budget.rst``, section Output
-offset).
+read eye_mismatch 66.4 and 61.2 percent worst, with outp - outn 0.129 and 0.117 mV sigma and
+0.346 and 0.305 mV worst; the worst sample (18) is the same at both corners. Run once with a seed
+the design never used (``--seed 2718``), the same bench read 61.3 percent worst at ff_cold and
+66.5 percent at ss_cold, with outp - outn 0.129 and 0.136 mV sigma; the row's own seed is 1. The
+margin at ff_cold is under two points on either draw. The output OTA's pair and mirror share its
+spread about equally (``doc/budget.rst``, section Output offset).
+
+The prbs eye read during start-up
+---------------------------------
+
+The prbs bench ramped the supply over 1 us and read the eye from 8 us on. At ss_hot the offset
+loop takes 9 us to settle within 6 mV, and with the output loop held until 10.8 us the eye read
+25.8 mV there (``bash .ci/run`` on the design above); the same bench before the output OTA read
+29.6 mV at ss_hot and 26.3 mV at ss_bcs_cold, also during start-up. The bench now starts from the
+operating point at full supply with the photocurrent at its mean, where every loop is at its
+balance, and reads 41.3 mV at ss_hot and 29.5 mV at ss_bcs_cold (``signoff sim
+signoff/sumrix.toml prbs``, extracted core); start-up is the start-up bench's. A new row,
+prbs_op, fails the bench if that operating point falls back to a transient one.
 
 Open limits
 -----------

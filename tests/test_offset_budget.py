@@ -9,9 +9,9 @@ CASES = Path(__file__).parent / "cases" / "offset_budget"
 
 
 def test_gate_areas_come_from_the_netlists():
-    # the output OTA's pair is 144 um by 6 um, each mirror side 60 units of 6 um by 1 um
-    assert offset_budget.gate_area("sumrix_ota_out", "xm1") == pytest.approx(864)
-    assert offset_budget.gate_area("sumrix_ota_out", r"xmd_\d+") == pytest.approx(360)
+    # the output OTA's pair is 192 um by 6 um, each mirror side 20 units of 4.5 um by 3 um
+    assert offset_budget.gate_area("sumrix_ota_out", "xm1") == pytest.approx(1152)
+    assert offset_budget.gate_area("sumrix_ota_out", r"xmd_\d+") == pytest.approx(270)
     assert offset_budget.gate_area("sumrix_follower", "xfollowp") == pytest.approx(30)
 
 

@@ -62,7 +62,7 @@ only) with the supply filter, the followers, the three OTAs, the loop network an
 schematic, and with estimated loads for the wires between cells; signoff labels such a mixed
 netlist "on the schematic" in its table. "model" marks a figure of the channel model, which the
 bench `model` fits from the same netlist at the same corner and sample. The 40 mismatch samples
-run at ss_cold. Rows with a light level or ramp (`at`) give their worst value at each corner.
+run at ss_cold, and for eye_mismatch at ff_cold too. Rows with a light level or ramp (`at`) give their worst value at each corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_bcs_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -102,15 +102,15 @@ run at ss_cold. Rows with a light level or ramp (`at`) give their worst value at
 The rows from psr down are the project's own. The trim rows are figures of the bench `trim`, which
 searches the code at 27 C and 1.2 V on each corner's process and passives, and runs each code's
 band top at 85 C and 1.08 V on the corner's transistors. With the trimmed Rf the eye, whose sigma is
-the whole output noise from 1 MHz to 10 GHz, is met at every corner (63.4 percent or more; before
-the trim 56.5 percent at ss_bcs_cold). One row is open, with three recorded attempts
-(`doc/failures.rst`, `doc/attempts/`), and stands in `signoff/pending`: eye_mismatch, which runs at
-ss_cold and at ff_cold, the corner of the lowest nominal eye, misses in 3 and 10 of the 40 samples,
-where the output loop's own offset adds to the noise. The stretch bandwidth of 1.4 GHz is out of reach for this architecture within the noise
+the whole output noise from 1 MHz to 10 GHz, is met at every corner. eye_mismatch, the same eye in
+each of the 40 mismatch samples at ss_cold and at ff_cold (the corner of the lowest nominal eye), is
+met since the output loop has its own OTA sized for offset; `doc/budget.rst` (section Output offset)
+gives that offset term by term against the samples, and `doc/failures.rst` the steps to it and a
+run with a seed the design never used. The stretch bandwidth of 1.4 GHz is out of reach for this architecture within the noise
 limit (`doc/design_space.rst`). The other project rows (polarity, sink headroom at 0 and 50 uA,
 bandwidth spread over the samples, operating-point convergence of the ac, noise,
 psr and balance benches) are met at every corner and are listed in `signoff/sumrix.toml`. The
-five circuit faults and the layout fault in `tests/faults/` are each caught.
+six circuit faults and the layout fault in `tests/faults/` are each caught.
 
 The same CI run signs off the drawn core alone: `signoff run signoff/core.toml` ends SIGNOFF PASS with
 no DRC error, an LVS match, the main TIA's bandwidth from `in` to `tm` on the extraction (at least
