@@ -59,7 +59,7 @@ The levels are the operating point of the model bench at each corner, with 10 uA
    * - ``vdd``
      - supply
      - 1.08 to 1.32 V
-     - 4.14 mA at tt (4.97 mW dark, power row), 2.0 to 7.7 mA over the corners
+     - 4.11 mA at tt (4.93 mW dark, power row), 2.0 to 7.7 mA over the corners
    * - ``vss``
      - ground
      - 0 V
@@ -199,27 +199,27 @@ core):
      - Bandwidth (GHz)
    * - tt
      - 3
-     - 66.4
+     - 66.2
      - 1.304
    * - ss_cold
      - 6
-     - 67.2
+     - 68.0
      - 0.953
    * - ss_hot
      - 6
-     - 69.4
-     - 0.931
+     - 69.6
+     - 0.930
    * - ff_cold
      - 0
-     - 63.4
-     - 1.550
+     - 62.9
+     - 1.552
    * - ff_hot
      - 0
-     - 67.3
-     - 1.203
+     - 67.4
+     - 1.202
    * - ss_bcs_cold
      - 0
-     - 63.7
+     - 64.6
      - 1.066
 
 Before the trim the eye read 56.5 percent at ss_bcs_cold and 57.8 percent at ff_cold, with Rf near
@@ -288,9 +288,9 @@ the followers' mismatch. Without mismatch it is 0.03 mV or less at every corner 
 
 Start-up from a 1 us supply ramp with 10 uA of light and 10 uA drawn from outp alone (bench
 startup, extracted core): the pair outputs, the drop loop's reference and outp - outn, which the
-row counts as settled within 0.3 mV of its final value. The step in outp - outn is the timer's
-release of ctlf, after which the output loop takes out the 1.5 mV that the extra current puts on
-outp.
+row counts as settled within 0.3 mV of its final value. As the offset loop settles, outp - outn
+falls to the 1.5 mV that the extra current puts on outp; once the timer releases ctlf, 5 to 11 us
+after the ramp, the output loop takes it out.
 
 .. image:: datasheet_startup.png
 

@@ -238,7 +238,7 @@ def section(folder, spec):
             "expected worst of 40 samples, 2.4 sigma, plus the systematic term; Samples and Worst: the sigma and "
             "the largest magnitude of the model bench's 40 samples in the signoff run.", "",
             "The OTA's pair and mirror set the spread in about equal parts: the mirror's Vt difference is "
-            "larger, and gm_m / gm_p near 0.3 divides it. The loop leaves a thirtieth to a seventy-fifth of the "
+            "larger, and gm_m / gm_p near 0.25 divides it. The loop leaves a thirtieth to a sixtieth of the "
             "offset before it. The systematic term is largest at the fast corners, where the mirror stacks' "
             "gate leakage, which the gate capacitor on ctlf balances, is largest."]
     return "\n".join(out) + "\n"

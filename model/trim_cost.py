@@ -134,7 +134,7 @@ def plain_length_for(rf, rsh):
 
 
 def cost(corner, rsh, folder):
-    folder = Path(folder) / f"trim_cost_{corner}"
+    folder = Path(folder).resolve() / f"trim_cost_{corner}"
     folder.mkdir(parents=True, exist_ok=True)
     network = copy_cells(folder)
     devices.run_ngspice(rf_deck(corner, network, rsh), "rf_network", folder, ["rf.txt"])

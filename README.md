@@ -56,7 +56,8 @@ XRX in outp outn trim0 trim1 trim2 vdd vss sumrix
 
 Every figure below is from `signoff run signoff/sumrix.toml` on 2026-12-22, at the six corners of
 `signoff/sumrix.toml` (the five locked corners and ss_bcs_cold, slow MOS with the lowest rsil at
-0 C and 1.08 V). The same figures are printed by the clean-clone run of `.ci/run`. "extraction"
+0 C and 1.08 V). The same figures are printed by the clean-clone run of `.ci/run`, which took
+9 min 58 s on 8 cores and 52 CPU minutes. "extraction"
 marks a transistor-level bench on the extracted core (`build/layout/sumrix_core.gds`, capacitance
 only) with the supply filter, the followers, the three OTAs, the loop network and the bias on the
 schematic, and with estimated loads for the wires between cells; signoff labels such a mixed
@@ -66,38 +67,38 @@ run at ss_cold, and for eye_mismatch at ff_cold too. Rows with a light level or 
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_bcs_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| zt, differential transimpedance at 10 MHz (dBOhm) | >= 60 | 66.14 | 65.81 | 66.71 | 66.13 | 67.19 | 64.08 | extraction | met |
-| bw, -3 dB bandwidth (GHz) | >= 0.9 | 1.304 | 0.953 | 0.931 | 1.550 | 1.203 | 1.066 | extraction | met |
-| bw_stretch (GHz) | >= 1.4 | 1.304 | 0.953 | 0.931 | 1.550 | 1.203 | 1.066 | extraction | missed at tt, ss_cold, ss_hot, ff_hot, ss_bcs_cold (stretch) |
-| peaking, whole sweep from 1 kHz (dB) | <= 1.5 | 0.81 | 0.80 | 0.83 | 0.03 | 0.09 | 0.14 | extraction | met |
-| noise, input-referred, 1 MHz to 1 GHz, .noise estimate (nA) | <= 400 | 285.4 | 344.4 | 351.3 | 261.4 | 279.3 | 343.4 | extraction | met |
+| zt, differential transimpedance at 10 MHz (dBOhm) | >= 60 | 66.11 | 65.79 | 66.68 | 66.11 | 67.16 | 64.05 | extraction | met |
+| bw, -3 dB bandwidth (GHz) | >= 0.9 | 1.304 | 0.953 | 0.930 | 1.552 | 1.202 | 1.066 | extraction | met |
+| bw_stretch (GHz) | >= 1.4 | 1.304 | 0.953 | 0.930 | 1.552 | 1.202 | 1.066 | extraction | missed at tt, ss_cold, ss_hot, ff_hot, ss_bcs_cold (stretch) |
+| peaking, whole sweep from 1 kHz (dB) | <= 1.5 | 0.81 | 0.80 | 0.82 | 0.22 | 0.36 | 0.44 | extraction | met |
+| noise, input-referred, 1 MHz to 1 GHz, .noise estimate (nA) | <= 400 | 285.4 | 344.4 | 351.3 | 261.3 | 279.2 | 343.4 | extraction | met |
 | mc_flat, samples meeting bw and peaking | >= 38 of 40 |  | 40 of 40 |  |  |  |  | extraction | met |
-| mc_offset, offset at the pair outputs after the loop (mV) | <= 6 |  | 2.26 (worst of 40) |  |  |  |  | extraction | met |
-| power, dark (mW) | <= 10 | 4.97 |  |  |  |  |  | extraction | met |
+| mc_offset, offset at the pair outputs after the loop (mV) | <= 6 |  | 1.40 (worst of 40) |  |  |  |  | extraction | met |
+| power, dark (mW) | <= 10 | 4.93 |  |  |  |  |  | extraction | met |
 | pair_drop (V) | <= 0.25 | 0.204 | 0.183 | 0.183 | 0.224 | 0.224 | 0.183 | extraction | met |
-| main and main_tt, PRBS7 eye about 0 V (mV) | >= 12 | 35.3 | 34.4 | 29.6 | 37.2 | 42.5 | 26.3 | extraction | met |
+| main and main_tt, PRBS7 eye about 0 V (mV) | >= 12 | 38.3 | 36.9 | 41.3 | 37.8 | 43.2 | 29.5 | extraction | met |
 | loop_pm, offset loop (deg) | >= 60 | 88.8 | 89.0 | 88.8 | 88.7 | 88.3 | 88.5 | extraction | met |
-| drop_pm, drop loop (deg) | >= 60 | 86.0 | 89.0 | 86.3 | 85.2 | 84.1 | 89.6 | extraction | met |
+| drop_pm, drop loop (deg) | >= 60 | 86.0 | 89.0 | 86.3 | 85.1 | 84.1 | 89.6 | extraction | met |
 | tia_pm, main TIA shunt loop (deg) | >= 50 | 60.4 | 59.2 | 59.9 | 69.0 | 72.4 | 61.6 | extraction | met |
-| startup, from a 1 us supply ramp (us) | <= 20 | 4.87 | 6.60 | 9.07 | 3.09 | 4.32 | 4.94 | extraction | met |
-| eye, 7 sigma of the whole output noise, 1 MHz to 10 GHz (%) | >= 60 | 66.4 | 67.2 | 69.4 | 63.4 | 67.3 | 63.7 | model | met |
-| model_bw, model against the channel (%) | <= 10 | 8.55 | 4.11 | 1.76 | 5.87 | 1.13 | 2.76 | model and extraction | met |
-| model_noise, output noise to 10 GHz against the channel (%) | <= 10 | 2.41 | 1.87 | 2.69 | 0.80 | 2.09 | 1.14 | model and extraction | met |
-| eye_mismatch, model eye of each of the 40 samples (%) | >= 60 |  | 56.80 (worst of 40) |  | 52.82 (worst of 40) |  |  | model | missed in 3 of 40 at ss_cold and 10 of 40 at ff_cold (pending) |
-| psr, worst (outp - outn) / vdd, 1 MHz to 1 GHz (dB) | <= -20 | -32.5 | -23.7 | -22.6 | -21.7 | -21.1 | -22.2 | extraction | met |
+| startup, from a 1 us supply ramp (us) | <= 20 | 9.17 | 13.63 | 15.84 | 6.05 | 6.96 | 9.97 | extraction | met |
+| eye, 7 sigma of the whole output noise, 1 MHz to 10 GHz (%) | >= 60 | 66.2 | 68.0 | 69.6 | 62.9 | 67.4 | 64.6 | model | met |
+| model_bw, model against the channel (%) | <= 10 | 8.45 | 4.00 | 1.77 | 5.57 | 1.18 | 2.67 | model and extraction | met |
+| model_noise, output noise to 10 GHz against the channel (%) | <= 10 | 2.36 | 1.84 | 2.66 | 0.82 | 2.03 | 1.11 | model and extraction | met |
+| eye_mismatch, model eye of each of the 40 samples (%) | >= 60 |  | 66.39 (worst of 40) |  | 61.22 (worst of 40) |  |  | model | met |
+| psr, worst (outp - outn) / vdd, 1 MHz to 1 GHz (dB) | <= -20 | -34.5 | -23.1 | -22.1 | -22.3 | -21.6 | -22.6 | extraction | met |
 | balance, pm against pd load, 1 MHz to 1 GHz (%) | <= 1 | 0.039 | 0.039 | 0.040 | 0.036 | 0.034 | 0.039 | extraction | met |
-| startup_slow, from a 100 us supply ramp (us) | <= 120 | 82.7 | 105.5 | 92.6 | 71.0 | 64.0 | 109.7 | extraction | met |
-| startup_dark, 1 us ramp, no light (us) | <= 20 | 4.78 | 6.44 | 8.99 | 3.01 | 4.29 | 4.79 | extraction | met |
-| out_cm, follower output level (V) | >= 0.2 | 0.569 | 0.436 | 0.480 | 0.675 | 0.716 | 0.428 | extraction | met |
+| startup_slow, from a 100 us supply ramp (us) | <= 120 | 82.9 | 105.5 | 96.8 | 71.0 | 74.7 | 109.7 | extraction | met |
+| startup_dark, 1 us ramp, no light (us) | <= 20 | 9.20 | 13.67 | 16.23 | 6.06 | 7.04 | 10.01 | extraction | met |
+| out_cm, follower output level (V) | >= 0.2 | 0.569 | 0.438 | 0.481 | 0.675 | 0.713 | 0.430 | extraction | met |
 | loop_flat, offset loop sensitivity peak (dB) | <= 0.5 | 0.28 | 0.23 | 0.18 | 0.41 | 0.30 | 0.22 | extraction | met |
-| out_loop_pm, output loop (deg) | >= 60 | 89.7 | 89.7 | 89.7 | 89.6 | 89.8 | 89.6 | extraction | met |
-| out_offset, outp - outn without mismatch (mV) | <= 2 | 0.04 | 0.18 | 0.08 | 0.01 | 0.60 | 0.19 | model | met |
+| out_loop_pm, output loop (deg) | >= 60 | 77.3 | 78.3 | 79.8 | 75.8 | 79.3 | 79.0 | extraction | met |
+| out_offset, outp - outn without mismatch (mV) | <= 2 | 0.01 | 0.01 | 0.01 | 0.03 | 0.02 | 0.01 | model | met |
 | offset_light, pair offset at 50 uA (mV) | <= 6 | 0.02 | 0.14 | 0.03 | 0.03 | 0.69 | 0.15 | extraction | met |
 | ctlm_headroom, vdd - ctlm at 50 uA (V) | >= 0.15 | 0.620 | 0.467 | 0.468 | 0.769 | 0.769 | 0.478 | extraction | met |
 | trim_code, search's code equals the include's | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | extraction | met |
 | trim_residual, chosen code against the target (%) | -3 to 3 | 0.75 | 0.38 | 0.38 | 1.32 | 1.32 | -1.79 | extraction | met |
 | trim_match, dummy against main TIA over the codes (%) | <= 1 | 0.022 | 0.093 | 0.093 | 0.038 | 0.038 | 0.111 | extraction | met |
-| trim_band_top_bw, worst part at 85 C and 1.08 V (GHz) | >= 0.9 | 1.045 | 0.911 | 0.911 | 1.138 | 1.138 | 0.920 | extraction | met |
+| trim_band_top_bw, worst part at 85 C and 1.08 V (GHz) | >= 0.9 | 1.044 | 0.911 | 0.911 | 1.137 | 1.137 | 0.920 | extraction | met |
 
 The rows from psr down are the project's own. The trim rows are figures of the bench `trim`, which
 searches the code at 27 C and 1.2 V on each corner's process and passives, and runs each code's
@@ -109,7 +110,7 @@ gives that offset term by term against the samples, and `doc/failures.rst` the s
 run with a seed the design never used. The stretch bandwidth of 1.4 GHz is out of reach for this architecture within the noise
 limit (`doc/design_space.rst`). The other project rows (polarity, sink headroom at 0 and 50 uA,
 bandwidth spread over the samples, operating-point convergence of the ac, noise,
-psr and balance benches) are met at every corner and are listed in `signoff/sumrix.toml`. The
+psr, balance and prbs benches) are met at every corner and are listed in `signoff/sumrix.toml`. The
 six circuit faults and the layout fault in `tests/faults/` are each caught.
 
 The same CI run signs off the drawn core alone: `signoff run signoff/core.toml` ends SIGNOFF PASS with
@@ -201,8 +202,8 @@ ngspice, KLayout and the SG13G2 kit under `$PDK_ROOT`, which the machine image c
 The project needs the `signoff` command, which is installed on the machine and is the project's
 sign-off. It judges the benches in `benches/` and the model bench against the locked limits in
 `signoff/sumrix.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed stands in `signoff/pending`, which is the state of the project now.
-The drawn core has a configuration of its own, `signoff/core.toml` (kind analog), which runs DRC, LVS
+means that everything that failed stands in `signoff/pending`. Both configurations end SIGNOFF PASS
+now, and `signoff/pending` is empty. The drawn core has a configuration of its own, `signoff/core.toml` (kind analog), which runs DRC, LVS
 and extraction on `build/layout/sumrix_core.gds` and one bench on the extracted core.
 
 ## Layout of the repository
