@@ -56,8 +56,9 @@ XRX in outp outn trim0 trim1 trim2 vdd vss sumrix
 
 Every figure below is from `signoff run signoff/sumrix.toml` on 2026-12-22, at the six corners of
 `signoff/sumrix.toml` (the five locked corners and ss_bcs_cold, slow MOS with the lowest rsil at
-0 C and 1.08 V). The same figures are printed by the clean-clone run of `.ci/run`, which took
-9 min 58 s on 8 cores and 52 CPU minutes. "extraction"
+0 C and 1.08 V), made by the clean-clone run of `.ci/run` at commit bd64588. The clean-clone run at
+commit 9ddfa8a, which changed only docs, printed the same figures and took 9 min 23 s on 8 cores and
+49 CPU minutes. "extraction"
 marks a transistor-level bench on the extracted core (`build/layout/sumrix_core.gds`, capacitance
 only) with the supply filter, the followers, the three OTAs, the loop network and the bias on the
 schematic, and with estimated loads for the wires between cells; signoff labels such a mixed
