@@ -2,11 +2,12 @@ SUMRIX differential transimpedance
 .include spice/sumrix.sp
 .include benches/fixture.sp
 .include benches/trim.inc
+.include benches/modes.inc
 
 VDD vdd 0 {vdd}
 IPH 0 in dc 0 ac 1
 XPD in photodiode_pad
-XDUT in outp outn trim0 trim1 trim2 vdd 0 sumrix
+XDUT in outp outn trim0 trim1 trim2 en lg vdd 0 sumrix
 XLP outp la_load
 XLN outn la_load
 

@@ -2,7 +2,7 @@
 * testbench can open one
 * Each loop node comes in two halves: _drv on the driving side, _ld on the loaded side
 
-.subckt sumrix_open in outp outn trim0 trim1 trim2 vdd vss tm_drv tm_ld ctlm_drv ctlm_ld ctlt_drv ctlt_ld ctlf_drv ctlf_ld
+.subckt sumrix_open in outp outn trim0 trim1 trim2 en lg vdd vss tm_drv tm_ld ctlm_drv ctlm_ld ctlt_drv ctlt_ld ctlf_drv ctlf_ld
 XCORE in ctlm_ld ctlt_ld nbs pm pd tm_drv tm_ld trim0 trim1 trim2 vddi vdd vss sumrix_core
 XSUP vdd vddi vss sumrix_supply
 XFOL pm pd outp outn ctlf_ld ctlr nb vdd vss sumrix_follower

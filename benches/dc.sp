@@ -2,12 +2,13 @@ SUMRIX operating point after both loops settle
 .include spice/sumrix.sp
 .include benches/fixture.sp
 .include benches/trim.inc
+.include benches/modes.inc
 .param iin=0
 
 VDD vdd 0 {vdd}
 IPH 0 in dc {iin}
 XPD in photodiode_pad
-XDUT in outp outn trim0 trim1 trim2 vdd 0 sumrix
+XDUT in outp outn trim0 trim1 trim2 en lg vdd 0 sumrix
 XLP outp la_load
 XLN outn la_load
 

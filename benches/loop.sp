@@ -9,12 +9,13 @@ SUMRIX offset loop phase margin
 .include benches/channel_open.sp
 .include benches/fixture.sp
 .include benches/trim.inc
+.include benches/modes.inc
 .include benches/tian.inc
 
 VDD vdd 0 {vdd}
 IPH 0 in dc 10u
 XPD in photodiode_pad
-XDUT in outp outn trim0 trim1 trim2 vdd 0 tm tm brk_drv brk_ld ctlt ctlt ctlf ctlf sumrix_open
+XDUT in outp outn trim0 trim1 trim2 en lg vdd 0 tm tm brk_drv brk_ld ctlt ctlt ctlf ctlf sumrix_open
 XLP outp la_load
 XLN outn la_load
 

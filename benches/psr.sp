@@ -2,13 +2,14 @@ SUMRIX supply rejection
 .include spice/sumrix.sp
 .include benches/fixture.sp
 .include benches/trim.inc
+.include benches/modes.inc
 .param cpd=500f
 
 * 1 V of ac on the supply, dark input; the differential output should not move
 VDD vdd 0 dc {vdd} ac 1
 IPH 0 in dc 0
 XPD in photodiode_pad cpd={cpd}
-XDUT in outp outn trim0 trim1 trim2 vdd 0 sumrix
+XDUT in outp outn trim0 trim1 trim2 en lg vdd 0 sumrix
 XLP outp la_load
 XLN outn la_load
 

@@ -2,6 +2,7 @@ SUMRIX start-up from a supply ramp
 .include spice/sumrix.sp
 .include benches/fixture.sp
 .include benches/trim.inc
+.include benches/modes.inc
 
 * A ramp of tramp from zero. The default 10 uA of light keeps a dead offset loop from passing as a
 * settled one; iin = 0 is the dark case. Likewise the bench draws iofs = 10 uA from outp alone, a
@@ -19,7 +20,7 @@ VDD vdd 0 dc {vdd} PWL(0 0 {tramp} {vdd})
 IPH 0 in dc {iin}
 IOFS outp 0 dc {iofs} PWL(0 0 {tramp} {iofs})
 XPD in photodiode_pad
-XDUT in outp outn trim0 trim1 trim2 vdd 0 sumrix
+XDUT in outp outn trim0 trim1 trim2 en lg vdd 0 sumrix
 XLP outp la_load
 XLN outn la_load
 

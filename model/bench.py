@@ -39,10 +39,10 @@ def channel_lines():
     """The body of the top-level cell sumrix, with the two OTA outputs brought out for the loop
     openings; the cells themselves come from the signoff netlist."""
     text = (ROOT / "spice/sumrix.sp").read_text()
-    match = re.search(r"^\.subckt\s+sumrix\s+in\s+outp\s+outn\s+trim0\s+trim1\s+trim2\s+vdd\s+vss\s*$(.*?)^\.ends",
+    match = re.search(r"^\.subckt\s+sumrix\s+in\s+outp\s+outn\s+trim0\s+trim1\s+trim2\s+en\s+lg\s+vdd\s+vss\s*$(.*?)^\.ends",
                       text, re.M | re.S | re.I)
     if not match:
-        raise ValueError("spice/sumrix.sp holds no .subckt sumrix in outp outn trim0 trim1 trim2 vdd vss")
+        raise ValueError("spice/sumrix.sp holds no .subckt sumrix in outp outn trim0 trim1 trim2 en lg vdd vss")
     lines = []
     renamed = {"XOFS": ("ctlm", "ctlm_drv"), "XDROP": ("ctlt", "ctlt_drv"), "XOUT": ("ctlf", "ctlf_drv")}
     for line in match.group(1).splitlines():
@@ -68,12 +68,14 @@ SEED = "seed_op.txt"
 def deck(header, netlist, nodesets=(), seed=False):
     fixture = (ROOT / "benches/fixture.sp").read_text()
     trim = (ROOT / "benches/trim.inc").read_text()
+    mode_pins = (ROOT / "benches/modes.inc").read_text()
     text = "\n".join([
         "SUMRIX channel model from block runs",
         f".include {header}",
         f".include {netlist}",
         fixture,
         trim,
+        mode_pins,
         "VDD vdd 0 {vdd}",
         f"IPH 0 in dc {AVERAGE_LIGHT:g} ac 1",
         "ITM 0 tm dc 0 ac 0",

@@ -7,7 +7,7 @@
 .include sumrix_loopnet.sp
 .include sumrix_supply.sp
 
-.subckt sumrix in outp outn trim0 trim1 trim2 vdd vss
+.subckt sumrix in outp outn trim0 trim1 trim2 en lg vdd vss
 XCORE in ctlm ctlt nbs pm pd tm tm trim0 trim1 trim2 vddi vdd vss sumrix_core
 XSUP vdd vddi vss sumrix_supply
 XFOL pm pd outp outn ctlf ctlr nb vdd vss sumrix_follower

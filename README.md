@@ -42,7 +42,7 @@ MOS, rsil, rppd, rhigh or cap_cmim from the kit.
 The top level is instantiated as
 
 ```
-XRX in outp outn trim0 trim1 trim2 vdd vss sumrix
+XRX in outp outn trim0 trim1 trim2 en lg vdd vss sumrix
 ```
 
 | Pin | Direction | Level |
