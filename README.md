@@ -50,6 +50,8 @@ XRX in outp outn trim0 trim1 trim2 en lg vdd vss sumrix
 | `in` | input | photocurrent into the TIA's trip point, 0.50 to 0.59 V |
 | `outp`, `outn` | output | differential to the limiting amplifier, 100 fF each |
 | `trim0`, `trim1`, `trim2` | static CMOS input | 0 or `vdd`; the code of `benches/trim.inc`, `trim0` the lowest bit |
+| `en` | static CMOS input | 0 or `vdd`; high runs the slice, low powers it down |
+| `lg` | static CMOS input | 0 or `vdd`; high selects the low-gain mode |
 | `vdd`, `vss` | supply | 1.08 to 1.32 V, ground |
 
 ## Results
