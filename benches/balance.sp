@@ -8,14 +8,14 @@ SUMRIX load balance of the pair outputs
 * loop holds them. Each side is driven alone while the other is held, and the admittances that the
 * two pair outputs see are compared.
 VDD vdd 0 {vdd}
-XBIAS nb nbs vref vdd 0 sumrix_bias
+XBIAS nb nbs vref vdd vdd 0 sumrix_bias
 EPM pmx 0 vref 0 1
 VPM pm pmx dc 0 ac 1
 EPD pdx 0 vref 0 1
 VPD pd pdx dc 0 ac 0
-XOFS pm pd ctlm nb vdd 0 sumrix_ota wpair=240u npair=24 wload=180u nload=18
+XOFS pm pd ctlm nb vdd vdd 0 sumrix_ota wpair=240u npair=24 wload=180u nload=18
 XNET pm pd pcm ctlm 0 sumrix_loopnet
-XDROP pcm vref ctlt nb vdd 0 sumrix_ota
+XDROP pcm vref ctlt nb vdd vdd 0 sumrix_ota
 
 .control
 op

@@ -508,3 +508,47 @@ at 33 kHz at ss_bcs_cold, where Mt runs near the rail, and at 196 kHz to 2 MHz e
 least 84 deg (``signoff sim signoff/sumrix.toml drop_loop --samples 0``). Its forward gain spreads
 more than 50 times over the corners, so the budget's crossover near the offset loop's or above is
 missed at ss_bcs_cold; start-up there still settles in under 5 us.
+
+Power-down
+----------
+
+With ``en`` low the bias cell switches off its reference, replica and divider and pulls nb and
+nbs to vss, which stops every mirror. The OTAs clamp ctlm, ctlt and ctlf to vss, each follower's
+drain is cut from vdd by its own PMOS, outp is pulled down and outn up, and a 1500 um header
+ahead of the supply filter lets vddi fall to 0 V. ``signoff sim signoff/sumrix.toml powerdown
+--corner ff_hot --samples 0`` reads 2.53 uA of standby current, the most of any corner. An
+operating point with a zero-volt source in each cell's vdd split it as follows:
+
+* supply filter, 1.17 uA, nearly all the header's off current
+* follower, 0.64 uA, the leakage of outn's sinks under its pull-up and outp's drain switch
+* core, 0.54 uA, pm and pd through RD into the followers' gates and the pair
+* bias and OTAs, 0.18 uA
+
+The decoupling on vddi would leak 19 uA at 1.32 V, so vddi is discharged while the header is off.
+The header's gate falls over 1.3 to 1.7 us. With that ramp bypassed by a plain 20 um pull-down,
+the bench read 65 mA of inrush above the settled current and a 194 mV dip at tt, so the rows see
+the static header that the ramp replaces.
+
+The first follower enable used a minimum inverter, so both drain switches came on within a
+fraction of a nanosecond. outp and the drains charged from vdd at once, the followers' gates kicked
+pm up to 1.31 V, and the 1 nH ahead of vdd rang. The dip read 8.6 mV at ss_cold, near the 10 mV
+limit. A weak NMOS in the inverter now spreads the turn-on over 7 to 10 ns, and the dip reads
+under 1 mV at every corner.
+
+The clamps on nb, nbs, ctlm, ctlt and the output OTA's ref were first drawn 1 to 2 um long to
+keep their leakage low. In this kit the longer device leaks more, 5.5 nA at 0.7 V and ff_hot for
+0.5/1 um against 0.6 nA at 0.13 um. On ref it starved the mirror's diode, and ``signoff sim
+signoff/sumrix.toml startup --corner ff_hot --samples 0 --at iin=0`` read outp - outn at -0.19 mV
+in its operating point, against -0.07 mV before and the 0.3 mV that the start-up rows allow. Every
+clamp is now 0.13 um long, and out has a clamp that matches ref's, so their leakage cancels. The
+figure is back at -0.07 mV.
+
+The header first went in series with the old 84 um rppd. ``signoff sim signoff/sumrix.toml ac
+--corner ss_hot --samples 0`` fell from 0.930 to 0.925 GHz and psr at ff_hot improved from -21.6
+to -23.5 dB. We widened the rppd to 100 um, which gave back 2 MHz of bandwidth (0.927 GHz) for
+psr of -22.5 dB.
+
+The fault first planted for these rows turned outn's pull-up to the wrong polarity. With en low
+outn then floated on leakage at 0.21 V above outp at tt, which passed a 0.2 V limit on the standby
+output. The row now asks for 0.5 V, so that only a driven output passes, and the fault planted
+instead feeds outp's follower from vdd past its drain switch. That draws 176 uA at tt with en low.

@@ -9,8 +9,8 @@
 
 .subckt sumrix in outp outn trim0 trim1 trim2 en lg vdd vss
 XCORE in ctlm ctlt nbs pm pd tm tm trim0 trim1 trim2 vddi vdd vss sumrix_core
-XSUP vdd vddi vss sumrix_supply
-XFOL pm pd outp outn ctlf ctlr nb vdd vss sumrix_follower
+XSUP vdd vddi nb en vss sumrix_supply
+XFOL pm pd outp outn ctlf ctlr nb en vdd vss sumrix_follower
 
 * LOOPS
 * Offset loop: pm against pd drives the main sink's gate ctlm. Drop loop: the mean of pm and pd,
@@ -21,12 +21,15 @@ XFOL pm pd outp outn ctlf ctlr nb vdd vss sumrix_follower
 * is. The offset and drop loops keep the two-stage OTA for its speed and range. The offset OTA's
 * Miller capacitor is 5.4 pF (60 um side), because the trimmed Rf raises its loop gain by a third
 * at the low-rsil corners and the loop must stay flat above its crossing there.
-XOFS pm pd ctlm nb vdd vss sumrix_ota wpair=240u npair=24 wload=180u nload=18 ccside=60u
+XOFS pm pd ctlm nb en vdd vss sumrix_ota wpair=240u npair=24 wload=180u nload=18 ccside=60u
 XNET pm pd pcm ctlm vss sumrix_loopnet
-XDROP pcm vref ctlt nb vdd vss sumrix_ota
-XOUT outp outn ctlf ctlr nb vdd vss sumrix_ota_out
+XDROP pcm vref ctlt nb en vdd vss sumrix_ota
+XOUT outp outn ctlf ctlr nb en vdd vss sumrix_ota_out
 
-XBIAS nb nbs vref vdd vss sumrix_bias
+* POWER-DOWN
+* en reaches every cell but the core. With en low the core's inverters lose vddi at the supply
+* filter's header, and its tail and main sink go off with ctlt and ctlm, which the OTAs clamp.
+XBIAS nb nbs vref en vdd vss sumrix_bias
 
 * WIRE LOADS BETWEEN CELLS
 * The core is drawn and extracted, so only the wires outside it are estimated here, at about

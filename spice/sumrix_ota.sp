@@ -1,5 +1,9 @@
 * Two-stage OTA for the offset, drop and output loops, with an output stage referenced to vss
-.subckt sumrix_ota inp inn out nb vdd vss wpair=80u npair=8 wload=60u nload=6 ccside=52u
+.subckt sumrix_ota inp inn out nb en vdd vss wpair=80u npair=8 wload=60u nload=6 ccside=52u
+
+* ENABLE
+xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * INPUT ISOLATION
 * About 50 kOhm each, so the pair outputs see about 1 fF at 1 GHz instead of the gates behind.
@@ -80,4 +84,10 @@ xsink10 os9 nb vss vss sg13_lv_nmos w=2u l=1u ng=2
 * rather than xm9. Its lead takes back the lag of the input resistors and of the NMOS mirror.
 xrz o1 cz vss rppd w=0.5u l=22u    ; 11.5 kOhm
 xcc cz out cap_cmim w={ccside} l={ccside}    ; 4.1 pF at the default side
+
+* POWER-DOWN
+* With nb at vss every current of the cell stops. pb is pulled to vdd so that the load leaks nothing
+* into the clamp, and out is clamped to vss, which turns off the sink or tail that it drives.
+xpboff pb en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xoutoff out enb vss vss sg13_lv_nmos w=0.5u l=0.13u   ; shortest, because longer devices leak more here
 .ends sumrix_ota

@@ -1,5 +1,9 @@
 * Single-stage OTA of the output loop, sized for offset, with its start-up hold
-.subckt sumrix_ota_out inp inn out ref nb vdd vss
+.subckt sumrix_ota_out inp inn out ref nb en vdd vss
+
+* ENABLE
+xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * INPUT ISOLATION
 * About 25 kOhm each. outp and outn are low-impedance nodes, so at 1 GHz the resistor, not the
@@ -109,4 +113,15 @@ xctmr tmr vss cap_cmim w=37u l=37u
 xpor_p por tmr vdd vdd sg13_lv_pmos w=0.5u l=1u
 xpor_n por tmr vss vss sg13_lv_nmos w=0.5u l=1u
 xhold out por ref vss sg13_lv_nmos w=1u l=0.5u
+
+* POWER-DOWN
+* en low empties ctmr, so that every power-up holds out at ref until the timer runs out, as after a
+* supply ramp. ref is clamped to vss, and out with it through the hold, so both trim sinks are off.
+* The two clamps match, so that their leakage with en high, about 0.5 nA at ff_hot, takes as much
+* from the diode as from the copy and leaves no offset. At minimum length they leak least: in this
+* kit a 1 um device leaks ten times more at ff_hot.
+xtclr tmr enb vss vss sg13_lv_nmos w=1u l=0.5u
+xrefoff ref enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xoutoff out enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpboff pb en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 .ends sumrix_ota_out
