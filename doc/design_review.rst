@@ -276,6 +276,25 @@ other cells on the schematic.
        filter took 7.9 and the output loop 1.4, so the extraction reads 0.917 GHz. The offset
        OTA's input resistors must sit at the core's edge when the slice is drawn.
      - row bw at ss_hot
+   * - 33
+     - With the tail and the follower sinks off, pm and pd rise to vdd and the outputs float near
+       vdd - Vt, equal within a few mV: the limiting amplifier sits at its decision point and
+       toggles on its own noise, while a standby-current row passes.
+     - false pass of power-down
+     - With ``en`` low, outp is pulled to vss and outn to vdd, each follower's drain is cut from
+       vdd (case 39), and a row asks outn - outp of at least 0.5 V. An output left undriven floated
+       0.21 V above the other on leakage, so a 0.2 V bar would pass it (case 50).
+     - row standby_output at every corner (1.08 V or more on the schematic)
+   * - 34
+     - A header driven by a static ``en`` charges some 31 pF of decoupling with a time constant
+       near 0.2 ns: about 0.2 A peak on a rail shared with other lanes. A bench on an ideal vdd
+       passes it.
+     - false pass of power-up
+     - The header's gate is pulled down through four stacked nb units and falls over 1.3 to 1.7 us,
+       so vddi rises over 0.3 to 0.4 us. The powerdown bench feeds vdd through 1 Ohm and 1 nH and
+       prints the supply current above its settled value and the dip of vdd during each wake. With
+       the ramp bypassed by a plain pull-down the bench read 65 mA and a 194 mV dip at tt.
+     - rows inrush and inrush_dip at every corner
    * - 35
      - With sigma from the whole output noise the eye read 56.5 percent at ss_bcs_cold and 57.8 at
        ff_cold on the extracted core. rsil spreads 1.71 times from ss_bcs_cold to ss_hot, 1.33 of
@@ -308,6 +327,15 @@ other cells on the schematic.
      - Lengths are calibrated by simulation in the kit's ohms. Eight codes with unequal steps put
        6.02, 7.00 and 7.98 ohm/sq 2.2, 1.9 and 1.6 percent from the nearest threshold.
      - trim bench figure boundary_margin_pct; row trim_code
+   * - 39
+     - With ``en`` low the tail is off and pm = pd = vdd, so a pull-down on outp fights a 100 um
+       follower with 1.3 V of gate drive, and pulling pm low instead draws 3.4 mA through RD.
+     - blocks the standby row or the en-low output row
+     - Each follower's drain has its own 40 um PMOS switch (about 21 mV of drop), so no path runs
+       from outn's pull-up through both followers to outp's pull-down. The switches' own drop moved
+       out_cm by under 1 mV and ss_hot's bandwidth by 3 MHz with the supply header (case 32).
+       tests/faults/follower_drain_uncut.patch feeds outp's follower from vdd past its switch.
+     - rows standby and standby_output at every corner; the fault fails standby
    * - 42
      - ``signoff sim ... model --corner ff_cold`` called out_offset "not measured", since 0.0075 mV
        reads like volts.
@@ -363,8 +391,10 @@ other cells on the schematic.
        the offset loop's own transient. The start-up bench counts outp - outn settled within
        0.3 mV of its final value, which must itself lie within 0.3 mV of zero, and draws 10 uA from
        outp alone, so that a dead output loop ends 1.6 to 2.3 mV away. tests/faults/dead_output_tail.patch
-       cuts the OTA's tail.
-     - rows startup, startup_dark and startup_slow at every corner; the fault fails startup
+       cuts the OTA's tail. ``en`` low empties the timer and clamps ctlf and its diode level to
+       vss, so every power-up holds ctlf again.
+     - rows startup, startup_dark and startup_slow, wake and wake_again at every corner; the fault
+       fails startup
    * - 49
      - The prbs bench ramped the supply and read the eye from 8 us on, while at ss_hot the offset
        loop settles in 9 us and the output loop's hold lasts 10.8 us: the eye read 25.8 mV there
@@ -374,3 +404,26 @@ other cells on the schematic.
        prbs_op fails it if that point falls back to a transient one; start-up stays with the
        start-up bench.
      - rows main, main_tt and prbs_op at every corner
+   * - 50
+     - The first planted power-down slip, outn's pull-up of the wrong polarity, left outn floating
+       on leakage 0.21 V above outp at tt, and a 0.2 V bar on the standby output passed it.
+     - false pass of power-down
+     - The standby_output row asks for 0.5 V, half the lowest supply, so that only a driven output
+       passes (case 33).
+     - row standby_output at every corner
+   * - 51
+     - The first follower enable switched both drain switches within a fraction of a nanosecond:
+       outp and the drains charged from vdd at once, pm kicked to 1.31 V and the 1 nH ahead of vdd
+       rang, a dip of 8.6 mV at ss_cold against the 10 mV bar.
+     - degrades the shared rail
+     - A weak NMOS in the switches' inverter spreads their turn-on over 7 to 10 ns, and the dip
+       reads under 1 mV at every corner.
+     - row inrush_dip at every corner
+   * - 52
+     - Clamps on nb, nbs, ctlm, ctlt and the output OTA's diode node drawn 1 to 2 um long leak more
+       in this kit, not less (5.5 nA against 0.6 nA at 0.13 um, ff_hot). On the diode node the leak
+       moved outp - outn at ff_hot to -0.19 mV, near the start-up rows' 0.3 mV band.
+     - degrades out_offset and the start-up rows
+     - Every clamp is 0.13 um long, and the OTA's output has a clamp matching the diode node's, so
+       their leakage cancels (-0.07 mV).
+     - row startup_dark at ff_hot (operating point), row out_offset
