@@ -3,7 +3,7 @@
 * Each loop node comes in two halves: _drv on the driving side, _ld on the loaded side
 
 .subckt sumrix_open in outp outn trim0 trim1 trim2 en lg vdd vss tm_drv tm_ld ctlm_drv ctlm_ld ctlt_drv ctlt_ld ctlf_drv ctlf_ld
-XCORE in ctlm_ld ctlt_ld nbs pm pd tm_drv tm_ld trim0 trim1 trim2 vddi vdd vss sumrix_core
+XCORE in ctlm_ld ctlt_ld nbs pm pd tm_drv tm_ld trim0 trim1 trim2 lg vddi vdd vss sumrix_core
 XSUP vdd vddi vss sumrix_supply
 XFOL pm pd outp outn ctlf_ld ctlr nb vdd vss sumrix_follower
 XOFS pm pd ctlm_drv nb vdd vss sumrix_ota wpair=240u npair=24 wload=180u nload=18 ccside=60u

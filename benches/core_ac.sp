@@ -2,13 +2,14 @@ SUMRIX core, main TIA transimpedance from in to tm
 .include spice/sumrix_core.sp
 .include benches/fixture.sp
 .include benches/trim.inc
+.include benches/modes.inc
 .param vsink=0.41 vctlt=0.44
 
 VDD vdd 0 {vdd}
 IPH 0 in dc 0 ac 1
 XPD in photodiode_pad
 * fb is tied to tm as at the top level
-XDUT in ctlm ctlt nbs pm pd tm tm trim0 trim1 trim2 vdd vdd 0 sumrix_core
+XDUT in ctlm ctlt nbs pm pd tm tm trim0 trim1 trim2 lg vdd vdd 0 sumrix_core
 
 * CONTROL GATES
 * Fixed levels stand in for the two loops. 0.41 V gives each sink about 34 uA at tt, and 0.44 V

@@ -8,7 +8,7 @@
 .include sumrix_supply.sp
 
 .subckt sumrix in outp outn trim0 trim1 trim2 en lg vdd vss
-XCORE in ctlm ctlt nbs pm pd tm tm trim0 trim1 trim2 vddi vdd vss sumrix_core
+XCORE in ctlm ctlt nbs pm pd tm tm trim0 trim1 trim2 lg vddi vdd vss sumrix_core
 XSUP vdd vddi vss sumrix_supply
 XFOL pm pd outp outn ctlf ctlr nb vdd vss sumrix_follower
 

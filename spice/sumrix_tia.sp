@@ -1,5 +1,5 @@
 * Shunt-feedback inverter TIA with a trimmed feedback network
-.subckt sumrix_tia in out fb t0 t0n t1 t1n t2 t2n vdd vss
+.subckt sumrix_tia in out fb t0 t0n t1 t1n t2 t2n lg vdd vss
 
 * INVERTER
 * L = 0.2 um lowers Vt through the reverse short-channel effect and gives the most gm at ss_cold.
@@ -64,5 +64,14 @@ XL2S2 l2_1 l2_2 vss rsil w=0.5u l=26.465u
 XL2S3 l2_2 l2_3 vss rsil w=0.5u l=26.465u
 XN2B l2_3 t2 fb vss sg13_lv_nmos w=8u l=0.25u ng=4
 XP2B l2_3 t2n fb vdd sg13_lv_pmos w=2.0u l=0.25u ng=4
+
+* LOW-GAIN LEG
+* With lg high a lone NMOS takes Rf to about a third; at VM, where both of its terminals sit, a
+* PMOS would barely conduct. Its off capacitance on in and fb is what bounds it: 10 um costs the
+* high-gain core about 0.03 dB more peaking at tt and 1 % of bandwidth at ss_hot, and that is all
+* the margin that those rows leave. The middle diffusion, the smaller one, faces fb, where a
+* femtofarad costs more peaking than on in. Fingers of 5 um, since narrow ones have a higher
+* threshold.
+XNL fb lg in vss sg13_lv_nmos w=10u l=0.3u ng=2
 
 .ends sumrix_tia
