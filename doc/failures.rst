@@ -508,3 +508,45 @@ at 33 kHz at ss_bcs_cold, where Mt runs near the rail, and at 196 kHz to 2 MHz e
 least 84 deg (``signoff sim signoff/sumrix.toml drop_loop --samples 0``). Its forward gain spreads
 more than 50 times over the corners, so the budget's crossover near the offset loop's or above is
 missed at ss_bcs_cold; start-up there still settles in under 5 us.
+
+Low-gain leg against the high-gain bandwidth
+--------------------------------------------
+
+The low-gain leg is a lone NMOS from ``in`` to ``fb`` in each TIA (a PMOS at VM barely conducts).
+At ss_cold both of its terminals sit near 0.51 V with the gate at vddi, and a 20 um switch in two
+10 um fingers at L 0.3 um conducts about 330 Ohm, while off it puts 13 fF on each side. Narrow
+fingers are worse: 10 um in five 2 um fingers stepped the gain by 5.2 dB at ss_cold, in one 10 um
+finger by 9.6 dB. The runs are ``signoff sim signoff/sumrix.toml ac --corner CORNER --samples 0
+--schematic --at lg=0,1`` and, for the high-gain cost, ``signoff sim signoff/core.toml core_ac
+--corner tt`` and ``signoff sim signoff/sumrix.toml trim --corner ss_hot`` (figure
+worst_band_top_bw_ghz), against 0.49 dB and 0.984 GHz on the schematic before the leg. The drawn
+core had 0.958 dB of core peaking at tt (limit 1.0) and 0.9106 GHz of band-top bandwidth at ss
+(limit 0.9), so the leg may cost at most 0.04 dB and 1.2 %.
+
+- Attempt 1: 20 um (two 10 um fingers, L 0.25 um) with 16 um of rsil in series. The step ran from
+  11.2 to 13.8 dB over the six corners, but the core peaking rose by 0.12 dB with 40 um and 0.07 dB
+  with 16 um, and the band-top bandwidth fell 1.7 % with 20 um. The peaking comes from the switch's
+  capacitance on fb: with the leg's far end held at ac ground the peaking fell back to 0.48 dB.
+- Attempt 2: the gate behind 50 kOhm, and the gate tied to in in high gain, to take the overlap
+  capacitance off in. Both lowered the band-top bandwidth further (0.961 and 0.941 GHz), because
+  the gate then couples in to fb, where the inverter's gain multiplies it.
+- Attempt 3: a leg from the tap x to fb. With 20 to 80 um the step was 5.7 to 12 dB, since ra
+  stays in series, and 80 um raised the core peaking at tt to 1.09 dB.
+- Attempt 4: a T switch, a second series switch at fb and a shunt to vss between the two. The
+  second switch's capacitance on fb cost more than it saved (band top 0.962 GHz).
+- Attempt 5: capacitance at x to win back bandwidth at ss. 40 fF gave back 1.1 % of the band-top
+  bandwidth but raised the core peaking at tt from 0.49 to 0.83 dB on the schematic, which the
+  drawn core cannot take.
+
+The drawn leg is 10 um in two 5 um fingers, with the smaller middle diffusion on fb. On the
+extracted core it reads 0.972 dB of core peaking at tt, but the band-top bandwidth at ss is
+0.8949 GHz, under its 0.9 GHz limit (``signoff sim signoff/sumrix.toml trim --corner ss_hot
+--samples 0``). Besides the devices, the leg adds 5.7 fF of wiring to in and 2.3 fF to fb
+(``python3 -m layout.net_caps build/extracted/sumrix_core.spice``), because in runs on the left edge
+and the fb columns stand right of the network, 45 um away. A 6 um switch still read 0.8985 GHz, and
+a TopMetal1 wire put 3 fF more on in than Metal5. The fix is open: the floorplan must bring in and
+fb together, for example with XRA turned so that its in end lies by the node columns.
+
+With 10 um the step is 8.3 dB at ss_bcs_cold, 8.7 dB at ss_cold, 12.7 dB at tt and 15.4 dB at
+ff_cold, so the 12 dB of the specification holds only near tt, and the zt_lg row takes the whole
+spread.

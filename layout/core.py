@@ -19,10 +19,13 @@ SWITCH_N = [{"w": "2u", "l": "0.25u", "ng": 1},    # XN0A, XN0B
 SWITCH_P = [{"w": "0.5u", "l": "0.25u", "ng": 1},  # XP0A, XP0B
             {"w": "1u", "l": "0.25u", "ng": 2},    # XP1A, XP1B
             {"w": "2u", "l": "0.25u", "ng": 4}]    # XP2A, XP2B
-TRIM_N = {"w": "0.5u", "l": "0.13u", "ng": 1}      # XI0N to XB2N
-TRIM_P = {"w": "1u", "l": "0.13u", "ng": 1}        # XI0P to XB2P
+LOW_GAIN = {"w": "10u", "l": "0.3u", "ng": 2}      # XNL
+TRIM_N = {"w": "0.5u", "l": "0.13u", "ng": 1}      # XI0N to XB2N, XILN, XBLN
+TRIM_P = {"w": "1u", "l": "0.13u", "ng": 1}        # XI0P to XB2P, XILP, XBLP
 SINK = {"w": "20u", "l": "2u", "ng": 4}             # XMSM, XMSD
 DEGENERATION = {"w": "0.5u", "l": "3u"}             # XRSM, XRSD, rppd
+LOW_GAIN_SINK = {"w": "6u", "l": "0.2u", "ng": 2}   # XMSL, XMSE
+SINK_SWITCH = {"w": "10u", "l": "0.13u", "ng": 4}   # XSSL, XSSE
 DUMMY_CAP = {"w": "19.1u", "l": "19.1u"}            # XCD, cmim
 LOAD = {"w": "0.5u", "l": "36u"}                    # XRDM, XRDD, rsil
 PAIR = {"w": "56u", "l": "0.2u", "ng": 28}          # XMCM, XMCD
@@ -348,29 +351,70 @@ heads = shapes(degeneration, (METAL[1], 0))
 head_low, head_high = heads[0].center(), heads[-1].center()
 
 
-def hang_sink(rail_bottom):
+low_gain_sink, sink_switch = device("nmos", **LOW_GAIN_SINK), device("nmos", **SINK_SWITCH)
+
+
+def hang_sink(rail_bottom, switched):
     """A sink row under a rail, its rppd on the right, its gate strap below; returns (row, strap y, rppd x).
 
     The row takes at least SINK_SLOT of height, so that its drain and source tracks keep their
-    places over a narrower finger."""
+    places over a narrower finger. Right of the rppd hang the low-gain sink and its source switch.
+    A switched pair also returns the x of the switch's gate stack; the other switch's gate is tied
+    to its sources."""
     row = Row("nmos", SINK, "A", X_SINK, rail_bottom - GAP - max(sink_finger, SINK_SLOT), fingers=SINK["ng"])
     degeneration_y = rail_bottom - 0.7 - head_high.y     # keeps the rppd pSD 0.31 from the rail (pSD.b)
     x = row.right + GAP
     place(degeneration, x, degeneration_y)
+    x_low = x + degeneration.dbbox().right + GAP
     x += head_low.x
     source = row.track(degeneration_y + head_low.y - row.y0, row.sources(), [x])
     via(1, x, source)
     vertical(1, x, degeneration_y + head_high.y, rail_bottom + 0.3)
     row.tie_to_source("top", row.edge("top") + STRAP)
-    strap = row.bus(side="bottom")
-    return row, strap, x
+
+    # Low-gain sink: drain on the row's drain track, gates on its strap, sources to the switch
+    top_y = rail_bottom - GAP
+    sink_height = um(LOW_GAIN_SINK["w"]) / LOW_GAIN_SINK["ng"]
+    switch_height = um(SINK_SWITCH["w"]) / SINK_SWITCH["ng"]
+    place(low_gain_sink, x_low, top_y - sink_height)
+    x_switch_row = x_low + max(item.right for item in shapes(low_gain_sink, ACTIV)) + GAP
+    place(sink_switch, x_switch_row, top_y - switch_height)
+    sink_strips = [x_low + item.center().x for item in shapes(low_gain_sink, (METAL[1], 0))]
+    switch_strips = [x_switch_row + item.center().x for item in shapes(sink_switch, (METAL[1], 0))]
+    strap = row.bus(side="bottom", reach=x_low + shapes(low_gain_sink, GATPOLY)[-1].right)
+    length = um(LOW_GAIN_SINK["l"])
+    for item in shapes(low_gain_sink, GATPOLY):
+        gate = x_low + item.center().x
+        box(GATPOLY, gate - length / 2, strap, gate + length / 2, top_y - sink_height)
+        poly_contact(gate, strap)
+    y_between = top_y - switch_height + 0.3
+    for x_strip in sink_strips[0::2] + switch_strips[1::2]:
+        via(1, x_strip, y_between)
+    horizontal(2, y_between, sink_strips[0], switch_strips[3])
+    via(1, sink_strips[1], row.y0 + SINK_DRAIN)
+    for x_strip in switch_strips[0::2]:
+        vertical(1, x_strip, top_y - 0.3, rail_bottom + 0.3, width=CONT)
+    switch_strap = top_y - switch_height - STRAP
+    gates = [x_switch_row + item.center().x for item in shapes(sink_switch, GATPOLY)]
+    for gate in gates:
+        box(GATPOLY, gate - um(SINK_SWITCH["l"]) / 2, switch_strap, gate + um(SINK_SWITCH["l"]) / 2, top_y - switch_height)
+        poly_contact(gate, switch_strap)
+    x_gate = switch_strips[-1] + GAP + VIA_PAD / 2
+    if switched:
+        metal(1, gates[0] - CONT / 2 - CONT_METAL, switch_strap - CONT / 2, x_gate, switch_strap + CONT / 2)
+        stack(x_gate, switch_strap, 1, 5)
+    else:
+        metal(1, switch_strips[0] - CONT / 2, switch_strap - CONT / 2, switch_strips[-1] + CONT / 2, switch_strap + CONT / 2)
+        for x_strip in (switch_strips[0], switch_strips[-1]):
+            metal(1, x_strip - CONT / 2, switch_strap, x_strip + CONT / 2, top_y - switch_height + 0.2)
+    return row, strap, x, sink_strips[1], (x_gate, switch_strap)
 
 
-sink_main, ctlm_strap, degeneration_main = hang_sink(Y_LOW)
+sink_main, ctlm_strap, degeneration_main, low_gain_in, lgb_stack = hang_sink(Y_LOW, True)
 y_sink_rail = ctlm_strap - CONT / 2 - STRAP_CLEARANCE - TAP
-sink_dummy, nbs_strap, degeneration_dummy = hang_sink(y_sink_rail)
+sink_dummy, nbs_strap, degeneration_dummy, low_gain_ind, _ = hang_sink(y_sink_rail, False)
 y_sink_floor = nbs_strap - CONT / 2 - STRAP_CLEARANCE - TAP
-SINK_RING = degeneration_main + 0.25 + GAP + 0.3      # right column of the sink ring
+SINK_RING = lgb_stack[0] + LANDING / 2 + GAP          # right column of the sink ring
 for y in (y_sink_rail, y_sink_floor):
     tap("ptap1", GUARD_RIGHT, SINK_RING, y, y + TAP, (X_GUARD + 0.09, y + 0.09, SINK_RING + 0.09, y + TAP - 0.09))
 tap("ptap1", SINK_RING, SINK_RING + TAP, y_sink_floor, y_sink_rail + TAP)
@@ -431,7 +475,7 @@ for side, step in zip(SIDES, (JUMPER_STEP, 2 * JUMPER_STEP)):
 
 # TRIM INVERTERS
 # One row on the lower rail, right of the switches: for each bit the first inverter makes tkn from
-# trimk and the second tk from tkn
+# trimk and the second tk from tkn. A fourth pair makes lgn and lgb from lg.
 trim_n, trim_p = device("nmos", **TRIM_N), device("pmos", **TRIM_P)
 trim_source, trim_drain = [item.center().x for item in shapes(trim_n, (METAL[1], 0))]
 trim_gate = shapes(trim_n, GATPOLY)[0].center().x
@@ -470,7 +514,8 @@ y_fb_exit = min((slot["y"] + SLOT_PITCH - 0.5 for slot in slots), key=lambda y: 
 
 # Node columns. The two returns of leg 2 take the leftmost, so that no track crosses their Metal4.
 # x runs the whole height of the group, and its capacitance peaks the response at tt, so each x column
-# has an empty column on either side.
+# has an empty column on either side. The two fb columns run side by side down to the low-gain
+# switches, so one column is kept empty between them against coupling.
 spans = defaultdict(list)                     # (side, net): heights that the column must reach
 for side in SIDES:
     for net in COLUMN_NETS:
@@ -481,7 +526,16 @@ for slot in slots:
         spans[(side, slot["drain"])].append(slot["y"] + heights[1])
 spans[("dummy", "fb")].append(y_td_channel)
 spans[("main", "fb")].append(y_fb_exit)
-fixed = [("main", "l2_0"), ("dummy", "l2_0"), None, ("main", "x"), None, ("dummy", "x"), None]
+
+# The low-gain switches sit in the gap under the lowest slot at fb, so that the fb columns reach down
+# to them no further than needed
+LEG_FINGER = um(LOW_GAIN["w"]) / LOW_GAIN["ng"]
+LEG_TRACKS = {"main": (0.3, 1.6), "dummy": (4.5, 3.2)}    # S and D; the drains 1.6 um apart against coupling
+y_low_gain = min(slot["y"] for slot in slots if slot["drain"] == "fb") - LEG_FINGER - 1.0
+for side in SIDES:
+    spans[(side, "fb")].append(y_low_gain + LEG_TRACKS[side][1])
+fixed = [("main", "l2_0"), ("dummy", "l2_0"), None, ("main", "x"), None, ("dummy", "x"), None,
+         ("dummy", "fb"), None, ("main", "fb")]
 column_of = {key: index for index, key in enumerate(fixed) if key}
 used = [[(min(spans[key]), max(spans[key]))] if key else [] for key in fixed]
 for key in sorted(set(spans) - set(fixed), key=lambda key: min(spans[key])):
@@ -516,12 +570,13 @@ X_SLOT = X_SLOT_GUARD + TAP + 2 * NWELL_TAP
 x_switch = {"main": X_SLOT + TAP + NWELL_TAP + 1.05}
 x_switch["dummy"] = x_switch["main"] + SWITCH_SPAN
 X_TRIM = x_switch["dummy"] + SWITCH_SPAN - 1.0 + 0.6 - INPUT_OFFSET
+GATE_BITS = [("t0n", "t0"), ("t1n", "t1"), ("t2n", "t2"), ("lgn", "lgb")]   # inverted, buffered
 gate_columns = {}
-for k in range(3):
+for k, (inverted, buffered) in enumerate(GATE_BITS):
     x_first = X_TRIM + k * INVERTER_PAIR
-    gate_columns[f"t{k}n"] = (x_first + trim_drain + x_first + INVERTER_PITCH + INPUT_OFFSET) / 2
-    gate_columns[f"t{k}"] = x_first + INVERTER_PITCH + trim_drain + 0.5
-x_trim_tap = X_TRIM + 2 * INVERTER_PAIR + INVERTER_PITCH + 1.4
+    gate_columns[inverted] = (x_first + trim_drain + x_first + INVERTER_PITCH + INPUT_OFFSET) / 2
+    gate_columns[buffered] = x_first + INVERTER_PITCH + trim_drain + 0.5
+x_trim_tap = X_TRIM + (len(GATE_BITS) - 1) * INVERTER_PAIR + INVERTER_PITCH + 1.4
 gate_spans = defaultdict(list)
 vddi_taps = []
 
@@ -567,6 +622,40 @@ for slot in slots:
     stack(X_SLOT + TAP / 2, y_tap, 1, 4)
     vddi_taps.append(y_tap)
 
+# LOW-GAIN SLOT
+# The low-gain switch of each TIA, an NMOS alone, main left of dummy as in the slots. The middle
+# strip goes to the fb column. The outer strips rise at the left to Metal5, which runs over the
+# network to the in or ind spine. Metal5 adds less to in than TopMetal1, whose least width is 1.64 um.
+leg_cell = device("nmos", **LOW_GAIN)
+leg_strips = [item.center().x for item in shapes(leg_cell, (METAL[1], 0))]
+leg_gates = []
+risers = {"main": (x_switch["main"] - 1.3, X_IN), "dummy": (x_switch["main"] - 0.65, X_IND)}
+for side, level in zip(SIDES, (3, 4)):
+    x0 = x_switch[side]
+    place(leg_cell, x0, y_low_gain)
+    xs = [x0 + x for x in leg_strips]
+    x_riser, spine = risers[side]
+    y_source, y_drain = (y_low_gain + height for height in LEG_TRACKS[side])
+    for x in xs[0::2]:
+        stack(x, y_source, 1, level)
+    horizontal(level, y_source, x_riser, max(xs[0::2]))
+    stack(x_riser, y_source, level, 5)
+    stack(spine, y_source, 3, 5)
+    horizontal(5, y_source, spine, x_riser)
+    for x in xs[1::2]:
+        stack(x, y_drain, 1, level)
+    horizontal(level, y_drain, column_x[(side, "fb")], max(xs[1::2]))
+    stack(column_x[(side, "fb")], y_drain, 2, level)
+    leg_gates += [x0 + item.center().x for item in shapes(leg_cell, GATPOLY)]
+leg_length = um(LOW_GAIN["l"])
+y_leg_strap = y_low_gain - STRAP
+for x in leg_gates:
+    box(GATPOLY, x - leg_length / 2, y_leg_strap, x + leg_length / 2, y_low_gain)
+    poly_contact(x, y_leg_strap)
+metal(1, leg_gates[0] - CONT / 2 - CONT_METAL, y_leg_strap - CONT / 2, gate_columns["lgb"], y_leg_strap + CONT / 2)
+via(1, gate_columns["lgb"], y_leg_strap)
+gate_spans["lgb"].append(y_leg_strap)
+
 
 def trim_inverter(x0):
     """NMOS on the rail, PMOS above, gates joined through the gap; returns the drain's x."""
@@ -584,14 +673,15 @@ def trim_inverter(x0):
 
 
 trim_inputs = []
-for k in range(3):
+for k, (inverted, buffered) in enumerate(GATE_BITS):
     x_first = X_TRIM + k * INVERTER_PAIR
     x_second = x_first + INVERTER_PITCH
     horizontal(1, y_trim_gate, trim_inverter(x_first), x_second + INPUT_OFFSET)
-    horizontal(1, y_trim_gate, trim_inverter(x_second), gate_columns[f"t{k}"])
-    for net in (f"t{k}n", f"t{k}"):
-        via(1, gate_columns[net], y_trim_gate)
-        vertical(2, gate_columns[net], y_trim_gate, max(gate_spans[net]))
+    horizontal(1, y_trim_gate, trim_inverter(x_second), gate_columns[buffered])
+    for net in (inverted, buffered):
+        if gate_spans[net]:
+            via(1, gate_columns[net], y_trim_gate)
+            vertical(2, gate_columns[net], y_trim_gate, max(gate_spans[net]))
     stack(x_first + INPUT_OFFSET, y_trim_gate, 1, 3)
     metal(1, x_first + INPUT_OFFSET - 0.16, y_trim_gate - 0.16, x_first + INPUT_OFFSET + 0.16, y_trim_gate + 0.16)  # M1.d
     trim_inputs.append(x_first + INPUT_OFFSET)
@@ -644,7 +734,7 @@ for index, name in enumerate(["load_dummy_low", "load_main_side", "load_dummy_si
 X_PM = load_ends["load_main_side"][1].right + 1.0
 X_PD = X_PM + 1.0
 X_VDDI_NETWORK = max(X_PD + 0.9, x_trim_tap + TAP + 0.8)   # Metal3 riser from the vddi rail
-X_CS = X_VDDI_NETWORK + 1.0
+X_CS = max(X_VDDI_NETWORK, tail_high.right) + 1.0
 X_VSS = X_CS + 1.0                            # Metal3 spine joining the vss rails at the right
 X_EDGE = X_VSS + 1.2                          # centre of the last track; the outline ends half a
 EDGE = X_EDGE + TRACK / 2                     # track beyond
@@ -652,7 +742,8 @@ EDGE = X_EDGE + TRACK / 2                     # track beyond
 # Supply rails and the left guard column
 tap("ptap1", X_GUARD, GUARD_RIGHT, y_sink_floor, Y_TOP)
 tap("ptap1", GUARD_RIGHT, X_EDGE - 0.3, Y_LOW, Y_LOW + TAP, (X_GUARD + 0.09, Y_LOW + 0.09, X_EDGE - 0.39, Y_LOW + TAP - 0.09))
-tap("ptap1", GUARD_RIGHT, X_EDGE - 0.3, Y_UP, Y_UP + RAIL_TAP, (X_GUARD + 0.09, Y_UP + 0.09, X_EDGE - 0.39, Y_UP + RAIL_TAP - 0.09))
+# The upper rail's Metal1 takes the PCell's full height, so that no notch is left by the guard column
+tap("ptap1", GUARD_RIGHT, X_EDGE - 0.3, Y_UP, Y_UP + RAIL_TAP, (X_GUARD + 0.09, Y_UP + 0.03, X_EDGE - 0.39, Y_UP + RAIL_TAP - 0.03))
 rail_up = Y_UP + RAIL_TAP / 2
 rail_low = Y_LOW + TAP / 2
 rail_vddi = y_ntap_top + RAIL_TAP / 2
@@ -774,12 +865,17 @@ for y in vddi_taps:
 horizontal(1, y_trim_vddi, X_TRIM, X_VDDI_NETWORK)
 stack(X_VDDI_NETWORK, y_trim_vddi, 1, 3)
 
+# lgb from the bottom of its gate column on Metal5 to the low-gain sink's switch
+stack(gate_columns["lgb"], y_trim_gate, 2, 5)
+horizontal(5, y_trim_gate, lgb_stack[0], gate_columns["lgb"])
+vertical(5, lgb_stack[0], lgb_stack[1], y_trim_gate)
+
 # Trim inputs down to the bottom edge
 for x in trim_inputs:
     vertical(3, x, 0.15, y_trim_gate)
 
 # Sinks: drains on in and ind; ind goes on to the cmim top plate
-in_sink = sink_main.track(SINK_DRAIN, sink_main.strips(), [X_IN])
+in_sink = sink_main.track(SINK_DRAIN, sink_main.strips(), [X_IN, low_gain_in])
 ind_sink = sink_dummy.track(SINK_DRAIN, sink_dummy.strips(), [X_IND])
 via(2, X_IN, in_sink)
 vertical(3, X_IN, in_sink, spine_top[X_IN])
@@ -832,8 +928,8 @@ pin("pm", 2, X_EDGE - 0.3, pm_track - 0.15, X_EDGE + 0.15, pm_track + 0.15)
 pin("pd", 2, X_EDGE - 0.3, pd_track - 0.15, X_EDGE + 0.15, pd_track + 0.15)
 pin("tm", 2, X_EDGE - 0.3, y_tm_channel - 0.15, X_EDGE + 0.15, y_tm_channel + 0.15)
 pin("fb", 5, X_EDGE - 0.3, y_fb_exit - 0.15, X_EDGE + 0.15, y_fb_exit + 0.15)
-for k, x in enumerate(trim_inputs):
-    pin(f"trim{k}", 3, x - 0.15, 0.0, x + 0.15, 0.3)
+for name, x in zip(["trim0", "trim1", "trim2", "lg"], trim_inputs):
+    pin(name, 3, x - 0.15, 0.0, x + 0.15, 0.3)
 for name, y in (("vdd", rail_vdd), ("vddi", rail_vddi), ("vss", rail_up)):
     pin(name, 2, 0.0, y - RAIL / 2, 0.6, y + RAIL / 2)
     pin(name, 2, EDGE - 0.6, y - RAIL / 2, EDGE, y + RAIL / 2)

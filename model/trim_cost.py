@@ -26,11 +26,15 @@ REFERENCE = 10e6
 
 # NETLISTS
 def plain_tia(text, length):
-    """sumrix_tia with its feedback network replaced by one rsil between in and fb."""
+    """sumrix_tia with its feedback network replaced by one rsil between in and fb.
+
+    The low-gain leg stays, so that both channels carry its off capacitance."""
     head, rest = text.split("* FEEDBACK NETWORK", 1)
     if ".ends sumrix_tia" not in rest:
         raise ValueError("spice/sumrix_tia.sp has no .ends sumrix_tia after its network")
-    return head + f"XRF in fb vss rsil w=0.5u l={length * 1e6:.4f}u\n.ends sumrix_tia\n"
+    network = rest.split(".ends sumrix_tia", 1)[0]
+    leg = "* LOW-GAIN LEG" + network.split("* LOW-GAIN LEG", 1)[1] if "* LOW-GAIN LEG" in network else ""
+    return head + f"XRF in fb vss rsil w=0.5u l={length * 1e6:.4f}u\n" + leg + ".ends sumrix_tia\n"
 
 
 def copy_cells(folder, plain_length=None):
@@ -66,7 +70,7 @@ def rf_deck(corner, top, rsh):
         ".param vdd=1.2",
         "VDD vdd 0 {vdd}",
         "IIN 0 in dc 0",
-        "XT in tm tm t0 t0n t1 t1n t2 t2n vdd 0 sumrix_tia",
+        "XT in tm tm t0 t0n t1 t1n t2 t2n 0 vdd 0 sumrix_tia",
         "XI0 t0n trim0 0 vdd t0 inverter_pair",
         "XI1 t1n trim1 0 vdd t1 inverter_pair",
         "XI2 t2n trim2 0 vdd t2 inverter_pair",

@@ -11,10 +11,18 @@ TIA = Path(__file__).parents[1] / "spice/sumrix_tia.sp"
 
 def test_plain_tia_keeps_the_inverter_and_ports():
     text = trim_cost.plain_tia(TIA.read_text(), 75e-6)
-    assert ".subckt sumrix_tia in out fb t0 t0n t1 t1n t2 t2n vdd vss" in text
+    assert ".subckt sumrix_tia in out fb t0 t0n t1 t1n t2 t2n lg vdd vss" in text
     assert "XMN out in vss vss" in text and "XMP out in vdd vdd" in text
     assert "XRF in fb vss rsil w=0.5u l=75.0000u" in text
     assert "XRA" not in text and "XN0A" not in text
+    assert "XNL fb lg in vss" in text
+    assert text.rstrip().endswith(".ends sumrix_tia")
+
+
+def test_plain_tia_without_a_low_gain_leg():
+    text = trim_cost.plain_tia(".subckt sumrix_tia in out fb vdd vss\n* FEEDBACK NETWORK\nXRA in fb vss rsil\n"
+                               ".ends sumrix_tia\n", 75e-6)
+    assert "XRA" not in text and "XRF in fb" in text
     assert text.rstrip().endswith(".ends sumrix_tia")
 
 
