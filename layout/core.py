@@ -27,7 +27,7 @@ DEGENERATION = {"w": "0.5u", "l": "3u"}             # XRSM, XRSD, rppd
 LOW_GAIN_SINK = {"w": "6u", "l": "0.2u", "ng": 2}   # XMSL, XMSE
 SINK_SWITCH = {"w": "10u", "l": "0.13u", "ng": 4}   # XSSL, XSSE
 DUMMY_CAP = {"w": "19.1u", "l": "19.1u"}            # XCD, cmim
-LOAD = {"w": "0.5u", "l": "36u"}                    # XRDM, XRDD, rsil
+LOAD = {"w": "0.5u", "l": "34u"}                    # XRDM, XRDD, rsil
 PAIR = {"w": "56u", "l": "0.2u", "ng": 28}          # XMCM, XMCD
 TAIL = {"w": "200u", "l": "0.2u", "ng": 80}         # XMT
 

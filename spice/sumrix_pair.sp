@@ -2,10 +2,12 @@
 .subckt sumrix_pair tm td pm pd ctlt vdd vss
 
 * LOADS
-* About 510 Ohm, so each side carries 0.35 to 0.55 mA at the 0.17 VDD drop that the drop loop holds.
-* The gain is (gm/Id) times the drop whatever RD is, and the lower RD halves the pair's noise.
-XRDM vdd pm vss rsil w=0.5u l=36u
-XRDD vdd pd vss rsil w=0.5u l=36u
+* About 480 Ohm, so each side carries 0.37 to 0.58 mA at the 0.17 VDD drop that the drop loop holds.
+* The gain is (gm/Id) times the drop whatever RD is, and a lower RD moves the pair's pole up. Do not
+* lower it further: at ss_bcs_cold the CS devices then need more gate drive than VM leaves, and
+* the drop loop runs Mt's gate into the rail (31 um put ctlt at 1.08 V there).
+XRDM vdd pm vss rsil w=0.5u l=34u
+XRDD vdd pd vss rsil w=0.5u l=34u
 
 * COMMON-SOURCE DEVICES
 * Wide enough that at ss_cold (VM near 0.5 V) Mt still sits below the rail and the drop loop keeps control
