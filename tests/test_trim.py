@@ -5,7 +5,7 @@ import pytest
 from model import trim
 
 CASES = Path(__file__).parent / "cases"
-INCLUDE = [6.155, 6.439, 6.722, 7.133, 7.566, 7.840, 8.109]
+INCLUDE = [6.155, 6.439, 6.722, 7.110, 7.566, 7.720, 8.109]
 
 
 # THRESHOLDS
@@ -63,7 +63,7 @@ def test_code_at_the_kit_corners():
 
 
 def test_boundary_margin():
-    assert trim.boundary_margin_pct(7.00, INCLUDE) == pytest.approx(100 * 0.133 / 7.133)
+    assert trim.boundary_margin_pct(7.00, INCLUDE) == pytest.approx(100 * 0.110 / 7.110)
     assert trim.boundary_margin_pct(6.02, INCLUDE) == pytest.approx(100 * 0.135 / 6.155)
     assert trim.boundary_margin_pct(7.98, INCLUDE) == pytest.approx(100 * 0.129 / 8.109)
 
@@ -94,7 +94,7 @@ def test_residual_sign():
 # BAND TOPS
 def test_band_tops_clipped_to_the_kit_range():
     tops = trim.band_tops(INCLUDE, 6.02, 7.98)
-    assert tops == {0: 6.155, 1: 6.439, 2: 6.722, 3: 7.133, 4: 7.566, 5: 7.840, 6: 7.98}
+    assert tops == {0: 6.155, 1: 6.439, 2: 6.722, 3: 7.110, 4: 7.566, 5: 7.720, 6: 7.98}
 
 
 def test_band_tops_drop_empty_bands():
