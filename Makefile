@@ -6,7 +6,7 @@ MODEL_RUN_DIR ?= build/model
 DATASHEET_SPEC ?= build/signoff/sumrix/spec
 BENCHES := ac noise dc prbs loop drop_loop out_loop tia_loop startup psr balance model trim
 
-.PHONY: test unit signoff typical budget design-space prbs crossings datasheet layout layout-png layout-caps clean
+.PHONY: test unit signoff typical budget design-space prbs crossings datasheet layout layout-png layout-caps dynamic-range mode-change clean
 
 test: unit signoff
 
@@ -43,10 +43,21 @@ datasheet: design-space layout-png $(DATASHEET_SPEC)/values.csv
 build/signoff/sumrix/spec/values.csv: | layout
 	signoff run signoff/sumrix.toml
 
-prbs: benches/prbs7_current.inc
+prbs: benches/prbs7_current.inc benches/prbs7_shape.inc
 
 benches/prbs7_current.inc: benches/gen_prbs7.py
 	$(PYTHON) benches/gen_prbs7.py $@
+
+benches/prbs7_shape.inc: benches/gen_prbs7.py
+	$(PYTHON) benches/gen_prbs7.py --shape $@
+
+# Overload searches outside CI, some 100 CPU minutes each; their records go to doc/
+# (RANGE_FLAGS="--corners tt ss_cold --modes 0" narrows a run)
+dynamic-range: layout
+	$(PYTHON) -m model.dynamic_range $(RANGE_FLAGS)
+
+mode-change: layout
+	$(PYTHON) -m model.mode_sweep $(MODE_FLAGS)
 
 layout:
 	$(KLAYOUT) -r layout/core.py

@@ -508,3 +508,32 @@ at 33 kHz at ss_bcs_cold, where Mt runs near the rail, and at 196 kHz to 2 MHz e
 least 84 deg (``signoff sim signoff/sumrix.toml drop_loop --samples 0``). Its forward gain spreads
 more than 50 times over the corners, so the budget's crossover near the offset loop's or above is
 missed at ss_bcs_cold; start-up there still settles in under 5 us.
+
+Overload and mode change
+------------------------
+
+The overload rows run ``benches/overload.sp`` (``signoff sim signoff/sumrix.toml overload --corner
+CORNER --samples 0 --at ipp=AMPLITUDE --at lg=MODE``), which starts from the operating point at the
+mean light, as the prbs bench does.
+
+- overload_lg and overload_lg_pwd at 1 mA pp miss at every corner, because lg does nothing yet and
+  the run is a high-gain one. The pulse-width distortion reads 0.263 UI at tt, 0.297 at ss_cold,
+  0.525 at ss_hot, 0.151 at ff_cold, 0.304 at ff_hot and 0.294 at ss_bcs_cold, with the eye still
+  open (124 mV at ss_hot, 261 to 433 mV elsewhere). The rows wait for the low-gain mode.
+- The first overload bench judged two repeats after a left-out one, as the prbs bench does, and
+  took 120 s of CPU at 1 mA pp at tt. It now judges one period after the first 16 bits, which
+  holds every 7-bit pattern, and takes 52 to 77 s at 1 mA pp and 25 to 32 s at 100 uA pp. The
+  distortion at 1 mA pp moved from 0.282 to 0.263 UI at tt between the two windows, because the
+  loops, lost at that light, drift during the run.
+- The first mode-change run stepped lg at 0.35 us with 100 uA pp running (``--at
+  tswitch=0.35u`` with the deck's tafter of 4 us, 9.1 CPU minutes at tt). Even with lg doing
+  nothing, outp - outn, taken as its mean over one pattern period, left its 0.3 mV band until
+  2.77 us after the step, because at 100 uA pp the compressed pattern has another mean than the
+  operating point's light, and the output loop was still taking that out. The bench now runs
+  20 uA pp. The first full-period means after the pattern starts are then 0.36 mV on pm - pd and
+  0.15 mV on outp - outn at ss_bcs_cold, against 4.0 and 3.3 mV at 100 uA pp at tt, and the
+  settling reads 0 us at ss_bcs_cold while lg does nothing (3.3 CPU minutes).
+- The pattern was also tried as a B-source pwl() of time, which sets no breakpoints. It halved the
+  time points of the mode-change run (6.6 against 12.8 thousand per microsecond at tt) but saved
+  only 27 percent of the CPU time, and a step can then pass over an isolated bit, so the PWL
+  source stays.

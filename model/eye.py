@@ -280,3 +280,68 @@ def noise_rms(f, density):
     if np.any(density < 0):
         raise ValueError("a density cannot be negative")
     return float(np.sqrt(np.sum(0.5 * (density[1:] + density[:-1]) * np.diff(f))))
+
+
+# PULSE WIDTH
+def _crossing(time, value, start, stop, threshold):
+    """Time at which value passes threshold between samples start and stop (adjacent)."""
+    below, above = value[start] - threshold, value[stop] - threshold
+    return time[start] + (time[stop] - time[start]) * below / (below - above)
+
+
+def pulse_width_distortion(time, value, bits, bit_time, first_bit_start, skip_bits, phase,
+                           threshold=0.0):
+    """Mean width of the isolated ones (0 1 0) at the decision level, less one bit time.
+
+    Each isolated one is found about its eye centre first_bit_start + k * bit_time + phase, the
+    phase that eye_height returns. Its width runs from the crossing up before its highest sample
+    within half a bit of the centre to the crossing down after it. Both crossings must lie
+    within 1.5 bit times of the centre, so a one that never passes the decision level, or that
+    merges with its neighbours, raises ValueError. Returns (mean, widths) in bit times, the mean
+    signed and positive for ones that are too wide.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    bits = np.asarray(bits, dtype=int)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise ValueError("time and value must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("non-finite waveform")
+    if not np.all(np.diff(time) > 0):
+        raise ValueError("time must increase")
+    if not (np.isfinite(bit_time) and bit_time > 0):
+        raise ValueError("bit_time must be positive")
+
+    index = np.arange(max(skip_bits, 1), len(bits) - 1)
+    isolated = index[(bits[index - 1] == 0) & (bits[index] == 1) & (bits[index + 1] == 0)]
+    if isolated.size == 0:
+        raise ValueError("the pattern has no isolated one after skip_bits")
+
+    widths = []
+    for bit in isolated:
+        centre = first_bit_start + bit * bit_time + phase
+        first, last = centre - 1.5 * bit_time, centre + 1.5 * bit_time
+        if first < time[0] or last > time[-1]:
+            raise ValueError("the waveform does not cover the isolated one at bit %d" % bit)
+        inside = np.flatnonzero((time >= first) & (time <= last))
+        near = inside[np.abs(time[inside] - centre) <= 0.5 * bit_time]
+        if near.size == 0:
+            raise ValueError("no sample within half a bit of the one at bit %d" % bit)
+        peak = near[np.argmax(value[near])]
+        if value[peak] <= threshold:
+            raise ValueError("the isolated one at bit %d never crosses the decision level" % bit)
+
+        up = peak
+        while up > inside[0] and value[up - 1] > threshold:
+            up -= 1
+        down = peak
+        while down < inside[-1] and value[down + 1] > threshold:
+            down += 1
+        if up == inside[0] or down == inside[-1]:
+            raise ValueError("the isolated one at bit %d has no crossing within 1.5 bits" % bit)
+        rise = _crossing(time, value, up - 1, up, threshold)
+        fall = _crossing(time, value, down, down + 1, threshold)
+        widths.append((fall - rise) / bit_time)
+
+    widths = np.array(widths)
+    return float(widths.mean() - 1.0), widths

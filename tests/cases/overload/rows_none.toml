@@ -1,0 +1,4 @@
+[[spec]]
+name = "main"
+figure = "prbs.eye_mv"
+min = 12
