@@ -287,8 +287,9 @@ def write_doc(path, png, ranges, points, amplitudes, modes, corners, limits, sta
         "Run",
         "---",
         "",
-        "The search ran from %s to %s UTC as ``python3 -m model.dynamic_range %s``, %d runs of"
-        % (started, finished, " ".join(argv), len(points)),
+        "The search ran from %s to %s UTC as ``%s``, %d runs of"
+        % (started, finished, " ".join(["python3", "-m", "model.dynamic_range"] + list(argv)),
+           len(points)),
         "",
         "::",
         "",

@@ -92,8 +92,9 @@ def write_doc(path, results, started, finished, argv):
         "Run",
         "---",
         "",
-        "The sweep ran from %s to %s UTC as ``python3 -m model.mode_sweep %s``, %d runs of"
-        % (started, finished, " ".join(argv), len(results)),
+        "The sweep ran from %s to %s UTC as ``%s``, %d runs of"
+        % (started, finished, " ".join(["python3", "-m", "model.mode_sweep"] + list(argv)),
+           len(results)),
         "",
         "::",
         "",

@@ -462,3 +462,4 @@ def test_sweep_record_marks_failed_and_slow_runs(tmp_path):
     assert rows[0].endswith(" met") and not rows[0].endswith("not met")
     assert rows[1].endswith("not met")
     assert rows[2].endswith("failed: the run left 0 post logs")
+    assert "as ``python3 -m model.mode_sweep``, 3 runs" in text
