@@ -8,7 +8,7 @@ SUMRIX load balance of the pair outputs
 * loop holds them. Each side is driven alone while the other is held, and the admittances that the
 * two pair outputs see are compared.
 VDD vdd 0 {vdd}
-XBIAS nb nbs vref vdd vdd 0 sumrix_bias
+XBIAS nb nbs vref vdd 0 vdd 0 sumrix_bias
 EPM pmx 0 vref 0 1
 VPM pm pmx dc 0 ac 1
 EPD pdx 0 vref 0 1

@@ -10,7 +10,7 @@ XOFS pm pd ctlm_drv nb en vdd vss sumrix_ota wpair=240u npair=24 wload=180u nloa
 XNET pm pd pcm ctlm_ld vss sumrix_loopnet
 XDROP pcm vref ctlt_drv nb en vdd vss sumrix_ota
 XOUT outp outn ctlf_drv ctlr nb en vdd vss sumrix_ota_out
-XBIAS nb nbs vref en vdd vss sumrix_bias
+XBIAS nb nbs vref en lg vdd vss sumrix_bias
 XCWIN in vss cparasitic c=10f
 XCWPM pm vss cparasitic c=6f
 XCWPD pd vss cparasitic c=6f

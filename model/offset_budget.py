@@ -118,7 +118,7 @@ def ota_deck(corner):
         f".include {ROOT / 'spice/sumrix_ota_out.sp'}",
         f".include {ROOT / 'spice/sumrix_bias.sp'}",
         "VDD vdd 0 {vdd}",
-        "XB nb nbs vref vdd vdd 0 sumrix_bias",
+        "XB nb nbs vref vdd 0 vdd 0 sumrix_bias",
         ".param vcm={vdd > 1.25 ? 0.69 : (vdd > 1.1 ? 0.57 : 0.44)}",
         "VCM cm 0 {vcm}",
         "VIN inp cm dc 0 ac 1",

@@ -29,7 +29,7 @@ XOUT outp outn ctlf ctlr nb en vdd vss sumrix_ota_out
 * POWER-DOWN
 * en reaches every cell but the core. With en low the core's inverters lose vddi at the supply
 * filter's header, and its tail and main sink go off with ctlt and ctlm, which the OTAs clamp.
-XBIAS nb nbs vref en vdd vss sumrix_bias
+XBIAS nb nbs vref en lg vdd vss sumrix_bias
 
 * WIRE LOADS BETWEEN CELLS
 * The core is drawn and extracted, so only the wires outside it are estimated here, at about

@@ -1,5 +1,5 @@
 * Reference current, dummy-sink bias and drop reference
-.subckt sumrix_bias nb nbs vref en vdd vss
+.subckt sumrix_bias nb nbs vref en lg vdd vss
 
 * ENABLE
 xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -27,13 +27,22 @@ xclnbs nbs enb vss vss sg13_lv_nmos w=0.5u l=0.13u   ; shortest, because longer 
 
 * VREF DIVIDER
 * Six rppd segments of one width, the top one 2 percent longer, give 0.83 VDD within 0.1 percent
-xrt vdd vt vss rppd w=1u l=94u
+xrt vdd vtl vss rppd w=1u l=16u
+xrt2 vtl vt vss rppd w=1u l=78u
 xrb1 vt v1 vss rppd w=1u l=92u
 xrb2 v1 v2 vss rppd w=1u l=92u
 xrb3 v2 v3 vss rppd w=1u l=92u
 xrb4 v3 v4 vss rppd w=1u l=92u
 xrb5 v4 v5 vss rppd w=1u l=92u
 xsdiv v5 en vss vss sg13_lv_nmos w=10u l=0.13u ng=2   ; 86 Ohm at ss_hot, 0.01 percent of vref
+* LOW-GAIN DROP
+* With lg high the top segment's first 16 um is shorted, so the drop loop holds the pair's drop at
+* 0.145 VDD instead of 0.17 VDD. The low-gain leg takes away the dummy sink's I0 Rf that lifts tm
+* and td above VM, and at ss_bcs_cold the CS devices then cannot carry the high-gain current: Mt's
+* gate ran into the rail with the pair's drop at 0.167 V.
+xlgn lgn lg vss vss sg13_lv_nmos w=0.5u l=0.13u
+xlgp lgn lg vdd vdd sg13_lv_pmos w=1u l=0.13u
+xslg vdd lgn vtl vdd sg13_lv_pmos w=10u l=0.13u ng=2   ; about 0.2 kOhm across 4.2 kOhm
 xrv vt vref vss rhigh w=0.5u l=37u     ; filter pole near 0.5 MHz, settles in under 4 us
 xcv vref vss cap_cmim w=40u l=40u
 .ends sumrix_bias
