@@ -19,7 +19,7 @@ SWITCH_N = [{"w": "2u", "l": "0.25u", "ng": 1},    # XN0A, XN0B
 SWITCH_P = [{"w": "0.5u", "l": "0.25u", "ng": 1},  # XP0A, XP0B
             {"w": "1u", "l": "0.25u", "ng": 2},    # XP1A, XP1B
             {"w": "2u", "l": "0.25u", "ng": 4}]    # XP2A, XP2B
-LOW_GAIN = {"w": "10u", "l": "0.3u", "ng": 2}      # XNL
+LOW_GAIN = {"w": "12u", "l": "0.3u", "ng": 2}      # XNL
 TRIM_N = {"w": "0.5u", "l": "0.13u", "ng": 1}      # XI0N to XB2N, XILN, XBLN
 TRIM_P = {"w": "1u", "l": "0.13u", "ng": 1}        # XI0P to XB2P, XILP, XBLP
 SINK = {"w": "20u", "l": "2u", "ng": 4}             # XMSM, XMSD

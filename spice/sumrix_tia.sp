@@ -66,12 +66,14 @@ XN2B l2_3 t2 fb vss sg13_lv_nmos w=8u l=0.25u ng=4
 XP2B l2_3 t2n fb vdd sg13_lv_pmos w=2.0u l=0.25u ng=4
 
 * LOW-GAIN LEG
-* With lg high an NMOS across Rf lowers the transimpedance by 8 dB at the slow corners, 12.7 dB at
-* tt and 15 dB at the fast ones. It has no PMOS beside it, because at VM, where both of its
-* terminals sit, a PMOS would barely conduct. Its off capacitance on in and fb, with the wiring between the two, costs the high-gain
-* band-top bandwidth at ss more than that row leaves (doc/failures.rst), so it is no wider. The
-* middle diffusion, the smaller one, faces fb, where a femtofarad costs more peaking than on in.
-* Fingers of 5 um, since narrow ones have a higher threshold.
-XNL fb lg in vss sg13_lv_nmos w=10u l=0.3u ng=2
+* With lg high an NMOS across Rf lowers the transimpedance by about 10 dB at the slow corners and
+* 15 dB at the fast ones. It has no PMOS beside it, because at VM, where both of its terminals
+* sit, a PMOS would barely conduct. Its on-resistance falls as fb swings below in, so a large
+* input's ones are compressed: 12 um keeps the pulse-width distortion at 1 mA pp under 0.09 UI at
+* ss, where 10 um gave 0.10 UI. Its off capacitance on in and fb, with the wiring between the two,
+* costs the high-gain band-top bandwidth at ss, so it is no wider (doc/failures.rst). The middle
+* diffusion, the smaller one, faces fb, where a femtofarad costs more peaking than on in.
+* Fingers of 6 um, since narrow ones have a higher threshold.
+XNL fb lg in vss sg13_lv_nmos w=12u l=0.3u ng=2
 
 .ends sumrix_tia
