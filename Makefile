@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MODEL_RUN_DIR ?= build/model
 # The spec folder of a whole signoff run of the channel, read by the budget and the datasheet
 DATASHEET_SPEC ?= build/signoff/sumrix/spec
-BENCHES := ac noise dc prbs loop drop_loop out_loop tia_loop startup psr balance model trim
+BENCHES := ac noise dc prbs loop drop_loop out_loop tia_loop startup psr balance model trim powerdown overload mode_change
 
 .PHONY: test unit signoff typical budget design-space prbs crossings datasheet layout layout-png layout-caps dynamic-range mode-change clean
 
@@ -43,13 +43,16 @@ datasheet: design-space layout-png $(DATASHEET_SPEC)/values.csv
 build/signoff/sumrix/spec/values.csv: | layout
 	signoff run signoff/sumrix.toml
 
-prbs: benches/prbs7_current.inc benches/prbs7_shape.inc
+prbs: benches/prbs7_current.inc benches/prbs7_shape.inc benches/prbs7_burst.inc
 
 benches/prbs7_current.inc: benches/gen_prbs7.py
 	$(PYTHON) benches/gen_prbs7.py $@
 
 benches/prbs7_shape.inc: benches/gen_prbs7.py
 	$(PYTHON) benches/gen_prbs7.py --shape $@
+
+benches/prbs7_burst.inc: benches/gen_prbs7.py
+	$(PYTHON) benches/gen_prbs7.py --burst $@
 
 # Overload searches outside CI, some 100 CPU minutes each; their records go to doc/
 # (RANGE_FLAGS="--corners tt ss_cold --modes 0" narrows a run)

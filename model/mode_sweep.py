@@ -1,6 +1,6 @@
 """Loop settling after a mode change at every corner, in both directions, with the pattern running.
 
-Usage: python3 -m model.mode_sweep [--corners ...] [--inputs 20u] [--tafter 2u] [--jobs 3]
+Usage: python3 -m model.mode_sweep [--corners ...] [--inputs 20u] [--tafter 20u] [--jobs 3]
 """
 import argparse
 import datetime
@@ -63,8 +63,9 @@ def write_doc(path, results, started, finished, argv):
         "This file is written by ``make mode-change`` (``model/mode_sweep.py``); rerun it rather "
         "than edit it.",
         "",
-        "The mode-change bench (``benches/mode_change.sp``) steps lg once with the PRBS7 pattern "
-        "running and reads the time until the offset, drop and output loops are settled again, "
+        "The mode-change bench (``benches/mode_change.sp``) steps lg once while a PRBS7 burst "
+        "runs (seven periods, to 0.91 us, then the light holds at its mean) and reads the time "
+        "until the offset, drop and output loops are settled again, "
         "each on its mean over one pattern period within the band of the start-up row. The row "
         "mode_change asks for at most %d us. A run reads 1000 us when a loop is still outside its "
         "band half a microsecond before the run ends, so a longer tafter is needed before such a "
@@ -109,7 +110,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     parser.add_argument("--corners", nargs="+", default=CORNERS, choices=CORNERS)
     parser.add_argument("--inputs", nargs="+", default=["20u"])
-    parser.add_argument("--tafter", default="2u")
+    parser.add_argument("--tafter", default="20u")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--doc", default=str(DOC))
     options = parser.parse_args(argv)

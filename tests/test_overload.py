@@ -175,6 +175,29 @@ def test_shape_include_is_what_the_generator_writes(tmp_path):
         (ROOT / "benches" / "prbs7_shape.inc").read_text()
 
 
+def test_burst_include_is_what_the_generator_writes(tmp_path):
+    subprocess.run([sys.executable, str(ROOT / "benches" / "gen_prbs7.py"), "--burst",
+                    str(tmp_path / "burst.inc")], check=True)
+    assert (tmp_path / "burst.inc").read_text() == \
+        (ROOT / "benches" / "prbs7_burst.inc").read_text()
+
+
+def test_burst_stops_at_the_mean_after_its_periods():
+    points = gen_prbs7.burst_points(2)
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert points[0][1] == 0.5 and points[-1][1] == 0.5
+    end = gen_prbs7.LEAD + 2 * gen_prbs7.PERIOD * gen_prbs7.BIT_TIME
+    assert points[-1][0] == pytest.approx(end + gen_prbs7.EDGE)
+    assert {value for _, value in points[1:-1]} <= {0.0, 0.5, 1.0}
+
+
+def test_two_pattern_kinds_at_once_fail(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "gen_prbs7.py"), "--shape",
+                           "--burst", str(tmp_path / "x.inc")], capture_output=True, text=True)
+    assert done.returncode != 0 and not (tmp_path / "x.inc").exists()
+
+
 def test_shape_repeats_without_a_step():
     points, repeat = gen_prbs7.shape_points(prbs7(254))
     times = [time for time, _ in points]
