@@ -588,12 +588,53 @@ extracted core it reads 0.972 dB of core peaking at tt, but the band-top bandwid
 --samples 0``). Besides the devices, the leg adds 5.7 fF of wiring to in and 2.3 fF to fb
 (``python3 -m layout.net_caps build/extracted/sumrix_core.spice``), because in runs on the left edge
 and the fb columns stand right of the network, 45 um away. A 6 um switch still read 0.8985 GHz, and
-a TopMetal1 wire put 3 fF more on in than Metal5. The fix is open: the floorplan must bring in and
-fb together, for example with XRA turned so that its in end lies by the node columns.
+a TopMetal1 wire put 3 fF more on in than Metal5. A floorplan that brings in and fb together,
+for example with XRA turned so that its in end lies by the node columns, would give some of it
+back; the slice's drawing takes that up.
 
-With 10 um the step is 8.3 dB at ss_bcs_cold, 8.7 dB at ss_cold, 12.7 dB at tt and 15.4 dB at
-ff_cold, so the 12 dB of the specification holds only near tt, and the zt_lg row takes the whole
-spread.
+With the power-down header in the supply the band top read 0.8924 GHz at ss (code 5). The bandwidth
+came back in two places instead:
+
+- The pair's loads went from 36 to 34 um (about 480 Ohm), which moves the pm and pd pole up and
+  gave 6 MHz at the band top. 31 um gave 15 MHz, but at ss_bcs_cold the CS devices then need more
+  gate drive than VM leaves, and Mt's gate ran into the rail (1.08 V, drop 0.179 V against 0.183 V),
+  also with Mt widened to 260 um. At 34 um ctlt sits at 0.79 V there.
+- Codes 3 and 5, which carry the longest leg, end their bands at 7.110 and 7.720 ohm/sq instead of
+  halfway between the code centres (7.133 and 7.840), so a part at the top of either runs less Rf.
+  tt's 7.00 ohm/sq then lies 1.5 percent from the nearest threshold.
+
+With the leg at 12 um (below) the band top reads 0.9029 GHz at ss_cold and ss_hot and 0.911 at
+ss_bcs_cold (``signoff sim signoff/sumrix.toml trim --corner ss_hot --samples 0``).
+
+With 10 um the step was 8.3 dB at ss_bcs_cold, 8.7 dB at ss_cold, 12.7 dB at tt and 15.4 dB at
+ff_cold, so the 12 dB of the plan holds only near tt, and the zt_lg row takes the whole spread.
+
+Low gain at the slow corners
+----------------------------
+
+The dummy sink's I0 flows through the dummy's Rf and holds td, and through the offset loop tm, some
+20 to 30 mV above VM. The low-gain leg takes most of that lift away, so at ss_bcs_cold the CS
+devices could not carry the pair's current in low gain: ``signoff sim signoff/sumrix.toml dc
+--corner ss_bcs_cold --samples 0`` read ctlt at 1.080 V and the drop at 0.167 V at 500 uA of light,
+and the mode-change bench never saw the drop loop settle. Switching on the dummy's copy of the
+low-gain sink from nbs in low gain lifted the drop only to 0.171 V (schematic). The divider now
+shorts 16 um of its top segment in low gain, so the drop loop holds 0.145 VDD there. ctlt reads
+0.80 V at ss_bcs_cold and the drop 0.159 V, and low gain loses about 1 dB more.
+
+The leg's NMOS conducts more as fb swings below in, which compresses the ones of a large input.
+At 1 mA pp in low gain ``signoff sim signoff/sumrix.toml overload --corner ss_hot --samples 0 --at
+lg=1 --at ipp=1m`` read -0.1035 UI of pulse-width distortion with the 10 um leg, against the
+0.1 UI of the row. Scratch runs on the schematic at ss_hot (-0.085 UI with 10 um there):
+
+- A longer switch has a lower threshold in this kit but a higher on-resistance at ss_hot, so the
+  step shrinks and the swing grows: -0.093 UI at L 0.6 um and -0.108 at 1 um.
+- 20 um with 40 squares of rsil in series, the same step as 10 um alone, read -0.026 UI, since the
+  resistor takes most of the leg's resistance. It has twice the switch capacitance, which the band
+  top cannot take.
+- 14 um read -0.055 UI and 12 um -0.069 UI, at 0.16 percent of band-top bandwidth for 12 um.
+
+The leg is 12 um. On the extracted core the distortion reads -0.085 UI at ss_hot and -0.078 UI at
+ss_cold.
 
 Overload and mode change
 ------------------------
@@ -602,10 +643,10 @@ The overload rows run ``benches/overload.sp`` (``signoff sim signoff/sumrix.toml
 CORNER --samples 0 --at ipp=AMPLITUDE --at lg=MODE``), which starts from the operating point at the
 mean light, as the prbs bench does.
 
-- overload_lg and overload_lg_pwd at 1 mA pp miss at every corner, because lg does nothing yet and
-  the run is a high-gain one. The pulse-width distortion reads 0.263 UI at tt, 0.297 at ss_cold,
+- In high gain at 1 mA pp the pulse-width distortion reads 0.263 UI at tt, 0.297 at ss_cold,
   0.525 at ss_hot, 0.151 at ff_cold, 0.304 at ff_hot and 0.294 at ss_bcs_cold, with the eye still
-  open (124 mV at ss_hot, 261 to 433 mV elsewhere). The rows wait for the low-gain mode.
+  open (124 mV at ss_hot, 261 to 433 mV elsewhere). That is what the low-gain mode is for; the
+  rows overload_lg and overload_lg_pwd run in low gain.
 - The first overload bench judged two repeats after a left-out one, as the prbs bench does, and
   took 120 s of CPU at 1 mA pp at tt. It now judges one period after the first 16 bits, which
   holds every 7-bit pattern, and takes 52 to 77 s at 1 mA pp and 25 to 32 s at 100 uA pp. The
@@ -623,3 +664,9 @@ mean light, as the prbs bench does.
   time points of the mode-change run (6.6 against 12.8 thousand per microsecond at tt) but saved
   only 27 percent of the CPU time, and a step can then pass over an isolated bit, so the PWL
   source stays.
+- With lg acting, the mode change at ss_bcs_cold first read 1000 us: the output loop needs some
+  6 us, past the 2 us that the run lasted, and the drop loop had run into the rail (above). A 20 us
+  run with the repeating pattern did not finish in 10 CPU minutes, because its corners set
+  breakpoints to the end. The pattern is now a burst of seven periods (benches/prbs7_burst.inc), to
+  0.91 us, after which the light holds at its mean, and the run lasts 20 us after the step: 6.2 us
+  of settling at ss_bcs_cold in 78 CPU seconds.
