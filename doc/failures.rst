@@ -481,34 +481,6 @@ balance, and reads 41.3 mV at ss_hot and 29.5 mV at ss_bcs_cold (``signoff sim
 signoff/sumrix.toml prbs``, extracted core); start-up is the start-up bench's. A new row,
 prbs_op, fails the bench if that operating point falls back to a transient one.
 
-Open limits
------------
-
-Every binding limit is met by ``signoff run signoff/sumrix.toml`` on the extracted core at the six
-corners of signoff/sumrix.toml. eye_mismatch, which missed in some mismatch samples until the
-output loop had its own OTA (above), keeps its three earlier attempts in ``doc/attempts/``.
-
-The stretch bandwidth of 1.4 GHz is missed at every corner but ff_cold. It gates nothing.
-The design space of this architecture (``make design-space``, ``doc/design_space.rst``) reaches at
-most 0.99 GHz at ss_hot with the noise at most 400 nA at the worst corner and 10 mW at tt, and
-1.28 GHz on its grid with no limit at all, so no attempt on transistors was made. Noise and zt
-bind, because a faster TIA needs a lower Rf.
-
-Block budgets missed
---------------------
-
-The first follower (20 um) had its own pole, from a 1 kOhm source into 100 fF, at 3.7 to 4.8 GHz
-at four corners against a 5 GHz budget. The 100 by 0.3 um follower that matching later asked for
-(above) has a higher pole of its own, but it loads pm more, so the pair's pole falls instead and
-ss_hot keeps only 1 percent of bandwidth margin.
-
-The offset loop crosses at 113 to 337 kHz, inside its 100 to 500 kHz budget, with at least 87 deg
-(``signoff sim signoff/sumrix.toml loop --samples 0``, figure crossover_khz). The drop loop crosses
-at 33 kHz at ss_bcs_cold, where Mt runs near the rail, and at 196 kHz to 2 MHz elsewhere, with at
-least 84 deg (``signoff sim signoff/sumrix.toml drop_loop --samples 0``). Its forward gain spreads
-more than 50 times over the corners, so the budget's crossover near the offset loop's or above is
-missed at ss_bcs_cold; start-up there still settles in under 5 us.
-
 Power-down
 ----------
 
@@ -670,3 +642,31 @@ mean light, as the prbs bench does.
   breakpoints to the end. The pattern is now a burst of seven periods (benches/prbs7_burst.inc), to
   0.91 us, after which the light holds at its mean, and the run lasts 20 us after the step: 6.2 us
   of settling at ss_bcs_cold in 78 CPU seconds.
+
+Open limits
+-----------
+
+Every binding limit is met by ``signoff run signoff/sumrix.toml`` on the extracted core at the six
+corners of signoff/sumrix.toml. eye_mismatch, which missed in some mismatch samples until the
+output loop had its own OTA (above), keeps its three earlier attempts in ``doc/attempts/``.
+
+The stretch bandwidth of 1.4 GHz is missed at every corner but ff_cold. It gates nothing.
+The design space of this architecture (``make design-space``, ``doc/design_space.rst``) reaches at
+most 0.99 GHz at ss_hot with the noise at most 400 nA at the worst corner and 10 mW at tt, and
+1.28 GHz on its grid with no limit at all, so no attempt on transistors was made. Noise and zt
+bind, because a faster TIA needs a lower Rf.
+
+Block budgets missed
+--------------------
+
+The first follower (20 um) had its own pole, from a 1 kOhm source into 100 fF, at 3.7 to 4.8 GHz
+at four corners against a 5 GHz budget. The 100 by 0.3 um follower that matching later asked for
+(above) has a higher pole of its own, but it loads pm more, so the pair's pole falls instead and
+ss_hot keeps only 1 percent of bandwidth margin.
+
+The offset loop crosses at 113 to 337 kHz, inside its 100 to 500 kHz budget, with at least 87 deg
+(``signoff sim signoff/sumrix.toml loop --samples 0``, figure crossover_khz). The drop loop crosses
+at 33 kHz at ss_bcs_cold, where Mt runs near the rail, and at 196 kHz to 2 MHz elsewhere, with at
+least 84 deg (``signoff sim signoff/sumrix.toml drop_loop --samples 0``). Its forward gain spreads
+more than 50 times over the corners, so the budget's crossover near the offset loop's or above is
+missed at ss_bcs_cold; start-up there still settles in under 5 us.

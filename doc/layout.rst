@@ -1,14 +1,16 @@
 Core layout
 ===========
 
-The core (``sumrix_core``: both TIAs with their trimmed feedback networks, the trim inverters, the
-dummy cmim, the two input sinks and the pair) is drawn by
+The core (``sumrix_core``: both TIAs with their trimmed feedback networks and low-gain legs, the
+trim and mode inverters, the dummy cmim, the input sinks with their low-gain sinks and the pair) is
+drawn by
 ``layout/core.py`` from the kit's PCells in KLayout. Every device size comes from the PARAMETERS
 block at the top of the script, which copies the schematic's, and the routing is drawn by hand in
 the script. ``make layout`` writes ``build/layout/sumrix_core.gds``.
 
-The outline is 75.0 x 86.9 um (6516 um2, the area figure of ``signoff run signoff/core.toml``;
-the drawing with a single 70 um Rf in each TIA was 76.2 x 46.6 um, 3546 um2). The 62 rows of the
+The outline is 80.1 x 86.9 um (6954 um2, the area figure of ``signoff run signoff/core.toml``;
+it was 75.0 x 86.9 um before the low-gain parts, and the drawing with a single 70 um Rf in each TIA
+was 76.2 x 46.6 um, 3546 um2). The 62 rows of the
 feedback networks set the height of the middle band. The 19.1 um cmim sets the height of the lower
 band, and the stack of three inverter rows with their rails that of the upper band.
 
@@ -113,6 +115,14 @@ Matching
   above the row by the ``pd`` track and its ``td`` strap below it by the ``pm`` track, with ``cs``
   between ``pm`` and ``pd``.
 - The two sinks are drawn alike, each with its rppd on the same side and its gate strap below.
+  Each low-gain sink and its source switch lie right of that sink's rppd; the dummy's copy, whose
+  switch is held off, keeps ``in`` and ``ind`` loaded alike.
+- The low-gain switches of main and dummy sit side by side in a slot below the ``fb`` slots and
+  reach the ``in`` and ``ind`` spines on Metal5, with the smaller middle diffusion on ``fb``. One
+  column between the two ``fb`` columns stays empty, which keeps ``fb`` to ``td`` coupling off
+  the 3.5 fF that adjacent columns gave. ``lgb`` reaches the low-gain sink's switch on Metal5.
+  Connecting the leg adds about 5.7 fF of wire to ``in`` and 2.3 fF to ``fb``, because ``in`` runs
+  on the left edge and the ``fb`` columns stand 45 um to the right.
 
 Ports
 -----
@@ -124,18 +134,19 @@ Port      Edge   Position (x, y)              Metal
 ========= ====== ============================ ======
 ``in``    left   0.95, 52.48                  Metal3
 ``ctlm``  left   0.15, 14.74                  Metal2
-``vdd``   both   0.30, 86.35 and 77.52, 86.35 Metal2
-``vddi``  both   0.30, 84.72 and 77.52, 84.72 Metal2
-``vss``   both   0.30, 70.78 and 77.52, 70.78 Metal2
+``vdd``   both   0.30, 86.35 and 79.77, 86.35 Metal2
+``vddi``  both   0.30, 84.72 and 79.77, 84.72 Metal2
+``vss``   both   0.30, 70.78 and 79.77, 70.78 Metal2
 ``nbs``   bottom 15.46, 0.15                  Metal3
-``ctlt``  bottom 45.06, 0.15                  Metal3
-``trim0`` bottom 60.29, 0.15                  Metal3
-``trim1`` bottom 64.69, 0.15                  Metal3
-``trim2`` bottom 69.09, 0.15                  Metal3
-``fb``    right  77.60, 46.98                 Metal5
-``tm``    right  77.60, 68.28                 Metal2
-``pm``    right  77.60, 77.40                 Metal2
-``pd``    right  77.60, 78.70                 Metal2
+``ctlt``  bottom 50.76, 0.15                  Metal3
+``trim0`` bottom 55.97, 0.15                  Metal3
+``trim1`` bottom 60.37, 0.15                  Metal3
+``trim2`` bottom 64.77, 0.15                  Metal3
+``lg``    bottom 69.17, 0.15                  Metal3
+``fb``    right  79.84, 46.98                 Metal5
+``tm``    right  79.84, 68.28                 Metal2
+``pm``    right  79.84, 77.40                 Metal2
+``pd``    right  79.84, 78.70                 Metal2
 ========= ====== ============================ ======
 
 The supply pins are 1 um tall, on the ends of 1 um Metal2 rails that cross the core. Each supply's
@@ -157,17 +168,19 @@ against ``fb`` and against ``tm``. Main against dummy side:
 ===== ======= ========== =========== ============ =========== ====================== =====================
 Side  Net     Total (fF) To vdd (fF) To vddi (fF) To vss (fF) To the other side (fF) To other signals (fF)
 ===== ======= ========== =========== ============ =========== ====================== =====================
-main  ``in``  26.11      0.00        8.35         7.30        3.87                   6.59
-dummy ``ind`` 31.97      0.00        8.21         11.04       3.87                   8.86
-main  ``fb``  10.25      0.00        0.57         2.85        1.35                   5.47
-dummy ``td``  53.83      0.04        18.11        14.93       1.35                   19.41
-main  ``tm``  45.04      0.22        16.13        14.98       4.43                   9.29
-dummy ``td``  53.83      0.04        18.11        14.93       4.43                   16.33
-main  ``pm``  15.26      0.10        0.08         1.48        0.88                   12.73
-dummy ``pd``  15.16      0.11        0.60         0.94        0.88                   12.64
+main  ``in``  32.05      0.00        8.36         9.26        4.60                   9.83
+dummy ``ind`` 38.23      0.00        8.22         12.95       4.60                   12.45
+main  ``fb``  12.85      0.00        0.59         3.56        1.83                   6.87
+dummy ``td``  56.34      0.04        18.11        15.56       1.83                   20.81
+main  ``tm``  45.46      0.23        16.14        15.37       4.43                   9.30
+dummy ``td``  56.34      0.04        18.11        15.56       4.43                   18.22
+main  ``pm``  16.11      0.10        0.06         1.66        0.88                   13.41
+dummy ``pd``  15.85      0.11        0.41         1.15        0.88                   13.29
 ===== ======= ========== =========== ============ =========== ====================== =====================
 
-The inputs see the same neighbours: each couples about 2.8 fF to its own TIA's output and 1.6 fF
+The low-gain parts added about 6 fF to each input, 2.6 fF to ``fb`` and 2.5 fF to ``td``, against
+26.1, 32.0, 10.3 and 53.8 fF before, mostly the leg switches' Metal5 wires to the spines and their
+diffusion. The inputs see the same neighbours: each couples about 2.8 fF to its own TIA's output and 1.6 fF
 to the other's. 4.3 fF of ``ind``'s 11.04 fF to vss comes with the cmim:
 Magic extracts capacitance around its plates beside the cap_cmim device, whose model already counts
 3 fF of edge. The rest of the difference between the inputs is ``ind``'s longer spine, which
@@ -185,13 +198,13 @@ single-Rf drawing:
 ======= ======================= ============== ===================== =====================
 Net     Schematic estimate (fF) Extracted (fF) Single-Rf drawing (fF) Estimate from
 ======= ======================= ============== ===================== =====================
-``in``  15                      26.1           22.8                  XCWI
-``ind`` 15                      32.0           28.1                  XCWID
-``tm``  20                      45.0           45.1                  XCWTM and XCWO of XTM
-``td``  20                      53.8           44.3                  XCWTD and XCWO of XTD
-``pm``  8                       15.3           15.3                  XCWM
-``pd``  8                       15.2           15.0                  XCWD
-``cs``  10                      61.7           55.5                  XCWS
+``in``  15                      32.0           22.8                  XCWI
+``ind`` 15                      38.2           28.1                  XCWID
+``tm``  20                      45.5           45.1                  XCWTM and XCWO of XTM
+``td``  20                      56.3           44.3                  XCWTD and XCWO of XTD
+``pm``  8                       16.1           15.3                  XCWM
+``pd``  8                       15.8           15.0                  XCWD
+``cs``  10                      61.3           55.5                  XCWS
 ======= ======================= ============== ===================== =====================
 
 Most of ``tm`` and ``td`` sits in the device rows, where drain strips and their tracks run beside
