@@ -11,7 +11,8 @@ the benches wider and drew further mismatch samples; cases 30 to 34 from a readi
 for the modes and the drawn slice, of which 31 and 32 bear on the margin and are kept here. Cases
 35 to 38 and 42 to 44 come from the measurements of the margin landing and a reading of the plan
 for the feedback trim, and cases 45 to 48 from a reading of the plan for the output loop's own
-OTA; case 49 came from the runs of that OTA. The
+OTA; case 49 came from the runs of that OTA. Cases 30, 33, 34, 39 and 41 are the plan reading's
+cases on the modes, and cases 50 to 56 came from the runs of the modes. The
 table keeps each failing case, its severity, the fix and the run that now covers it. Runs are ``signoff run signoff/sumrix.toml``, whose rows simulate the extracted core with the
 other cells on the schematic.
 
@@ -258,6 +259,19 @@ other cells on the schematic.
        corners), within 5 percent of the replica. The OTA's pair comment now gives its operating point: at the
        edge of saturation at ss_hot (vds 0.127 to 0.133 V against vdsat 0.127 V).
      - dc operating points with ``--schematic``
+   * - 30
+     - A low-gain switch across Rf sits at VM, with 0.5 to 0.6 V of gate drive at ss less body
+       effect, so 100 Ohm needs millimetres of width whose off capacitance stays on ``in`` in high
+       gain.
+     - blocks the low-gain rows or the noise row
+     - The leg is a lone NMOS of 12 um at L 0.3 um from ``in`` to ``fb`` in both TIAs, about
+       560 Ohm at ss_cold, so low gain is about 10 dB down at the slow corners and 16 dB at the fast
+       ones rather than 12 dB everywhere. What bounds it is the high-gain band-top bandwidth at ss,
+       not the noise: the leg and its wires cost 1.2 percent there, taken back by 34 um pair loads
+       and lower band ends for codes 3 and 5 (case 53). High-gain noise at ss_bcs_cold moved from
+       343.4 to 347.5 nA.
+     - rows noise, bw and trim_band_top_bw at every corner; zt_lg, bw_lg, peaking_lg, tia_pm_lg
+       and loop_pm_lg at every corner
    * - 31
      - No fixed pole narrows the noise bandwidth at the fast-passive corners while sparing
        ss_hot, since every rsil, cmim or MOS pole is slowest there.
@@ -336,6 +350,15 @@ other cells on the schematic.
        out_cm by under 1 mV and ss_hot's bandwidth by 3 MHz with the supply header (case 32).
        tests/faults/follower_drain_uncut.patch feeds outp's follower from vdd past its switch.
      - rows standby and standby_output at every corner; the fault fails standby
+   * - 41
+     - A dynamic-range search of about 7 PRBS runs per mode and corner, and the ``lg`` change with
+       the pattern running, would add some 100 CPU minutes to CI.
+     - degrades CI time
+     - ``make dynamic-range`` and ``make mode-change`` record their runs in
+       ``doc/dynamic_range.rst`` and ``doc/mode_change.rst``. CI keeps one large-input eye per mode
+       (100 uA pp in high gain, 1 mA pp in low gain) and the mode change at ss_bcs_cold, whose
+       pattern stops after seven periods (case 56).
+     - rows overload_hg, overload_lg and mode_change; CI wall time in the README
    * - 42
      - ``signoff sim ... model --corner ff_cold`` called out_offset "not measured", since 0.0075 mV
        reads like volts.
@@ -427,3 +450,38 @@ other cells on the schematic.
      - Every clamp is 0.13 um long, and the OTA's output has a clamp matching the diode node's, so
        their leakage cancels (-0.07 mV).
      - row startup_dark at ff_hot (operating point), row out_offset
+   * - 53
+     - The low-gain leg and its wires took the high-gain bandwidth at the top of code 5's band at
+       85 C on slow MOS to 0.895 GHz, and with the power-down header 0.892 GHz, under the 0.9 GHz of
+       the trim_band_top_bw row.
+     - blocks trim_band_top_bw
+     - The pair loads went from 36 to 34 um, which moves the pm and pd pole up (31 um would run
+       Mt's gate into the rail at ss_bcs_cold), and codes 3 and 5, which carry the longest leg,
+       end their bands at 7.110 and 7.720 ohm/sq. tt's 7.00 ohm/sq stays 1.5 percent from a
+       threshold.
+     - row trim_band_top_bw at every corner (0.903 GHz at ss on the extraction)
+   * - 54
+     - In low gain the dummy sink's I0 no longer lifts tm and td 20 to 30 mV above VM, so at
+       ss_bcs_cold the CS devices cannot carry the pair's current: Mt's gate sat at the rail and the
+       drop loop never settled after a mode change.
+     - blocks mode_change; degrades the pair in low gain
+     - The divider shorts 16 um of its top segment in low gain, so the drop loop holds 0.145 VDD
+       there. ctlt reads 0.80 V at ss_bcs_cold in low gain.
+     - row mode_change; dc bench figure ctlt_v with ``--at lg=1``
+   * - 55
+     - The leg's NMOS conducts more as fb swings below ``in``, which compresses the ones of a
+       large input: 10 um read -0.104 UI of pulse-width distortion at 1 mA pp at ss_hot.
+     - blocks overload_lg_pwd
+     - 12 um, a larger step and so a smaller swing: -0.085 UI at ss_hot. A series rsil in the leg
+       linearises it better but needs twice the switch (``doc/failures.rst``, section Low gain at
+       the slow corners).
+     - row overload_lg_pwd at every corner
+   * - 56
+     - A mode-change run of 20 us with a repeating PRBS pattern costs some 25 CPU minutes, because
+       the pattern's corners set breakpoints to the end of the run, and the 2 us run that CI could
+       afford ended before the output loop settles (about 6 us).
+     - blocks mode_change in CI
+     - The pattern is a burst of seven periods across the step, after which the light holds at its
+       mean; the loops see only the mean, whose lowest line lies 30 times above their crossings.
+       The run lasts 20 us after the step and costs 78 CPU seconds at ss_bcs_cold.
+     - row mode_change
