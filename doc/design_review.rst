@@ -339,7 +339,7 @@ other cells on the schematic.
        tt's 7.00 ohm/sq sat 0.23 percent from a code boundary.
      - false fail of the trim row at tt
      - Lengths are calibrated by simulation in the kit's ohms. Eight codes with unequal steps put
-       6.02, 7.00 and 7.98 ohm/sq 2.2, 1.9 and 1.6 percent from the nearest threshold.
+       6.02, 7.00 and 7.98 ohm/sq 2.2, 1.5 and 1.6 percent from the nearest threshold (case 53 moved two band ends).
      - trim bench figure boundary_margin_pct; row trim_code
    * - 39
      - With ``en`` low the tail is off and pm = pd = vdd, so a pull-down on outp fights a 100 um
