@@ -5,7 +5,8 @@ SUMRIX is the receiver front end of one optical-link lane in IHP SG13G2. It turn
 500 fF photodiode into a differential voltage for a limiting amplifier, with 61.8 dBOhm or more of
 transimpedance and 0.93 GHz or more of bandwidth over the process, supply (1.08 to 1.32 V) and
 temperature (0 to 85 C) corners, for NRZ data at 1.25 Gb/s. A three-bit code, set per part at
-test, trims the feedback resistor against rsil's process spread.
+test, trims the feedback resistor against rsil's process spread. Two static pins power the slice
+down and select a low-gain mode for short links with strong light (Modes, below).
 
 A self-biased CMOS inverter with an rsil feedback network is the TIA. The network is tapped, and
 three switched rsil legs across its lower part take out rsil's process spread (Feedback trim,
@@ -44,7 +45,8 @@ The levels are the operating point of the model bench at each corner, with 10 uA
      - Held by the TIA at its trip point: 0.50 V (slow corners) to 0.59 V (fast corners),
        0.55 V at tt. The photodiode's anode connects here and its cathode to a bias at or above
        ``vdd``, so that the photocurrent flows into ``in``.
-     - Photocurrent 0 to 50 uA average (sink headroom row), 20 uA peak to peak of signal
+     - Photocurrent 0 to 50 uA average in high gain (sink headroom row) and up to 500 uA in low
+       gain (sink_headroom_lg row), 20 uA peak to peak of signal in high gain
    * - ``outp``, ``outn``
      - output
      - Common mode 0.43 V (ss_bcs_cold) to 0.72 V (ff_hot). Light raises ``outp`` against
@@ -55,6 +57,14 @@ The levels are the operating point of the model bench at each corner, with 10 uA
      - static CMOS input
      - 0 or ``vdd``, held for the life of the part. ``trim0`` is the lowest bit. The code is chosen
        at test from the rsil sheet resistance (Feedback trim).
+     - Gates only, no dc current
+   * - ``en``
+     - static CMOS input
+     - 0 or ``vdd``. High runs the slice, low powers it down (Modes).
+     - Gates only, no dc current
+   * - ``lg``
+     - static CMOS input
+     - 0 or ``vdd``. High selects low gain (Modes).
      - Gates only, no dc current
    * - ``vdd``
      - supply
@@ -80,7 +90,7 @@ Operating conditions
    * - Photodiode capacitance
      - 500 fF, behind a bond pad of about 50 fF and 10 fF of wire
    * - Average photocurrent
-     - 0 to 50 uA
+     - 0 to 50 uA in high gain, up to 500 uA in low gain
    * - Signal
      - 20 uA peak to peak, NRZ at 1.25 Gb/s
    * - Load per output
