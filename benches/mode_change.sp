@@ -19,8 +19,7 @@ SUMRIX loop settling after a mode change with the pattern running
 .csparam run_after = {tafter}
 VDD vdd 0 {vdd}
 BIPH 0 in I = {ipp} * v(pattern)
-VSTEP step 0 PWL(0 0 {tswitch} 0 {tswitch + 1n} 1)
-BLGS lg_step_drv 0 V = v(vdd) * ({lg0} + ({lg1} - {lg0}) * v(step))
+VLGS lg_step_drv 0 PWL(0 {lg0 * vdd} {tswitch} {lg0 * vdd} {tswitch + 1n} {lg1 * vdd})
 RLGS lg_step_drv lg_step 1k
 XPD in photodiode_pad
 XDUT in outp outn trim0 trim1 trim2 en lg_step vdd 0 sumrix
