@@ -15,7 +15,7 @@ XLN outn la_load
 .control
 * Figures come from the end of a transient, never from the bare operating point, because a
 * failed operating point silently falls back to an unsettled transient one
-tran 10n 20u 0 20n
+tran 10n 20u 0 200n
 let t0 = 19e-6
 let t1 = 20e-6
 let pin = v(vdd) * (-i(vdd))
