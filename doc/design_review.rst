@@ -265,8 +265,8 @@ other cells on the schematic.
        gain.
      - blocks the low-gain rows or the noise row
      - The leg is a lone NMOS of 12 um at L 0.3 um from ``in`` to ``fb`` in both TIAs, about
-       560 Ohm at ss_cold, so low gain is about 10 dB down at the slow corners and 16 dB at the fast
-       ones rather than 12 dB everywhere. What bounds it is the high-gain band-top bandwidth at ss,
+       560 Ohm at ss_cold, so low gain is about 11 dB down at the slow corners, 15 dB at tt and
+       18 dB at the fast ones rather than 12 dB everywhere. What bounds it is the high-gain band-top bandwidth at ss,
        not the noise: the leg and its wires cost 1.2 percent there, taken back by 34 um pair loads
        and lower band ends for codes 3 and 5 (case 53). High-gain noise at ss_bcs_cold moved from
        343.4 to 347.5 nA.

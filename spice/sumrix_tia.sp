@@ -66,8 +66,8 @@ XN2B l2_3 t2 fb vss sg13_lv_nmos w=8u l=0.25u ng=4
 XP2B l2_3 t2n fb vdd sg13_lv_pmos w=2.0u l=0.25u ng=4
 
 * LOW-GAIN LEG
-* With lg high an NMOS across Rf lowers the transimpedance by about 10 dB at the slow corners and
-* 15 dB at the fast ones. It has no PMOS beside it, because at VM, where both of its terminals
+* With lg high an NMOS across Rf lowers the transimpedance by about 11 dB at the slow corners and
+* 18 dB at the fast ones. It has no PMOS beside it, because at VM, where both of its terminals
 * sit, a PMOS would barely conduct. Its on-resistance falls as fb swings below in, so a large
 * input's ones are compressed: 12 um keeps the pulse-width distortion at 1 mA pp under 0.09 UI at
 * ss, where 10 um gave 0.10 UI. Its off capacitance on in and fb, with the wiring between the two,
