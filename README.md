@@ -20,6 +20,13 @@ it, and three legs switched by the static pins `trim0` to `trim2` lie across its
 code is the one that a test at 27 C picks from the rsil sheet resistance, held over temperature
 (`benches/trim.inc`); all legs off serves the lowest sheet resistance.
 
+Two more static pins set the mode. `en` low powers the slice down: every current stops, the
+inverters' supply header opens, outp is pulled to vss and outn to vdd, and each follower's drain is
+cut from vdd. The header's gate ramps over about 1.5 us at power-up, so the decoupling charges
+without a large inrush. `lg` high is the low-gain mode for short links with strong light: an NMOS
+switch across Rf in both TIAs lowers the transimpedance by 11 to 18 dB, a short sink lets the
+offset loop take up to 500 uA of average light (1 mA pp), and the drop loop holds a lower drop.
+
 The supply is 1.2 V (1.08 to 1.32 V) and the junction temperature 0 to 85 C. Every device is an sg13_lv
 MOS, rsil, rppd, rhigh or cap_cmim from the kit.
 
@@ -133,6 +140,15 @@ The channel at the typical corner, every bench, with its printed figures:
 
 ```
 make typical
+```
+
+The dynamic range of each mode at every corner, and the loops' settling after a change of `lg`,
+outside CI (about 100 and 20 CPU minutes), written to `doc/dynamic_range.rst` with its plot and to
+`doc/mode_change.rst`:
+
+```
+make dynamic-range
+make mode-change
 ```
 
 The core layout (`build/layout/sumrix_core.gds`, with KLayout and the kit's PCells), its picture
