@@ -31,10 +31,10 @@ The supply is 1.2 V (1.08 to 1.32 V) and the junction temperature 0 to 85 C. Eve
 MOS, rsil, rppd, rhigh or cap_cmim from the kit.
 
 ```
- photodiode    pad                 trim0..2 (both TIAs alike)
+ photodiode    pad                 trim0..2, lg leg (both TIAs alike)
  I || 500f ---[  ]--- in ---[ main TIA ]---- tm ---> Mcs ---> pm ---> [follower] ---> outp
                        |          |                   |                   | trim (ctlf)
-                  sink (ctlm)     vddi <- [filter] <- vdd                 |
+           sink (ctlm), lg sink   vddi <- [filter] <- header (en) <- vdd  |
                                   |                   cs --- Mt (ctlt)    |
  cmim 550f ---------- ind ---[ dummy TIA ]--- td ---> Mcs ---> pd ---> [follower] ---> outn
                        |                                                  trim (ctlr)
@@ -43,7 +43,8 @@ MOS, rsil, rppd, rhigh or cap_cmim from the kit.
  offset OTA: + pm, - pd  --> ctlm       drop OTA: + (pm + pd) / 2, - vref (0.83 VDD) --> ctlt
  output OTA (single stage): + outp, - outn --> ctlf, its diode level --> ctlr
  loop network: the two averaging resistors, 2.4 pF from ctlm to vss (as nbs carries)
- bias: nb (unit mirror), nbs (I0 = 30 uA replica of the sink), vref
+ bias: nb (unit mirror), nbs (I0 = 30 uA replica of the sink), vref (0.855 VDD with lg high)
+ en low: bias, OTAs, tail and sinks off, header open, follower drains cut, outp low, outn high
 ```
 
 The top level is instantiated as
