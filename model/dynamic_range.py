@@ -1,4 +1,4 @@
-"""Dynamic range of the overload rows: the largest PRBS7 input at which each mode still meets them.
+"""Dynamic range of the overload rows: the band of PRBS7 inputs over which each mode meets them.
 
 Usage: python3 -m model.dynamic_range [--corners ...] [--modes 0 1] [--jobs 3]
 """
@@ -21,6 +21,7 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_bcs_cold"]
 MODES = {"0": "high gain", "1": "low gain"}
 LOWEST = 20e-6
 HIGHEST = 2e-3
+ANCHORS = {"0": 100e-6, "1": 1e-3}   # the inputs of the CI rows, where each mode is met
 PER_DECADE = 6
 CURVE_CORNER = "tt"
 RUNS = Path("build/dynamic_range")
@@ -177,42 +178,68 @@ class Runner:
         return point
 
 
-def search(test, amplitudes):
-    """Index of the largest amplitude that test meets, by bisection, or None when the lowest fails.
+def anchor_index(amplitudes, amplitude):
+    """Index of the grid point nearest amplitude on a log scale."""
+    return min(range(len(amplitudes)), key=lambda k: abs(math.log(amplitudes[k] / amplitude)))
 
-    Bisection assumes that an amplitude that fails is followed by failures only.
+
+def search(test, amplitudes, anchor):
+    """(lowest, largest) indices of the band of met amplitudes around the anchor, by bisection
+    up and down from it, or None when the anchor itself fails.
+
+    Bisection assumes one band: below it the eye is too small, above it the input overloads.
     """
-    if not test(amplitudes[0]):
+    if not test(amplitudes[anchor]):
         return None
-    low, high = 0, len(amplitudes) - 1
-    if test(amplitudes[high]):
-        return high
-    while high - low > 1:
-        middle = (low + high) // 2
-        if test(amplitudes[middle]):
-            low = middle
-        else:
-            high = middle
-    return low
+    high, top = anchor, len(amplitudes) - 1
+    if test(amplitudes[top]):
+        high = top
+    else:
+        while top - high > 1:
+            middle = (high + top) // 2
+            if test(amplitudes[middle]):
+                high = middle
+            else:
+                top = middle
+    low, bottom = anchor, 0
+    if test(amplitudes[bottom]):
+        low = bottom
+    else:
+        while low - bottom > 1:
+            middle = (low + bottom) // 2
+            if test(amplitudes[middle]):
+                low = middle
+            else:
+                bottom = middle
+    return low, high
 
 
-def sweep_range(points, amplitudes):
-    """Index of the largest amplitude below which every point is met, or None."""
-    best = None
-    for index, amplitude in enumerate(amplitudes):
-        if not points[amplitude].met:
-            break
-        best = index
-    return best
+def sweep_range(points, amplitudes, anchor):
+    """(lowest, largest) indices of the unbroken run of met points around the anchor, or None."""
+    if not points[amplitudes[anchor]].met:
+        return None
+    low = high = anchor
+    while low > 0 and points[amplitudes[low - 1]].met:
+        low -= 1
+    while high < len(amplitudes) - 1 and points[amplitudes[high + 1]].met:
+        high += 1
+    return low, high
 
 
 # RECORD
-def range_text(index, amplitudes):
-    if index is None:
-        return "below %s" % microamps(amplitudes[0])
-    if index == len(amplitudes) - 1:
-        return "%s or more" % microamps(amplitudes[index])
-    return "%s (fails at %s)" % (microamps(amplitudes[index]), microamps(amplitudes[index + 1]))
+def range_text(band, amplitudes):
+    if band is None:
+        return "none"
+    low, high = band
+    lower = microamps(amplitudes[low])
+    if low > 0:
+        lower += " (fails at %s)" % microamps(amplitudes[low - 1])
+    upper = microamps(amplitudes[high])
+    if high == len(amplitudes) - 1:
+        upper += " or more"
+    else:
+        upper += " (fails at %s)" % microamps(amplitudes[high + 1])
+    return "%s to %s" % (lower, upper)
 
 
 def table(header, rows):
@@ -242,21 +269,23 @@ def write_doc(path, png, ranges, points, amplitudes, modes, corners, limits, sta
         "This file and %s are written by ``make dynamic-range`` (``model/dynamic_range.py``); "
         "rerun it rather than edit them." % Path(png).name,
         "",
-        "We take the dynamic range of a mode as the largest peak-to-peak PRBS7 photocurrent at "
-        "which the overload bench (``benches/overload.sp``) still meets the overload rows of "
+        "We take the dynamic range of a mode as the band of peak-to-peak PRBS7 photocurrents "
+        "over which the overload bench (``benches/overload.sp``) meets the overload rows of "
         "``signoff/sumrix.toml``: an inner eye of at least %g mV about 0 V, a mean width of the "
         "isolated ones within %g UI of one unit interval, and an operating point without the "
-        "transient fallback. The amplitudes lie on a grid of %d to a decade from %s to %s uA pp. "
-        "At %s every point is run, for the curve, and the range is the largest amplitude below "
-        "which every point is met. At the other corners the grid is bisected, which assumes "
-        "that a mode that fails at one amplitude fails at every larger one."
+        "transient fallback. Its top is where the input overloads the channel, and its bottom, "
+        "in low gain, where the eye falls under the bar. The amplitudes lie on a grid of %d to a "
+        "decade from %s to %s uA pp. At %s every point is run, for the curve, and the range is "
+        "the unbroken run of met points around the input of the mode's CI row (%s uA pp in high "
+        "gain, %s uA pp in low gain). At the other corners the grid is bisected up and down from "
+        "that input, which assumes one band."
         % (eye_low, pwd_high, PER_DECADE, microamps(amplitudes[0]), microamps(amplitudes[-1]),
-           CURVE_CORNER, ),
+           CURVE_CORNER, microamps(ANCHORS["0"]), microamps(ANCHORS["1"])),
         "",
         "Results",
         "-------",
         "",
-        "Largest input met, in uA pp, with the next grid point where it fails:",
+        "Inputs met, in uA pp, with the grid points beyond where the rows fail:",
         "",
     ]
     header = ["Corner"] + [MODES[mode].capitalize() for mode in modes]
@@ -370,7 +399,7 @@ def main(argv=None):
                  for mode in modes for amplitude in amplitudes]
         searches = {(mode, corner): pool.submit(search, lambda amplitude, mode=mode,
                                                 corner=corner: runner(mode, corner, amplitude).met,
-                                                amplitudes)
+                                                amplitudes, anchor_index(amplitudes, ANCHORS[mode]))
                     for mode in modes for corner in corners if corner != CURVE_CORNER}
         for job in curve:
             job.result()
@@ -379,7 +408,7 @@ def main(argv=None):
     for mode in modes:
         ranges[(mode, CURVE_CORNER)] = sweep_range(
             {amplitude: runner.points[(mode, CURVE_CORNER, amplitude)] for amplitude in amplitudes},
-            amplitudes)
+            amplitudes, anchor_index(amplitudes, ANCHORS[mode]))
 
     finished = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
     plot(options.png, runner.points, amplitudes, modes, limits)

@@ -382,24 +382,40 @@ def test_garbled_figure_fails():
         dynamic_range.read_figures((CASES / "post_garbled.log").read_text())
 
 
-@pytest.mark.parametrize("largest", [None, 0, 3, 7, 11, 12])
-def test_search_finds_the_largest_met_amplitude(largest):
+@pytest.mark.parametrize("lowest, largest", [(None, None), (0, 4), (2, 7), (0, 12), (4, 4), (3, 12)])
+def test_search_finds_the_band_around_the_anchor(lowest, largest):
     amplitudes = dynamic_range.grid()
+    anchor = 4
     tried = []
 
     def test(amplitude):
         tried.append(amplitude)
-        return largest is not None and amplitude <= amplitudes[largest]
+        return lowest is not None and amplitudes[lowest] <= amplitude <= amplitudes[largest]
 
-    assert dynamic_range.search(test, amplitudes) == largest
-    assert len(tried) <= 6
+    expected = None if lowest is None else (lowest, largest)
+    assert dynamic_range.search(test, amplitudes, anchor) == expected
+    assert len(tried) <= 10
 
 
-def test_sweep_stops_at_the_first_failure():
-    amplitudes = [1, 2, 3, 4]
-    points = {1: type("P", (), {"met": True}), 2: type("P", (), {"met": False}),
-              3: type("P", (), {"met": True}), 4: type("P", (), {"met": False})}
-    assert dynamic_range.sweep_range(points, amplitudes) == 0
+def test_anchor_is_the_nearest_grid_point():
+    amplitudes = dynamic_range.grid()
+    assert amplitudes[dynamic_range.anchor_index(amplitudes, 100e-6)] == pytest.approx(92.8e-6)
+    assert amplitudes[dynamic_range.anchor_index(amplitudes, 1e-3)] == pytest.approx(928e-6)
+
+
+def test_sweep_takes_the_unbroken_run_around_the_anchor():
+    amplitudes = [1, 2, 3, 4, 5]
+    met = {1: False, 2: True, 3: True, 4: False, 5: True}
+    points = {key: type("P", (), {"met": value}) for key, value in met.items()}
+    assert dynamic_range.sweep_range(points, amplitudes, 2) == (1, 2)
+    assert dynamic_range.sweep_range(points, amplitudes, 3) is None
+
+
+def test_range_text_names_the_failing_neighbours():
+    amplitudes = dynamic_range.grid()
+    assert dynamic_range.range_text((2, 7), amplitudes) == "43.1 (fails at 29.4) to 294 (fails at 431)"
+    assert dynamic_range.range_text((0, 12), amplitudes) == "20 to 2000 or more"
+    assert dynamic_range.range_text(None, amplitudes) == "none"
 
 
 def fake_runner(tmp_path, answers):
@@ -444,16 +460,16 @@ def test_record_holds_every_run_and_the_curve(tmp_path):
     for amplitude in amplitudes:
         runner("0", "tt", amplitude)
     found = dynamic_range.search(lambda amplitude: runner("0", "ff_hot", amplitude).met,
-                                 amplitudes)
+                                 amplitudes, 4)
     ranges = {("0", "tt"): dynamic_range.sweep_range(
         {amplitude: runner.points[("0", "tt", amplitude)] for amplitude in amplitudes},
-        amplitudes), ("0", "ff_hot"): found}
+        amplitudes, 4), ("0", "ff_hot"): found}
     doc, png = tmp_path / "range.rst", tmp_path / "range.png"
     dynamic_range.plot(png, runner.points, amplitudes, ["0"], limits)
     dynamic_range.write_doc(doc, png, ranges, runner.points, amplitudes, ["0"], ["tt", "ff_hot"],
                             limits, "2000-01-01 00:00", "2000-01-01 01:00", ["--modes", "0"])
     text = doc.read_text()
-    assert "200 (fails at 294)" in text
+    assert "20 to 200 (fails at 294)" in text
     assert "2000-01-01 00:00" in text and "signoff sim signoff/sumrix.toml overload" in text
     assert "The low gain mode was not run." in text
     failing = sum(not point.met for point in runner.points.values())
