@@ -356,7 +356,7 @@ other cells on the schematic.
      - degrades CI time
      - ``make dynamic-range`` and ``make mode-change`` record their runs in
        ``doc/dynamic_range.rst`` and ``doc/mode_change.rst``. CI keeps one large-input eye per mode
-       (100 uA pp in high gain, 1 mA pp in low gain) and the mode change at ss_bcs_cold, whose
+       (100 uA pp in high gain, 1 mA pp in low gain) and the mode change at ss_hot, whose
        pattern stops after seven periods (case 56).
      - rows overload_hg, overload_lg and mode_change; CI wall time in the README
    * - 42

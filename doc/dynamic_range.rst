@@ -10,16 +10,16 @@ Results
 
 Largest input met, in uA pp, with the next grid point where it fails:
 
-===========  ==================
-Corner       High gain
-===========  ==================
-tt           632 (fails at 928)
-ss_cold      632 (fails at 928)
-ss_hot       431 (fails at 632)
-ff_cold      632 (fails at 928)
-ff_hot       632 (fails at 928)
-ss_bcs_cold  632 (fails at 928)
-===========  ==================
+===========  ==================  ========
+Corner       High gain           Low gain
+===========  ==================  ========
+tt           632 (fails at 928)  below 20
+ss_cold      632 (fails at 928)  below 20
+ss_hot       431 (fails at 632)  below 20
+ff_cold      632 (fails at 928)  below 20
+ff_hot       632 (fails at 928)  below 20
+ss_bcs_cold  632 (fails at 928)  below 20
+===========  ==================  ========
 
 .. image:: dynamic_range.png
 
@@ -31,56 +31,72 @@ A run that failed, or printed no figure, is not met, and its note says why.
 =========  ===========  ========  ========  ========  ===========  ===================================
 Mode       Corner       ipp (uA)  Eye (mV)  PWD (UI)  Op fallback  Result
 =========  ===========  ========  ========  ========  ===========  ===================================
-high gain  tt           20        38.1      -0.001    0            met
-high gain  tt           29.4      56.0      -0.002    0            met
-high gain  tt           43.1      81.7      -0.002    0            met
-high gain  tt           63.2      118.7     -0.003    0            met
-high gain  tt           92.8      170.8     -0.005    0            met
-high gain  tt           136       241.6     -0.007    0            met
-high gain  tt           200       332.6     -0.011    0            met
-high gain  tt           294       424.5     -0.017    0            met
-high gain  tt           431       456.3     -0.027    0            met
-high gain  tt           632       397.1     +0.042    0            met
-high gain  tt           928       429.7     +0.217    0            not met: pwd_ui 0.2168
-high gain  tt           1360      428.7     +0.491    0            not met: pwd_ui 0.4912
-high gain  tt           2000      -527.8    none      0            not met: eye_mv -527.818, no pwd_ui
-high gain  ss_cold      20        36.6      +0.015    0            met
-high gain  ss_cold      200       262.5     -0.023    0            met
-high gain  ss_cold      632       342.1     +0.093    0            met
-high gain  ss_cold      928       339.0     +0.253    0            not met: pwd_ui 0.2525
-high gain  ss_cold      2000      -345.4    none      0            not met: eye_mv -345.415, no pwd_ui
-high gain  ss_hot       20        41.0      +0.016    0            met
-high gain  ss_hot       200       308.1     -0.020    0            met
-high gain  ss_hot       294       366.2     -0.031    0            met
-high gain  ss_hot       431       373.1     +0.034    0            met
-high gain  ss_hot       632       443.1     +0.191    0            not met: pwd_ui 0.1906
-high gain  ss_hot       2000      -557.6    none      0            not met: eye_mv -557.627, no pwd_ui
-high gain  ff_cold      20        37.6      +0.003    0            met
-high gain  ff_cold      200       339.3     +0.000    0            met
-high gain  ff_cold      632       394.1     -0.014    0            met
-high gain  ff_cold      928       407.7     +0.114    0            not met: pwd_ui 0.114
-high gain  ff_cold      2000      37.8      +0.651    0            not met: pwd_ui 0.6509
-high gain  ff_hot       20        43.1      +0.002    0            met
-high gain  ff_hot       200       376.6     -0.003    0            met
-high gain  ff_hot       632       408.2     +0.040    0            met
-high gain  ff_hot       928       426.8     +0.252    0            not met: pwd_ui 0.2516
-high gain  ff_hot       2000      -595.4    none      0            not met: eye_mv -595.425, no pwd_ui
-high gain  ss_bcs_cold  20        29.3      +0.004    0            met
-high gain  ss_bcs_cold  200       231.8     -0.009    0            met
-high gain  ss_bcs_cold  632       267.9     +0.079    0            met
-high gain  ss_bcs_cold  928       261.2     +0.248    0            not met: pwd_ui 0.2477
-high gain  ss_bcs_cold  2000      -247.0    none      0            not met: eye_mv -246.984, no pwd_ui
+high gain  tt           20        37.3      -0.001    0            met
+high gain  tt           29.4      54.9      -0.001    0            met
+high gain  tt           43.1      80.3      -0.002    0            met
+high gain  tt           63.2      116.3     -0.003    0            met
+high gain  tt           92.8      167.6     -0.004    0            met
+high gain  tt           136       237.3     -0.006    0            met
+high gain  tt           200       327.2     -0.010    0            met
+high gain  tt           294       419.4     -0.016    0            met
+high gain  tt           431       455.2     -0.025    0            met
+high gain  tt           632       399.4     +0.047    0            met
+high gain  tt           928       438.3     +0.227    0            not met: pwd_ui 0.2265
+high gain  tt           1360      438.2     +0.507    0            not met: pwd_ui 0.5068
+high gain  tt           2000      -524.4    none      0            not met: eye_mv -524.384, no pwd_ui
+high gain  ss_cold      20        35.9      +0.017    0            met
+high gain  ss_cold      200       257.2     -0.020    0            met
+high gain  ss_cold      632       316.7     +0.097    0            met
+high gain  ss_cold      928       312.1     +0.260    0            not met: pwd_ui 0.2602
+high gain  ss_cold      2000      -320.6    none      0            not met: eye_mv -320.636, no pwd_ui
+high gain  ss_hot       20        40.3      +0.019    0            met
+high gain  ss_hot       200       304.3     -0.017    0            met
+high gain  ss_hot       294       363.7     -0.027    0            met
+high gain  ss_hot       431       369.5     +0.040    0            met
+high gain  ss_hot       632       445.4     +0.202    0            not met: pwd_ui 0.2023
+high gain  ss_hot       2000      -555.5    none      0            not met: eye_mv -555.51, no pwd_ui
+high gain  ff_cold      20        37.1      +0.003    0            met
+high gain  ff_cold      200       334.7     +0.001    0            met
+high gain  ff_cold      632       398.7     -0.012    0            met
+high gain  ff_cold      928       411.3     +0.120    0            not met: pwd_ui 0.1201
+high gain  ff_cold      2000      -110.2    none      0            not met: eye_mv -110.21, no pwd_ui
+high gain  ff_hot       20        42.4      +0.002    0            met
+high gain  ff_hot       200       371.9     -0.002    0            met
+high gain  ff_hot       632       410.8     +0.045    0            met
+high gain  ff_hot       928       428.9     +0.261    0            not met: pwd_ui 0.2611
+high gain  ff_hot       2000      -592.2    none      0            not met: eye_mv -592.241, no pwd_ui
+high gain  ss_bcs_cold  20        28.8      +0.005    0            met
+high gain  ss_bcs_cold  200       225.6     -0.008    0            met
+high gain  ss_bcs_cold  632       245.4     +0.081    0            met
+high gain  ss_bcs_cold  928       239.1     +0.254    0            not met: pwd_ui 0.2537
+high gain  ss_bcs_cold  2000      -231.4    none      0            not met: eye_mv -231.373, no pwd_ui
+low gain   tt           20        6.8       -0.001    0            not met: eye_mv 6.7959
+low gain   tt           29.4      10.0      -0.001    0            not met: eye_mv 9.9724
+low gain   tt           43.1      14.6      -0.001    0            met
+low gain   tt           63.2      21.3      -0.001    0            met
+low gain   tt           92.8      31.0      -0.002    0            met
+low gain   tt           136       44.9      -0.002    0            met
+low gain   tt           200       64.9      -0.004    0            met
+low gain   tt           294       93.0      -0.005    0            met
+low gain   tt           431       131.5     -0.009    0            met
+low gain   tt           632       182.8     -0.013    0            met
+low gain   tt           928       246.6     -0.021    0            met
+low gain   tt           1360      309.2     -0.038    0            met
+low gain   tt           2000      323.1     -0.065    0            met
+low gain   ss_cold      20        10.1      -0.002    0            not met: eye_mv 10.1148
+low gain   ss_hot       20        10.0      -0.003    0            not met: eye_mv 9.9579
+low gain   ff_cold      20        4.9       -0.001    0            not met: eye_mv 4.8716
+low gain   ff_hot       20        5.7       -0.001    0            not met: eye_mv 5.6624
+low gain   ss_bcs_cold  20        8.9       -0.002    0            not met: eye_mv 8.9156
 =========  ===========  ========  ========  ========  ===========  ===================================
 
 Run
 ---
 
-The search ran from 2026-12-22 16:12 to 2026-12-22 16:23 UTC as ``python3 -m model.dynamic_range --modes 0``, 39 runs of
+The search ran from 2026-12-22 17:41 to 2026-12-22 17:50 UTC as ``python3 -m model.dynamic_range --jobs 5``, 57 runs of
 
 ::
 
     signoff sim signoff/sumrix.toml overload --corner CORNER --samples 0 --at ipp=AMPLITUDE --at lg=MODE --out build/dynamic_range/lgMODE_CORNER_AMPLITUDE
 
 at the corners tt, ss_cold, ss_hot, ff_cold, ff_hot, ss_bcs_cold.
-
-The low gain mode was not run.
