@@ -121,8 +121,14 @@ gives that offset term by term against the samples, and `doc/failures.rst` the s
 run with a seed the design never used. The stretch bandwidth of 1.4 GHz is out of reach for this architecture within the noise
 limit (`doc/design_space.rst`). The other project rows (polarity, sink headroom at 0 and 50 uA,
 bandwidth spread over the samples, operating-point convergence of the ac, noise,
-psr, balance and prbs benches) are met at every corner and are listed in `signoff/sumrix.toml`. The
-six circuit faults and the layout fault in `tests/faults/` are each caught.
+psr, balance and prbs benches) are met at every corner and are listed in `signoff/sumrix.toml`.
+The rows from standby to inrush_dip are the bench `powerdown`, one transient with `en` low, then
+high, low and high again, and vdd fed through 1 Ohm and 1 nH. The rows ending in `_lg` run the
+same benches as their high-gain rows with `lg` high, offset_lg and the headroom rows at 500 uA of
+light. The overload rows are the bench `overload`, PRBS7 at 100 uA pp in high gain and 1 mA pp in
+low gain from the operating point at the pattern's mean, and mode_change steps `lg` with a PRBS7
+burst running, at ss_hot, the slowest corner of `make mode-change`. The seven circuit faults and
+the layout fault in `tests/faults/` are each caught.
 
 The same CI run signs off the drawn core alone: `signoff run signoff/core.toml` ends SIGNOFF PASS with
 no DRC error, an LVS match, the main TIA's bandwidth from `in` to `tm` on the extraction (at least
