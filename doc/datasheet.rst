@@ -235,6 +235,109 @@ core):
 Before the trim the eye read 56.5 percent at ss_bcs_cold and 57.8 percent at ff_cold, with Rf near
 760 Ohm there; the code-0 network puts about 940 Ohm there.
 
+Modes
+-----
+
+Two static pins set the mode. They are CMOS levels, 0 or ``vdd``, with no logic behind them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 16 68
+
+   * - ``en``
+     - ``lg``
+     - Mode
+     - What the slice does
+   * - 1
+     - 0
+     - high gain
+     - The channel of the rows above: 60 dBOhm or more for up to 50 uA of average light.
+   * - 1
+     - 1
+     - low gain
+     - A 12 um NMOS switch across Rf in both TIAs, main and dummy alike, lowers the
+       transimpedance by 11 to 18 dB (zt_lg 48.0 to
+       54.5 dBOhm). A short sink beside the main one, its source switched to vss, lets the
+       offset loop hold up to 500 uA of average light (1 mA pp), and the drop loop holds the pair's
+       drop at 0.145 VDD instead of 0.17 VDD, because without the dummy's I0 Rf lift the CS
+       devices cannot carry the high-gain current at ss_bcs_cold.
+   * - 0
+     - either
+     - power-down
+     - The reference, the replica, the divider, all three OTAs, the pair's tail, the follower
+       sinks and the inverters' supply are off. ``outp`` is pulled to vss and ``outn`` to ``vdd``,
+       so the limiting amplifier reads a steady zero (1.08 V or more, row
+       standby_output). Each follower's drain is cut from ``vdd`` by its own PMOS, so the pull-ups
+       and pull-downs carry no current through the followers.
+
+Power-down and wake-up (bench powerdown, ``signoff run signoff/sumrix.toml``, extracted core):
+
+- Standby current with ``en`` low is 2.54 uA at ff_hot, the highest corner, and
+  0.003 uA at the slow cold corners. Most of it is the supply header's off current; the
+  decoupling on vddi is discharged while the header is off, so its gate leakage (19 uA at 1.32 V)
+  is not drawn.
+- The header's gate falls over 1.3 to 1.7 us when ``en`` rises, so vddi and its decoupling charge
+  over 0.3 to 0.4 us. With ``vdd`` fed through 1 Ohm and 1 nH, the supply current rises at most
+  0.018 mA above its settled value and ``vdd`` dips at most 0.82 mV.
+- Wake-up, from ``en`` rising with 10 uA of light until the offset, drop and output loops stay
+  settled as the startup row counts them, takes 5.6 us (ff_cold) to 15.9 us
+  (ss_hot); a second power-up in the same run takes at most 14.3 us. ``en`` low
+  empties the output OTA's timer, so every power-up holds ctlf at its balance level again.
+
+Low gain (``at lg=1`` rows of the results table, extracted core): the bandwidth is 1.20 GHz
+or more, the peaking at most 0.82 dB, the TIA's phase margin 67 deg or more
+and the offset loop's 89 deg or more. At 500 uA of light the pair offset after the
+loop is at most 0.73 mV.
+
+Changing ``lg`` with data running at 20 uA pp, the three loops settle again within
+6.4 us at ss_hot, where the output loop is slowest (row mode_change). ``make mode-change``
+records both directions at every corner in ``doc/mode_change.rst``: 3.5 to 11.7 us.
+
+Overload and dynamic range
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The overload bench runs PRBS7 at a large peak-to-peak input from the operating point at its mean
+and reads the eye about 0 V and the pulse-width distortion, the mean width of the isolated ones
+less one unit interval. CI holds two points: 100 uA pp in high gain and 1 mA pp in low gain, each
+with an eye of at least 12 mV and at most 0.1 UI of distortion at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Eye, worst corner
+     - Distortion, worst corner
+   * - 100 uA pp, high gain
+     - 131 mV (ss_bcs_cold)
+     - -0.004 UI (tt)
+   * - 1 mA pp, low gain
+     - 212 mV (ff_cold)
+     - -0.085 UI (ss_hot)
+
+The dynamic range of each mode, the band of inputs in uA pp over which the overload rows hold,
+comes from ``make dynamic-range`` (``doc/dynamic_range.rst``, which lists every run):
+
+===========  ========================  =========================================
+Corner       High gain                 Low gain
+===========  ========================  =========================================
+tt           20 to 632 (fails at 928)  43.1 (fails at 29.4) to 2000 or more
+ss_cold      20 to 632 (fails at 928)  29.4 (fails at 20) to 928 (fails at 1360)
+ss_hot       20 to 431 (fails at 632)  29.4 (fails at 20) to 928 (fails at 1360)
+ff_cold      20 to 632 (fails at 928)  63.2 (fails at 43.1) to 2000 or more
+ff_hot       20 to 632 (fails at 928)  43.1 (fails at 29.4) to 2000 or more
+ss_bcs_cold  20 to 632 (fails at 928)  29.4 (fails at 20) to 2000 or more
+===========  ========================  =========================================
+
+The eye and the distortion against the input at tt in both modes (``make dynamic-range``,
+extracted core):
+
+.. image:: dynamic_range.png
+
+Distortion, not the eye, ends each band at the top. In low gain the 12 mV eye bar sets its
+bottom, so inputs from about 30 to 60 uA pp are served by both modes. The bench starts from the
+operating point at the pattern's mean and judges one period 16 bits later, so it does not see the
+loops drift under clipped data.
+
 Supply rejection
 ----------------
 
