@@ -334,7 +334,7 @@ extracted core):
 .. image:: dynamic_range.png
 
 Distortion, not the eye, ends each band at the top. In low gain the 12 mV eye bar sets its
-bottom, so inputs from about 30 to 60 uA pp are served by both modes. The bench starts from the
+bottom (29 to 63 uA pp), so the two bands overlap from 63 to 431 uA pp at every corner. The bench starts from the
 operating point at the pattern's mean and judges one period 16 bits later, so it does not see the
 loops drift under clipped data.
 
