@@ -2,8 +2,8 @@ SUMRIX datasheet
 ================
 
 SUMRIX is the receiver front end of one optical-link lane in IHP SG13G2. It turns the current of a
-500 fF photodiode into a differential voltage for a limiting amplifier, with 61.8 dBOhm or more of
-transimpedance and 0.93 GHz or more of bandwidth over the process, supply (1.08 to 1.32 V) and
+500 fF photodiode into a differential voltage for a limiting amplifier, with 63.9 dBOhm or more of
+transimpedance and 0.915 GHz or more of bandwidth over the process, supply (1.08 to 1.32 V) and
 temperature (0 to 85 C) corners, for NRZ data at 1.25 Gb/s. A three-bit code, set per part at
 test, trims the feedback resistor against rsil's process spread. Two static pins power the slice
 down and select a low-gain mode for short links with strong light (Modes, below).
@@ -151,37 +151,37 @@ same table for every testbench.
    * - 0
      - 0 0 0
      - below 6.155
-     - 1112
+     - 1111
      - ff_cold, ff_hot, ss_bcs_cold
    * - 1
      - 0 0 1
      - 6.155 to 6.439
-     - 1058
+     - 1057
      - 
    * - 2
      - 0 1 0
      - 6.439 to 6.722
-     - 1009
+     - 1008
      - 
    * - 3
      - 0 1 1
-     - 6.722 to 7.133
-     - 966
+     - 6.722 to 7.110
+     - 965
      - tt
    * - 4
      - 1 0 0
-     - 7.133 to 7.566
-     - 891
+     - 7.110 to 7.566
+     - 890
      - 
    * - 5
      - 1 0 1
-     - 7.566 to 7.840
+     - 7.566 to 7.720
      - 860
      - 
    * - 6
      - 1 1 0
-     - 7.840 to 8.109
-     - 832
+     - 7.720 to 8.109
+     - 831
      - ss_cold, ss_hot
    * - 7
      - 1 1 1
@@ -193,7 +193,7 @@ The transimpedance column is the trim bench at tt (``signoff sim signoff/sumrix.
 tt --samples 0``, figures zt_ohm_0 to zt_ohm_7). At each corner that bench also searches the code
 at 27 C and 1.2 V on the corner's process and passives and finds the code of the table (row
 trim_code), and it runs every code at the top of its band at 85 C and 1.08 V on the corner's
-transistors: the lowest bandwidth of those parts is 0.911 GHz (code 5 on slow MOS; row
+transistors: the lowest bandwidth of those parts is 0.903 GHz (code 5 on slow MOS; row
 trim_band_top_bw). Main and dummy stay within 0.11 percent of each other at every code (row
 trim_match).
 
@@ -209,28 +209,28 @@ core):
      - Bandwidth (GHz)
    * - tt
      - 3
-     - 66.2
-     - 1.304
+     - 66.1
+     - 1.287
    * - ss_cold
      - 6
-     - 68.0
-     - 0.953
+     - 67.9
+     - 0.936
    * - ss_hot
      - 6
-     - 69.6
-     - 0.930
+     - 69.3
+     - 0.915
    * - ff_cold
      - 0
-     - 62.9
-     - 1.552
+     - 62.7
+     - 1.549
    * - ff_hot
      - 0
-     - 67.4
-     - 1.202
+     - 67.2
+     - 1.203
    * - ss_bcs_cold
      - 0
-     - 64.6
-     - 1.066
+     - 64.7
+     - 1.045
 
 Before the trim the eye read 56.5 percent at ss_bcs_cold and 57.8 percent at ff_cold, with Rf near
 760 Ohm there; the code-0 network puts about 940 Ohm there.
@@ -290,7 +290,7 @@ and the offset loop's 89 deg or more. At 500 uA of light the pair offset after t
 loop is at most 0.73 mV.
 
 Changing ``lg`` with data running at 20 uA pp, the three loops settle again within
-6.4 us at ss_hot, where the output loop is slowest (row mode_change). ``make mode-change``
+11.7 us at ss_hot, where the output loop is slowest (row mode_change). ``make mode-change``
 records both directions at every corner in ``doc/mode_change.rst``: 3.5 to 11.7 us.
 
 Overload and dynamic range

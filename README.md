@@ -66,9 +66,11 @@ XRX in outp outn trim0 trim1 trim2 en lg vdd vss sumrix
 
 Every figure below is from `signoff run signoff/sumrix.toml` on 2026-12-22, at the six corners of
 `signoff/sumrix.toml` (the five locked corners and ss_bcs_cold, slow MOS with the lowest rsil at
-0 C and 1.08 V), made by the clean-clone run of `.ci/run` at commit bd64588. The clean-clone run at
-commit 9ddfa8a, which changed only docs, printed the same figures and took 9 min 23 s on 8 cores and
-49 CPU minutes. "extraction"
+0 C and 1.08 V), made by the clean-clone run of `.ci/run` at commit b8a09d0, which took 12 min 21 s
+on 8 cores and 70 CPU minutes. That is over CI's aim of 30 minutes on 2 cores (about 60 CPU
+minutes): the rows of the modes added about 20 CPU minutes (overload 7, the power-down bench and
+its fault 5, the low-gain rows 5, the mode change 1.3), and the largest parts remain the model
+bench over 80 mismatch samples (13 minutes) and the ac and dc benches over 40 (13). "extraction"
 marks a transistor-level bench on the extracted core (`build/layout/sumrix_core.gds`, capacitance
 only) with the supply filter, the followers, the three OTAs, the loop network and the bias on the
 schematic, and with estimated loads for the wires between cells; signoff labels such a mixed
@@ -78,38 +80,57 @@ run at ss_cold, and for eye_mismatch at ff_cold too. Rows with a light level or 
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_bcs_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| zt, differential transimpedance at 10 MHz (dBOhm) | >= 60 | 66.11 | 65.79 | 66.68 | 66.11 | 67.16 | 64.05 | extraction | met |
-| bw, -3 dB bandwidth (GHz) | >= 0.9 | 1.304 | 0.953 | 0.930 | 1.552 | 1.202 | 1.066 | extraction | met |
-| bw_stretch (GHz) | >= 1.4 | 1.304 | 0.953 | 0.930 | 1.552 | 1.202 | 1.066 | extraction | missed at tt, ss_cold, ss_hot, ff_hot, ss_bcs_cold (stretch) |
-| peaking, whole sweep from 1 kHz (dB) | <= 1.5 | 0.81 | 0.80 | 0.82 | 0.22 | 0.36 | 0.44 | extraction | met |
-| noise, input-referred, 1 MHz to 1 GHz, .noise estimate (nA) | <= 400 | 285.4 | 344.4 | 351.3 | 261.3 | 279.2 | 343.4 | extraction | met |
+| zt, differential transimpedance at 10 MHz (dBOhm) | >= 60 | 65.97 | 65.64 | 66.54 | 65.97 | 67.02 | 63.90 | extraction | met |
+| bw, -3 dB bandwidth (GHz) | >= 0.9 | 1.287 | 0.936 | 0.915 | 1.549 | 1.203 | 1.045 | extraction | met |
+| bw_stretch (GHz) | >= 1.4 | 1.287 | 0.936 | 0.915 | 1.549 | 1.203 | 1.045 | extraction | missed at tt, ss_cold, ss_hot, ff_hot, ss_bcs_cold (stretch) |
+| peaking, whole sweep from 1 kHz (dB) | <= 1.5 | 0.88 | 0.85 | 0.88 | 0.24 | 0.37 | 0.45 | extraction | met |
+| noise, input-referred, 1 MHz to 1 GHz, .noise estimate (nA) | <= 400 | 287.1 | 349.1 | 356.3 | 261.8 | 280.2 | 347.9 | extraction | met |
 | mc_flat, samples meeting bw and peaking | >= 38 of 40 |  | 40 of 40 |  |  |  |  | extraction | met |
-| mc_offset, offset at the pair outputs after the loop (mV) | <= 6 |  | 1.40 (worst of 40) |  |  |  |  | extraction | met |
-| power, dark (mW) | <= 10 | 4.93 |  |  |  |  |  | extraction | met |
-| pair_drop (V) | <= 0.25 | 0.204 | 0.183 | 0.183 | 0.224 | 0.224 | 0.183 | extraction | met |
-| main and main_tt, PRBS7 eye about 0 V (mV) | >= 12 | 38.3 | 36.9 | 41.3 | 37.8 | 43.2 | 29.5 | extraction | met |
+| mc_offset, offset at the pair outputs after the loop (mV) | <= 6 |  | 1.96 (worst of 40) |  |  |  |  | extraction | met |
+| power, dark (mW) | <= 10 | 4.96 |  |  |  |  |  | extraction | met |
+| pair_drop (V) | <= 0.25 | 0.204 | 0.184 | 0.184 | 0.224 | 0.224 | 0.184 | extraction | met |
+| main and main_tt, PRBS7 eye about 0 V (mV) | >= 12 | 37.5 | 36.2 | 40.5 | 37.2 | 42.6 | 29.0 | extraction | met |
 | loop_pm, offset loop (deg) | >= 60 | 88.8 | 89.0 | 88.8 | 88.7 | 88.3 | 88.5 | extraction | met |
-| drop_pm, drop loop (deg) | >= 60 | 86.0 | 89.0 | 86.3 | 85.1 | 84.1 | 89.6 | extraction | met |
-| tia_pm, main TIA shunt loop (deg) | >= 50 | 60.4 | 59.2 | 59.9 | 69.0 | 72.4 | 61.6 | extraction | met |
-| startup, from a 1 us supply ramp (us) | <= 20 | 9.17 | 13.63 | 15.84 | 6.05 | 6.96 | 9.97 | extraction | met |
-| eye, 7 sigma of the whole output noise, 1 MHz to 10 GHz (%) | >= 60 | 66.2 | 68.0 | 69.6 | 62.9 | 67.4 | 64.6 | model | met |
-| model_bw, model against the channel (%) | <= 10 | 8.45 | 4.00 | 1.77 | 5.57 | 1.18 | 2.67 | model and extraction | met |
-| model_noise, output noise to 10 GHz against the channel (%) | <= 10 | 2.36 | 1.84 | 2.66 | 0.82 | 2.03 | 1.11 | model and extraction | met |
-| eye_mismatch, model eye of each of the 40 samples (%) | >= 60 |  | 66.39 (worst of 40) |  | 61.22 (worst of 40) |  |  | model | met |
-| psr, worst (outp - outn) / vdd, 1 MHz to 1 GHz (dB) | <= -20 | -34.5 | -23.1 | -22.1 | -22.3 | -21.6 | -22.6 | extraction | met |
+| drop_pm, drop loop (deg) | >= 60 | 86.1 | 89.2 | 86.5 | 85.2 | 84.1 | 89.9 | extraction | met |
+| tia_pm, main TIA shunt loop (deg) | >= 50 | 60.3 | 59.0 | 59.7 | 68.8 | 72.3 | 61.4 | extraction | met |
+| startup, from a 1 us supply ramp (us) | <= 20 | 9.23 | 13.72 | 16.03 | 6.09 | 6.97 | 10.08 | extraction | met |
+| eye, 7 sigma of the whole output noise, 1 MHz to 10 GHz (%) | >= 60 | 66.1 | 67.9 | 69.3 | 62.7 | 67.2 | 64.7 | model | met |
+| model_bw, model against the channel (%) | <= 10 | 7.97 | 3.43 | 1.42 | 5.45 | 1.15 | 2.28 | model and extraction | met |
+| model_noise, output noise to 10 GHz against the channel (%) | <= 10 | 2.48 | 2.08 | 2.86 | 0.90 | 2.16 | 1.41 | model and extraction | met |
+| eye_mismatch, model eye of each of the 40 samples (%) | >= 60 |  | 65.83 (worst of 40) |  | 60.80 (worst of 40) |  |  | model | met |
+| psr, worst (outp - outn) / vdd, 1 MHz to 1 GHz (dB) | <= -20 | -34.7 | -24.4 | -23.8 | -23.0 | -22.5 | -24.1 | extraction | met |
 | balance, pm against pd load, 1 MHz to 1 GHz (%) | <= 1 | 0.039 | 0.039 | 0.040 | 0.036 | 0.034 | 0.039 | extraction | met |
-| startup_slow, from a 100 us supply ramp (us) | <= 120 | 82.9 | 105.5 | 96.8 | 71.0 | 74.7 | 109.7 | extraction | met |
-| startup_dark, 1 us ramp, no light (us) | <= 20 | 9.20 | 13.67 | 16.23 | 6.06 | 7.04 | 10.01 | extraction | met |
-| out_cm, follower output level (V) | >= 0.2 | 0.569 | 0.438 | 0.481 | 0.675 | 0.713 | 0.430 | extraction | met |
-| loop_flat, offset loop sensitivity peak (dB) | <= 0.5 | 0.28 | 0.23 | 0.18 | 0.41 | 0.30 | 0.22 | extraction | met |
-| out_loop_pm, output loop (deg) | >= 60 | 77.3 | 78.3 | 79.8 | 75.8 | 79.3 | 79.0 | extraction | met |
+| startup_slow, from a 100 us supply ramp (us) | <= 120 | 83.6 | 107.0 | 97.1 | 71.8 | 74.8 | 106.2 | extraction | met |
+| startup_dark, 1 us ramp, no light (us) | <= 20 | 9.26 | 13.76 | 16.43 | 6.09 | 7.05 | 10.12 | extraction | met |
+| out_cm, follower output level (V) | >= 0.2 | 0.568 | 0.437 | 0.480 | 0.674 | 0.712 | 0.429 | extraction | met |
+| loop_flat, offset loop sensitivity peak (dB) | <= 0.5 | 0.27 | 0.22 | 0.18 | 0.40 | 0.30 | 0.22 | extraction | met |
+| out_loop_pm, output loop (deg) | >= 60 | 77.2 | 78.2 | 79.7 | 75.7 | 79.2 | 78.9 | extraction | met |
 | out_offset, outp - outn without mismatch (mV) | <= 2 | 0.01 | 0.01 | 0.01 | 0.03 | 0.02 | 0.01 | model | met |
 | offset_light, pair offset at 50 uA (mV) | <= 6 | 0.02 | 0.14 | 0.03 | 0.03 | 0.69 | 0.15 | extraction | met |
-| ctlm_headroom, vdd - ctlm at 50 uA (V) | >= 0.15 | 0.620 | 0.467 | 0.468 | 0.769 | 0.769 | 0.478 | extraction | met |
+| ctlm_headroom, vdd - ctlm at 50 uA (V) | >= 0.15 | 0.620 | 0.467 | 0.469 | 0.769 | 0.769 | 0.478 | extraction | met |
 | trim_code, search's code equals the include's | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | extraction | met |
-| trim_residual, chosen code against the target (%) | -3 to 3 | 0.75 | 0.38 | 0.38 | 1.32 | 1.32 | -1.79 | extraction | met |
-| trim_match, dummy against main TIA over the codes (%) | <= 1 | 0.022 | 0.093 | 0.093 | 0.038 | 0.038 | 0.111 | extraction | met |
-| trim_band_top_bw, worst part at 85 C and 1.08 V (GHz) | >= 0.9 | 1.044 | 0.911 | 0.911 | 1.137 | 1.137 | 0.920 | extraction | met |
+| trim_residual, chosen code against the target (%) | -3 to 3 | 0.67 | 0.35 | 0.35 | 1.22 | 1.22 | -1.92 | extraction | met |
+| trim_match, dummy against main TIA over the codes (%) | <= 1 | 0.022 | 0.095 | 0.095 | 0.039 | 0.039 | 0.113 | extraction | met |
+| trim_band_top_bw, worst part at 85 C and 1.08 V (GHz) | >= 0.9 | 1.031 | 0.903 | 0.903 | 1.127 | 1.127 | 0.911 | extraction | met |
+| standby, supply current with en low (uA) | <= 5 | 0.057 | 0.003 | 0.124 | 0.156 | 2.536 | 0.003 | extraction | met |
+| standby_output, outn - outp with en low (V) | >= 0.5 | 1.200 | 1.080 | 1.080 | 1.320 | 1.318 | 1.080 | extraction | met |
+| wake, en rising to loops settled (us) | <= 20 | 8.71 | 13.20 | 15.91 | 5.57 | 6.55 | 9.52 | extraction | met |
+| wake_again, second power-up (us) | <= 20 | 8.62 | 13.08 | 14.30 | 5.56 | 5.87 | 9.35 | extraction | met |
+| inrush, supply current above settled, 1 Ohm and 1 nH (mA) | <= 1 | 0.013 | 0.018 | 0.011 | 0.016 | 0.011 | 0.000 | extraction | met |
+| inrush_dip, vdd dip during wake (mV) | <= 10 | 0.01 | 0.82 | 0.07 | 0.02 | 0.01 | 0.51 | extraction | met |
+| zt_lg, low-gain transimpedance (dBOhm) | 46 to 58 | 50.83 | 54.48 | 54.31 | 48.03 | 49.34 | 53.37 | extraction | met |
+| bw_lg, low-gain bandwidth (GHz) | >= 0.9 | 1.949 | 1.203 | 1.240 | 2.738 | 2.235 | 1.335 | extraction | met |
+| peaking_lg, low-gain peaking (dB) | <= 1.5 | 0.72 | 0.71 | 0.56 | 0.82 | 0.55 | 0.55 | extraction | met |
+| tia_pm_lg, TIA shunt loop in low gain (deg) | >= 50 | 68.4 | 67.9 | 67.5 | 67.3 | 67.9 | 67.7 | extraction | met |
+| loop_pm_lg, offset loop in low gain (deg) | >= 60 | 89.6 | 89.6 | 89.5 | 89.7 | 89.7 | 89.3 | extraction | met |
+| offset_lg, pair offset at 500 uA in low gain (mV) | <= 6 | 0.00 | 0.13 | 0.00 | 0.03 | 0.73 | 0.13 | extraction | met |
+| sink_headroom_lg, at 500 uA in low gain (V) | >= 0.1 | 0.340 | 0.277 | 0.276 | 0.397 | 0.400 | 0.294 | extraction | met |
+| ctlm_headroom_lg, at 500 uA in low gain (V) | >= 0.15 | 0.473 | 0.285 | 0.280 | 0.653 | 0.654 | 0.290 | extraction | met |
+| overload_hg, eye at 100 uA pp, high gain (mV) | >= 12 | 179.7 | 155.8 | 182.7 | 179.9 | 203.3 | 130.6 | extraction | met |
+| overload_hg_pwd, distortion at 100 uA pp (UI) | -0.1 to 0.1 | -0.004 | -0.001 | 0.002 | 0.002 | 0.001 | -0.001 | extraction | met |
+| overload_lg, eye at 1 mA pp, low gain (mV) | >= 12 | 259.8 | 267.8 | 283.8 | 211.6 | 238.9 | 239.5 | extraction | met |
+| overload_lg_pwd, distortion at 1 mA pp (UI) | -0.1 to 0.1 | -0.024 | -0.077 | -0.085 | -0.008 | -0.015 | -0.054 | extraction | met |
+| mode_change, loops settled after lg steps, 20 uA pp (us) | <= 20 |  |  | 11.71 |  |  |  | extraction | met |
 
 The rows from psr down are the project's own. The trim rows are figures of the bench `trim`, which
 searches the code at 27 C and 1.2 V on each corner's process and passives, and runs each code's
