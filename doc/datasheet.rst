@@ -69,7 +69,8 @@ The levels are the operating point of the model bench at each corner, with 10 uA
    * - ``vdd``
      - supply
      - 1.08 to 1.32 V
-     - 4.11 mA at tt (4.93 mW dark, power row), 2.0 to 7.7 mA over the corners
+     - 4.13 mA at tt (4.96 mW dark, power row), 2.0 to 7.7 mA over the corners; with ``en`` low
+       2.54 uA or less (Modes)
    * - ``vss``
      - ground
      - 0 V
