@@ -445,7 +445,7 @@ noise row's band alone (1 MHz to 1 GHz) is printed beside it as eye_1ghz_pct.
 
 .. include:: datasheet_model.rst
 
-The line "TIA against the transimpedance limit" sets |Zg0| against Sackinger's limit,
+The line "TIA against the transimpedance limit" sets the magnitude of Zg0 against Sackinger's limit,
 R_T <= A f_A / (2 pi C_T f^2), with A the fitted Av, f_A = 1 / (2 pi Ro Cy), C_T = Cx and f the
 TIA's own bandwidth. The built TIA reaches 43 to 77 percent of the limit.
 

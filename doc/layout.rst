@@ -195,17 +195,17 @@ its 10.3 fF adds to the main TIA's output.
 Against the loads that the schematic carried before the core was drawn, and the figures of the
 single-Rf drawing:
 
-======= ======================= ============== ===================== =====================
+======= ======================= ============== ====================== =====================
 Net     Schematic estimate (fF) Extracted (fF) Single-Rf drawing (fF) Estimate from
-======= ======================= ============== ===================== =====================
-``in``  15                      32.0           22.8                  XCWI
-``ind`` 15                      38.2           28.1                  XCWID
-``tm``  20                      45.5           45.1                  XCWTM and XCWO of XTM
-``td``  20                      56.3           44.3                  XCWTD and XCWO of XTD
-``pm``  8                       16.1           15.3                  XCWM
-``pd``  8                       15.8           15.0                  XCWD
-``cs``  10                      61.3           55.5                  XCWS
-======= ======================= ============== ===================== =====================
+======= ======================= ============== ====================== =====================
+``in``  15                      32.0           22.8                   XCWI
+``ind`` 15                      38.2           28.1                   XCWID
+``tm``  20                      45.5           45.1                   XCWTM and XCWO of XTM
+``td``  20                      56.3           44.3                   XCWTD and XCWO of XTD
+``pm``  8                       16.1           15.3                   XCWM
+``pd``  8                       15.8           15.0                   XCWD
+``cs``  10                      61.3           55.5                   XCWS
+======= ======================= ============== ====================== =====================
 
 Most of ``tm`` and ``td`` sits in the device rows, where drain strips and their tracks run beside
 the source strips and tracks, and in the wires to the right edge. ``cs`` carries the 80 fingers of
