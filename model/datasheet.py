@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import gen_prbs7
-from model.eye import eye_height
+from model.eye import eye_height, waveform
 from model.measure import read_complete_text, read_ngspice_table, worst_corner
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -291,15 +291,10 @@ def fold_eye(time, value, first_bit_start, bit_time, phase, bits, points=129):
 
     Returns (offset, traces), offset running from -bit_time to +bit_time. Every window must lie
     inside the waveform."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    bits = np.asarray(bits, dtype=int)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise DatasheetError("time and value must be one-dimensional and of equal length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise DatasheetError("the waveform holds non-finite values")
-    if np.any(np.diff(time) <= 0):
-        raise DatasheetError("time must increase")
+    try:
+        time, value, bits = waveform(time, value, bits)
+    except ValueError as error:
+        raise DatasheetError(str(error)) from None
     if bits.size == 0:
         raise DatasheetError("no bits to fold")
     if not bit_time > 0:

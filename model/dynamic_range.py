@@ -183,6 +183,18 @@ def anchor_index(amplitudes, amplitude):
     return min(range(len(amplitudes)), key=lambda k: abs(math.log(amplitudes[k] / amplitude)))
 
 
+def bisect_edge(test, amplitudes, met, failed):
+    """Index of the last met amplitude on the way from index met, which test meets, towards
+    index failed, which it does not."""
+    while abs(failed - met) > 1:
+        middle = (met + failed) // 2
+        if test(amplitudes[middle]):
+            met = middle
+        else:
+            failed = middle
+    return met
+
+
 def search(test, amplitudes, anchor):
     """(lowest, largest) indices of the band of met amplitudes around the anchor, by bisection
     up and down from it, or None when the anchor itself fails.
@@ -191,26 +203,9 @@ def search(test, amplitudes, anchor):
     """
     if not test(amplitudes[anchor]):
         return None
-    high, top = anchor, len(amplitudes) - 1
-    if test(amplitudes[top]):
-        high = top
-    else:
-        while top - high > 1:
-            middle = (high + top) // 2
-            if test(amplitudes[middle]):
-                high = middle
-            else:
-                top = middle
-    low, bottom = anchor, 0
-    if test(amplitudes[bottom]):
-        low = bottom
-    else:
-        while low - bottom > 1:
-            middle = (low + bottom) // 2
-            if test(amplitudes[middle]):
-                low = middle
-            else:
-                bottom = middle
+    top = len(amplitudes) - 1
+    high = top if test(amplitudes[top]) else bisect_edge(test, amplitudes, anchor, top)
+    low = 0 if test(amplitudes[0]) else bisect_edge(test, amplitudes, anchor, 0)
     return low, high
 
 

@@ -2,6 +2,20 @@
 import numpy as np
 
 
+def waveform(time, value, bits):
+    """time, value and bits as arrays, or ValueError for a waveform that no eye can be read from."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    bits = np.asarray(bits, dtype=int)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise ValueError("time and value must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("non-finite waveform")
+    if not np.all(np.diff(time) > 0):
+        raise ValueError("time must increase")
+    return time, value, bits
+
+
 def eye_height(time, value, bits, bit_time, first_bit_start, skip_bits, phases=64,
                threshold=None):
     """Largest inner eye height over sampling phases.
@@ -15,13 +29,7 @@ def eye_height(time, value, bits, bit_time, first_bit_start, skip_bits, phases=6
     skip_bits are left out (the start-up of the pattern). Returns (height, phase); the height
     is negative when the eye is closed or the polarity is wrong.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    bits = np.asarray(bits, dtype=int)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise ValueError("time and value must be one-dimensional and of equal length")
-    if not np.all(np.diff(time) > 0):
-        raise ValueError("time must increase")
+    time, value, bits = waveform(time, value, bits)
     if skip_bits >= len(bits):
         raise ValueError("no bits left after skip_bits")
     index = np.arange(skip_bits, len(bits))
@@ -300,15 +308,7 @@ def pulse_width_distortion(time, value, bits, bit_time, first_bit_start, skip_bi
     merges with its neighbours, raises ValueError. Returns (mean, widths) in bit times, the mean
     signed and positive for ones that are too wide.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    bits = np.asarray(bits, dtype=int)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise ValueError("time and value must be one-dimensional and of equal length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise ValueError("non-finite waveform")
-    if not np.all(np.diff(time) > 0):
-        raise ValueError("time must increase")
+    time, value, bits = waveform(time, value, bits)
     if not (np.isfinite(bit_time) and bit_time > 0):
         raise ValueError("bit_time must be positive")
 
