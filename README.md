@@ -67,9 +67,10 @@ XRX in outp outn trim0 trim1 trim2 en lg vdd vss sumrix
 Every figure below is from `signoff run signoff/sumrix.toml` on 2026-12-22, at the six corners of
 `signoff/sumrix.toml` (the five locked corners and ss_bcs_cold, slow MOS with the lowest rsil at
 0 C and 1.08 V), made by the clean-clone run of `.ci/run` at commit b8a09d0, which took 12 min 21 s
-on 8 cores and 70 CPU minutes. The clean-clone run at commit 8be8493, which changed only docs,
-printed the same figures in 12 min 33 s and 70 CPU minutes, and `make typical` ran to its end on
-that clone in 5 min 41 s. The CI time is over its aim of 30 minutes on 2 cores (about 60 CPU
+on 8 cores and 70 CPU minutes. The clean-clone runs at commit 8be8493, which changed only docs,
+and at f6d8c29, which shared the eye's waveform check between its readers, printed the same figures
+in 12 min 33 s (70 CPU minutes) and 12 min 34 s (72 CPU minutes), and `make typical` ran to its end
+on the clone of f6d8c29 in 5 min 11 s. The CI time is over its aim of 30 minutes on 2 cores (about 60 CPU
 minutes): the rows of the modes added about 20 CPU minutes (overload 7, the power-down bench and
 its fault 5, the low-gain rows 5, the mode change 1.3), and the largest parts remain the model
 bench over 80 mismatch samples (13 minutes) and the ac and dc benches over 40 (13). "extraction"
