@@ -642,6 +642,10 @@ mean light, as the prbs bench does.
   breakpoints to the end. The pattern is now a burst of seven periods (benches/prbs7_burst.inc), to
   0.91 us, after which the light holds at its mean, and the run lasts 20 us after the step: 6.2 us
   of settling at ss_bcs_cold in 78 CPU seconds.
+- With the 12 um leg the mode-change run's operating point at ss_bcs_cold fell back to ngspice's
+  transient one (clean-clone CI of 6edae71; the signoff note named the bench), while the overload
+  bench at the same light converged. Its lg step came from a B-source that followed v(vdd). A plain
+  PWL source at the parameter vdd converges, and the row mode_change_op now fails such a fallback.
 
 Open limits
 -----------
